@@ -1,0 +1,49 @@
+# Build, carrier run and sign-off of the puna-slice SCPA macro
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNERS := tt slow fast
+
+export TMPDIR := /tmp
+
+.PHONY: all build decoder test check carrier trim clean
+
+all: build carrier
+
+# DECODER NETLIST
+build: decoder
+
+decoder: build/spice/scpa_decoder.spice
+
+build/synth/scpa_decoder.v: rtl/scpa_decoder.sv synth/scpa_decoder.tcl
+	@mkdir -p build/synth
+	yosys -q -c synth/scpa_decoder.tcl -l build/synth/yosys.log
+
+build/spice/scpa_decoder.spice: build/synth/scpa_decoder.v synth/verilog_to_spice.py
+	@mkdir -p build/spice
+	$(PYTHON) synth/verilog_to_spice.py $< $@
+
+# CARRIER AT THE TYPICAL CORNER
+carrier: build
+	signoff sim signoff/scpa.toml carrier --corner tt | tee build/carrier_tt.log
+	@grep -E '^(pout_dbm|se_pct|supply_mw) ' build/signoff/scpa.sim.carrier/spec/carrier/tt/run.log
+
+# UNIT TESTS AND SIGN-OFF
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: build test
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# TRIM AT EVERY CORNER, RECORDED
+trim: build
+	@mkdir -p runs/trim
+	for corner in $(CORNERS); do \
+	  signoff sim signoff/scpa.toml trim --corner $$corner | tee runs/trim/$$corner.log || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,259 @@
+#!/usr/bin/env python3
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATES = ROOT / "benches" / "trim"
+
+LO_HZ = 2.44e9
+LO_PERIOD = 1 / LO_HZ
+LOAD_OHMS = 50.0
+FULL_CODE = 31
+HALF_CODE = 16
+FBB_CODES = range(16)
+SWEEP_VDD = 1.4
+SWEEP_CONDITIONS = f".temp 27\n.param vdd={SWEEP_VDD}"
+PROCESSES = 4
+
+# WINDOWS
+# The code is loaded at 1 ns. A further 1 ns covers clock to enable at the slow corner, then
+# the window starts after 10 LO periods, on a whole period, and holds 8 periods.
+LOAD_EDGE = 1e-9
+ENABLE_DELAY = 1e-9
+SETTLE_PERIODS = 10
+MEASURE_PERIODS = 8
+START_PERIOD = math.ceil((LOAD_EDGE + ENABLE_DELAY) / LO_PERIOD) + SETTLE_PERIODS
+MACRO_WINDOW = (START_PERIOD * LO_PERIOD, (START_PERIOD + MEASURE_PERIODS) * LO_PERIOD)
+
+# The decoder's clock rises at 25 ns every 50 ns, and its window holds the three whole periods after the first.
+CLOCK_PERIOD = 50e-9
+DECODER_WINDOW = (CLOCK_PERIOD, 4 * CLOCK_PERIOD)
+
+MEASURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)(.*)$")
+WINDOW_WORDS = re.compile(r"from=\s*(\S+)\s+to=\s*(\S+)")
+FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|singular matrix"
+                     r"|no such vector|could not find a valid modelname|unknown subckt",
+                     re.IGNORECASE | re.MULTILINE)
+
+
+class TrimError(Exception):
+    pass
+
+
+# NGSPICE OUTPUT
+def parse_measures(text, windows):
+    """Values of the named measures in an ngspice log; windows maps a name to (start, stop) or None."""
+    failure = FAILURE.search(text)
+    if failure:
+        line = text[text.rfind("\n", 0, failure.start()) + 1:text.find("\n", failure.end())]
+        raise TrimError(f"ngspice reported: {line.strip()}")
+    found = {}
+    for line in text.splitlines():
+        match = MEASURE_LINE.match(line.strip())
+        if not match or match.group(1) not in windows:
+            continue
+        name, word, rest = match.groups()
+        if name in found:
+            raise TrimError(f"measure {name} printed twice")
+        try:
+            value = float(word)
+        except ValueError:
+            raise TrimError(f"measure {name} is not a number: {word!r}") from None
+        if not math.isfinite(value):
+            raise TrimError(f"measure {name} is {word}")
+        if windows[name] is not None:
+            check_window(name, rest, windows[name])
+        found[name] = value
+    missing = sorted(set(windows) - set(found))
+    if missing:
+        raise TrimError(f"measures missing from the log: {', '.join(missing)}")
+    return found
+
+
+def check_window(name, rest, window):
+    # A window past the end of the run gives a zero with from later than to, so the span is checked.
+    match = WINDOW_WORDS.search(rest)
+    if not match:
+        raise TrimError(f"measure {name} has no window")
+    start, stop = (float(word) for word in match.groups())
+    allowance = 0.01 * (window[1] - window[0])
+    if abs(start - window[0]) > allowance or abs(stop - window[1]) > allowance:
+        raise TrimError(f"measure {name} spans {start:.4g} to {stop:.4g} s, not {window[0]:.4g} to {window[1]:.4g} s")
+
+
+# FIGURES
+def fundamental_mw(in_phase, quadrature, duration, ohms=LOAD_OHMS):
+    """Power of the fundamental into ohms from the integrals of v cos(wt) and v sin(wt) over whole periods."""
+    amplitude = 2 * math.hypot(in_phase, quadrature) / duration
+    return 1e3 * amplitude ** 2 / (2 * ohms)
+
+
+def dbm(milliwatts):
+    if milliwatts <= 0:
+        raise TrimError(f"no output power ({milliwatts} mW)")
+    return 10 * math.log10(milliwatts)
+
+
+def efficiency_pct(pout_mw, supply_mw):
+    if supply_mw <= 0:
+        raise TrimError(f"supply power is {supply_mw} mW")
+    return 100 * pout_mw / supply_mw
+
+
+def best_code(efficiencies):
+    """The body-bias code of highest efficiency; on a tie the lower code wins, since it biases the wells less."""
+    if not efficiencies:
+        raise TrimError("no sweep results")
+    return min(efficiencies, key=lambda code: (-efficiencies[code], code))
+
+
+def macro_figures(measures, decoder_mw):
+    duration = MACRO_WINDOW[1] - MACRO_WINDOW[0]
+    pout_mw = fundamental_mw(measures["fund_i"], measures["fund_q"], duration)
+    supply_mw = 1e3 * (measures["vdd_w"] + measures["vref_w"]) + decoder_mw
+    return {"pout_mw": pout_mw, "pout_dbm": dbm(pout_mw), "supply_mw": supply_mw,
+            "se_pct": efficiency_pct(pout_mw, supply_mw)}
+
+
+def decoder_mw(measures, vdd):
+    for name in ("en0_v", "en15_v", "en30_v"):
+        if measures[name] < vdd / 2:
+            raise TrimError(f"decoder did not load code 31 ({name} = {measures[name]:.3g} V)")
+    if measures["decoder_w"] <= 0:
+        raise TrimError(f"decoder power is {measures['decoder_w']} W")
+    return 1e3 * measures["decoder_w"]
+
+
+# DECKS
+MACRO_MEASURES = {name: MACRO_WINDOW for name in ("fund_i", "fund_q", "vdd_w", "vref_w")}
+BREAKDOWN_MEASURES = {name: MACRO_WINDOW for name in ("lo_buffer_w", "slice_array_w", "bias_w")}
+DECODER_MEASURES = {"decoder_w": DECODER_WINDOW, "en0_v": None, "en15_v": None, "en30_v": None}
+
+
+def settings(code, fbb, lo_dbm):
+    bits = [f"code{i}={(code >> i) & 1}" for i in range(5)] + [f"fbb{i}={(fbb >> i) & 1}" for i in range(4)]
+    return f".param lo_dbm={lo_dbm}\n.param " + " ".join(bits)
+
+
+def write_deck(folder, name, template, fields):
+    text = (TEMPLATES / template).read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.search(r"@[A-Z]+@", text)
+    if left:
+        raise TrimError(f"{template}: {left.group()} was not filled")
+    path = folder / f"{name}.spice"
+    path.write_text(text)
+    return path
+
+
+def simulate(deck, windows):
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
+                              stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    text = log.read_text()
+    if done.returncode != 0:
+        raise TrimError(f"{deck.name}: ngspice exited with {done.returncode}")
+    try:
+        return parse_measures(text, windows)
+    except TrimError as error:
+        raise TrimError(f"{deck.name}: {error}") from None
+
+
+class Bench:
+    def __init__(self, environment):
+        try:
+            self.folder = Path(environment["SIGNOFF_DIR"])
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            common = {"HEADER": environment["SIGNOFF_HEADER"], "NETLIST": environment["SIGNOFF_NETLIST"],
+                      "ROOT": ROOT}
+        except (KeyError, ValueError) as error:
+            raise TrimError(f"signoff environment incomplete: {error}") from None
+        self.lo_dbm = float(environment.get("SIGNOFF_LO_DBM", "0"))
+        self.common = common
+        self.pool = ThreadPoolExecutor(PROCESSES)
+
+    def start(self, name, template, windows, conditions="", code=FULL_CODE, fbb=0):
+        fields = dict(self.common, CONDITIONS=conditions, SETTINGS=settings(code, fbb, self.lo_dbm))
+        window = MACRO_WINDOW if template != "decoder.spice" else DECODER_WINDOW
+        end = window[1] + (0.05e-9 if template != "decoder.spice" else 1e-9)
+        fields |= {"START": f"{window[0]:.6e}", "STOP": f"{window[1]:.6e}", "END": f"{end:.6e}"}
+        deck = write_deck(self.folder, name, template, fields)
+        return self.pool.submit(simulate, deck, windows)
+
+    def run(self):
+        # SWEEP AT 27 C AND 1.4 V
+        sweep_decoder = self.start("sweep_decoder", "decoder.spice", DECODER_MEASURES, SWEEP_CONDITIONS)
+        corner_decoder = self.start("decoder", "decoder.spice", DECODER_MEASURES)
+        sweep = {fbb: self.start(f"sweep_fbb{fbb:02d}", "macro.spice", MACRO_MEASURES, SWEEP_CONDITIONS, fbb=fbb)
+                 for fbb in FBB_CODES}
+        untrimmed = self.start("code0_full", "macro.spice", MACRO_MEASURES, fbb=0)
+
+        sweep_decoder_mw = decoder_mw(sweep_decoder.result(), SWEEP_VDD)
+        swept = {fbb: macro_figures(job.result(), sweep_decoder_mw) for fbb, job in sweep.items()}
+        trim = best_code({fbb: result["se_pct"] for fbb, result in swept.items()})
+
+        # TRIMMED CODE AT THE CORNER
+        peak = self.start("trimmed_full", "macro.spice", MACRO_MEASURES, fbb=trim)
+        half = self.start("trimmed_code16", "macro.spice", MACRO_MEASURES, code=HALF_CODE, fbb=trim)
+        blocks = self.start("breakdown", "breakdown.spice", BREAKDOWN_MEASURES, fbb=trim)
+
+        corner_decoder_mw = decoder_mw(corner_decoder.result(), self.vdd)
+        peak = macro_figures(peak.result(), corner_decoder_mw)
+        untrimmed = macro_figures(untrimmed.result(), corner_decoder_mw)
+        half = macro_figures(half.result(), corner_decoder_mw)
+        blocks = blocks.result()
+        self.pool.shutdown()
+
+        self.write_table(swept, trim)
+        figures = {
+            "trim_code": trim,
+            "pout_dbm": peak["pout_dbm"],
+            "supply_mw": peak["supply_mw"],
+            "se_peak_pct": peak["se_pct"],
+            "se_code0_pct": untrimmed["se_pct"],
+            "se_gain_pct": peak["se_pct"] - untrimmed["se_pct"],
+            "pout_code0_dbm": untrimmed["pout_dbm"],
+            "se_code16_pct": half["se_pct"],
+            "pout_code16_dbm": half["pout_dbm"],
+            "decoder_mw": corner_decoder_mw,
+            "lo_buffer_mw": 1e3 * blocks["lo_buffer_w"],
+            "slice_array_mw": 1e3 * blocks["slice_array_w"],
+            "bias_mw": 1e3 * blocks["bias_w"],
+        }
+        figures |= {f"se_fbb{fbb:02d}_pct": result["se_pct"] for fbb, result in swept.items()}
+        return figures
+
+    def write_table(self, swept, trim):
+        with open(self.folder / "trim_sweep.csv", "w", newline="") as handle:
+            table = csv.writer(handle)
+            table.writerow(["fbb_code", "pout_dbm", "supply_mw", "se_pct", "trimmed"])
+            for fbb, result in sorted(swept.items()):
+                table.writerow([fbb, f"{result['pout_dbm']:.3f}", f"{result['supply_mw']:.4f}",
+                                f"{result['se_pct']:.3f}", int(fbb == trim)])
+
+
+def main():
+    try:
+        bench = Bench(os.environ)
+        try:
+            figures = bench.run()
+        finally:
+            bench.pool.shutdown(cancel_futures=True)
+    except (TrimError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

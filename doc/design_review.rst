@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirement and the plan alone. Each finding below carries its failing case, its severity, what was done about it and the run that covers it. A finding whose bench does not exist yet is marked open, and its row stands on the pending list.
+
+The second table holds the cases of a later reading of the plan, which was done without simulation.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - Well op-amp input range at 1.4 V. At ss and -40 C the PMOS pair's tail leaves saturation with inputs above about 0.15 V, which a unity follower at 0.4 V or n-well inputs at vdd/6 exceed.
+     - serious
+     - The p-well buffer is a gain-4 stage fed with vdac/4; the n-well network runs at a noise gain of 12 with both inputs at vdd/12.
+     - Rows pm_pwell, pm_nwell, settle_pwell and settle_nwell at the slow corner and 1.4 V. The stability bench prints each tail's source-drain voltage at code 15.
+   * - 2
+     - Trim gain without margin. With Ropt of 150 ohms the switches were a small share of the loss and the trim gained 0.9 to 1.1 points at the slow corner.
+     - serious
+     - Ropt of 100 ohms, switches at about 0.3 Ropt at the typical corner.
+     - Row trim_gain (trim bench, slow corner).
+   * - 3
+     - Model agreement missed by about 0.9 dB at the slow corner on the extracted array, from the rf_out parasitic, slow bottom-plate edges and the on-resistance taken at the wrong current.
+     - serious
+     - The model reads the rf_out capacitance from the netlist under test and takes the bottom-plate fundamental and the full-code on-resistance from block runs. Dummy top plates go to vss (done in the capacitor array).
+     - Row model_agreement. Open: the model is not built yet.
+   * - 4
+     - The n-well buffer cannot source its network current at code 1 and 1.8 V, where vnw sits 27 mV below vdd and its class-A PMOS load is in triode.
+     - serious
+     - Rf of at least 300 kohm and a load sized to source twice the network current at 27 mV of headroom with the slow corner's bias.
+     - Rows pm_nwell and settle_nwell at 1.4 and 1.8 V at every corner (code 1 and the step from 15 to 1).
+   * - 5
+     - N-well settling at its limit on the step from code 0 to 15 at the fast corner, with one shared Miller capacitor.
+     - serious
+     - The Miller capacitor is a parameter of the op-amp, and each buffer sets its own for a crossover near 1 MHz.
+     - Rows settle_pwell and settle_nwell, step 0 to 15 included.
+   * - 6
+     - Buffer offsets never simulated. The n-well pair's offset times the noise gain of 12 can exceed one DAC step and drive vnw into vdd at code 1.
+     - serious
+     - Input devices of at least 70 um2, five mismatch samples on the n-well rows, and the settle bench prints each well's static error.
+     - Rows pm_nwell_mismatch and settle_nwell_mismatch.
+   * - 7
+     - The weakest LO never simulated. At -6 dBm and the slow corner the self-biased inverter switches only on the crests.
+     - serious
+     - The LO level is the bench parameter lo_dbm, and start-up is judged at -6 dBm.
+     - Row lo_startup at lo_dbm = -6 at every corner.
+   * - 8
+     - CPU budget understated. lo_startup needs about 540 LO periods, and faults rerun their rows at every corner.
+     - minor
+     - The budget counts them. Faults aim at the short benches, and lo_startup ends at 220 ns with only the NAND inputs as load.
+     - The CI duration of each landing.
+   * - 9
+     - Decoder power missed by the trim window, which holds one 20 MHz clock edge or none.
+     - minor
+     - The decoder's average over whole clock periods comes from its own run at the same corner.
+     - The trim bench prints decoder_mw.
+   * - 10
+     - The claim that the centre-out order cancels LO skew was wrong. A centre-fed line gives a symmetric skew and about 1 degree of AM-PM.
+     - minor
+     - The plan states the effect, and the model carries each slice's delay.
+     - Row ampm. Open: the model is not built yet.
+   * - 11
+     - LO buffer over budget at the slow corner with slice LO inputs the size of a nand2_1.
+     - minor
+     - Each slice's LO input is at most 1.5 fF, and the standing current is budgeted.
+     - The trim bench's power breakdown by block (lo_buffer_mw).
+   * - 12
+     - N-well ripple of about 8 mV peak to peak on 10 pF from the switching PMOS drains.
+     - minor
+     - 20 pF on vnw returned to vdd.
+     - The carrier bench prints vpw_ripple_mv and vnw_ripple_mv.
+   * - 13
+     - No configuration could judge the drawn array (rejected).
+     - none
+     - Kind models simulates the extracted netlist once the array has its layout key, and the array's kind-analog configuration comes with the layout.
+     - Nothing to cover.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - The start-up and settling rows pass when the well bias never starts. A dead beta-multiplier's final current is leakage, so the time to within 5% of it is short, and wells that never moved settle at once to a wrong value.
+     - serious
+     - The startup bench prints the final bias current and the settle bench each well's static error. Rows of the project's own configuration hold the current within a band of its design value and each error within one DAC step in nominal runs.
+     - Rows bias_current and pwell_error, nwell_error of signoff/scpa.toml.

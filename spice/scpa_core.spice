@@ -1,0 +1,16 @@
+* SCPA macro without its decoder, wiring only
+
+.subckt scpa_core vdd vss lo_in rf_out en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14
++ en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 fbb0 fbb1 fbb2 fbb3 vref
+* AMPLITUDE PATH
+xlo lo_in lo vdd vss lo_buffer
+xarr lo en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
++ en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30
++ rf_out vdd vss vpw vnw slice_array
+
+* BODY BIAS
+xdac vref fbb0 fbb1 fbb2 fbb3 vdac fbb_on vdd vss fbb_dac
+xbias fbb_on vbp vdd vss well_bias
+xbufp vdac vpw vbp fbb_on vdd vss well_buffer_p
+xbufn vpw vnw vbp fbb_on vdd vss well_buffer_n
+.ends scpa_core

@@ -1,0 +1,28 @@
+.subckt well_buffer_p vdac vpw vbp fbb_on vdd vss
+* INPUT DIVIDER
+* 100 kohm units throughout, so both quarter ratios match
+xdiv1 vdac div1 vss sky130_fd_pr__res_high_po w=0.35 l=106
+xdiv2 div1 div2 vss sky130_fd_pr__res_high_po w=0.35 l=106
+xdiv3 div2 div3 vss sky130_fd_pr__res_high_po w=0.35 l=106
+xdiv4 div3 div4 vss sky130_fd_pr__res_high_po w=0.35 l=106
+xdiv5 div4 div5 vss sky130_fd_pr__res_high_po w=0.35 l=106
+xdiv6 div5 quarter vss sky130_fd_pr__res_high_po w=0.35 l=106
+xdiv7 quarter div7 vss sky130_fd_pr__res_high_po w=0.35 l=106
+xdiv8 div7 vss vss sky130_fd_pr__res_high_po w=0.35 l=106
+
+* FEEDBACK
+* 300 kohm over 100 kohm, a gain of 4 and 1 uA from vpw at code 15
+xfb1 vpw fb1 vss sky130_fd_pr__res_high_po w=0.35 l=106
+xfb2 fb1 fb2 vss sky130_fd_pr__res_high_po w=0.35 l=106
+xfb3 fb2 fb vss sky130_fd_pr__res_high_po w=0.35 l=106
+xfb4 fb vss vss sky130_fd_pr__res_high_po w=0.35 l=106
+xlead vpw fb sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ phase lead against the capacitance on fb
+
+* AMPLIFIER
+xamp quarter fb vpw vbp fbb_on vdd vss well_opamp miller_side=15
+
+* RAIL SWITCH
+xinvp fbb_off fbb_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xinvn fbb_off fbb_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xrail vpw fbb_off vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 300 ohm against the well ripple
+.ends well_buffer_p
