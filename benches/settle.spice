@@ -1,7 +1,4 @@
 Well buffer settling after fbb code steps 1 to 15, 15 to 1 and 0 to 15
-* The output network's loss resistors use pi, which ngspice's parameter
-* expressions do not define.
-.param pi=3.141592653589793
 
 .include ../spice/slice_array.spice
 .include ../spice/well_buffer_p.spice
@@ -29,8 +26,8 @@ xdrive_en vbench 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 xdac vref fbb0 fbb1 fbb2 fbb3 vdac fbb_on vdd 0 fbb_dac
 vbias_meter vdd bias_supply 0
 xbias fbb_on vbp bias_supply 0 well_bias
-xbuffer_p vdac vpw vbp fbb_on vdd 0 well_buffer_p
-xbuffer_n vpw vnw vbp fbb_on vdd 0 well_buffer_n
+xbuffer_p vdac vpw vpw vbp fbb_on vdd 0 well_buffer_p
+xbuffer_n vpw vnw vnw vbp fbb_on vdd 0 well_buffer_n
 
 * WELL LOAD
 * LO stopped and held low behind its 50 ohm source, every slice enabled

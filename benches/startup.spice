@@ -1,7 +1,4 @@
 Well bias start-up after supply ramps of 1 us and 100 us, fbb code 15
-* The output network's loss resistors use pi, which ngspice's parameter
-* expressions do not define.
-.param pi=3.141592653589793
 .param ramp=1u
 
 .include ../spice/slice_array.spice
@@ -28,8 +25,8 @@ xdrive_en vbench 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 xdac vref fbb0 fbb1 fbb2 fbb3 vdac fbb_on vdd 0 fbb_dac
 vbias_meter vdd bias_supply 0
 xbias fbb_on vbp bias_supply 0 well_bias
-xbuffer_p vdac vpw vbp fbb_on vdd 0 well_buffer_p
-xbuffer_n vpw vnw vbp fbb_on vdd 0 well_buffer_n
+xbuffer_p vdac vpw vpw vbp fbb_on vdd 0 well_buffer_p
+xbuffer_n vpw vnw vnw vbp fbb_on vdd 0 well_buffer_n
 
 * WELL LOAD
 * LO stopped and held low behind its 50 ohm source, every slice enabled

@@ -113,10 +113,14 @@ def best_code(efficiencies):
     return min(efficiencies, key=lambda code: (-efficiencies[code], code))
 
 
+def mean_mw(joules, window):
+    return 1e3 * joules / (window[1] - window[0])
+
+
 def macro_figures(measures, decoder_mw):
     duration = MACRO_WINDOW[1] - MACRO_WINDOW[0]
     pout_mw = fundamental_mw(measures["fund_i"], measures["fund_q"], duration)
-    supply_mw = 1e3 * (measures["vdd_w"] + measures["vref_w"]) + decoder_mw
+    supply_mw = mean_mw(measures["vdd_j"] + measures["vref_j"], MACRO_WINDOW) + decoder_mw
     return {"pout_mw": pout_mw, "pout_dbm": dbm(pout_mw), "supply_mw": supply_mw,
             "se_pct": efficiency_pct(pout_mw, supply_mw)}
 
@@ -125,15 +129,56 @@ def decoder_mw(measures, vdd):
     for name in ("en0_v", "en15_v", "en30_v"):
         if measures[name] < vdd / 2:
             raise TrimError(f"decoder did not load code 31 ({name} = {measures[name]:.3g} V)")
-    if measures["decoder_w"] <= 0:
-        raise TrimError(f"decoder power is {measures['decoder_w']} W")
-    return 1e3 * measures["decoder_w"]
+    if measures["decoder_j"] <= 0:
+        raise TrimError(f"decoder energy is {measures['decoder_j']} J")
+    return mean_mw(measures["decoder_j"], DECODER_WINDOW)
+
+
+# SPLIT CORE
+SUPPLY_GROUPS = {"lo_buffer": "vdd_lo", "slice_array": "vdd_array", "fbb_dac": "vdd_bias",
+                 "well_bias": "vdd_bias", "well_buffer_p": "vdd_bias", "well_buffer_n": "vdd_bias"}
+SPLIT_PORTS = ["vdd_lo", "vdd_array", "vdd_bias"]
+
+
+def split_core(text):
+    """scpa_core as scpa_core_split, whose blocks take vdd from the port of their group."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split(" $ ")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+
+    out, inside = [], False
+    for line in lines:
+        fields = line.split()
+        key = fields[0].lower()
+        if key == ".subckt" and fields[1] == "scpa_core":
+            if fields.count("vdd") != 1:
+                raise TrimError("scpa_core has no single vdd port")
+            index = fields.index("vdd")
+            out.append(" ".join([".subckt", "scpa_core_split"] + fields[2:index] + SPLIT_PORTS + fields[index + 1:]))
+            inside = True
+        elif key == ".ends" and inside:
+            out.append(".ends scpa_core_split")
+            inside = False
+        elif inside and "vdd" in fields[1:]:
+            cell = [field for field in fields if "=" not in field][-1]
+            if key[0] != "x" or cell not in SUPPLY_GROUPS:
+                raise TrimError(f"scpa_core: {fields[0]} on vdd belongs to no supply group")
+            out.append(" ".join(SUPPLY_GROUPS[cell] if field == "vdd" else field for field in fields))
+        elif inside:
+            out.append(line)
+    if not out or inside:
+        raise TrimError("scpa_core: no complete .subckt scpa_core")
+    return "\n".join(out) + "\n"
 
 
 # DECKS
-MACRO_MEASURES = {name: MACRO_WINDOW for name in ("fund_i", "fund_q", "vdd_w", "vref_w")}
-BREAKDOWN_MEASURES = {name: MACRO_WINDOW for name in ("lo_buffer_w", "slice_array_w", "bias_w")}
-DECODER_MEASURES = {"decoder_w": DECODER_WINDOW, "en0_v": None, "en15_v": None, "en30_v": None}
+MACRO_MEASURES = {name: MACRO_WINDOW for name in ("fund_i", "fund_q", "vdd_j", "vref_j")}
+BREAKDOWN_MEASURES = {name: MACRO_WINDOW for name in ("lo_buffer_j", "slice_array_j", "bias_j")}
+DECODER_MEASURES = {"decoder_j": DECODER_WINDOW, "en0_v": None, "en15_v": None, "en30_v": None}
 
 
 def settings(code, fbb, lo_dbm):
@@ -177,7 +222,9 @@ class Bench:
         except (KeyError, ValueError) as error:
             raise TrimError(f"signoff environment incomplete: {error}") from None
         self.lo_dbm = float(environment.get("SIGNOFF_LO_DBM", "0"))
-        self.common = common
+        core = self.folder / "scpa_core_split.spice"
+        core.write_text(split_core((ROOT / "spice" / "scpa_core.spice").read_text()))
+        self.common = common | {"SPLIT_CORE": core}
         self.pool = ThreadPoolExecutor(PROCESSES)
 
     def start(self, name, template, windows, conditions="", code=FULL_CODE, fbb=0):
@@ -224,9 +271,9 @@ class Bench:
             "se_code16_pct": half["se_pct"],
             "pout_code16_dbm": half["pout_dbm"],
             "decoder_mw": corner_decoder_mw,
-            "lo_buffer_mw": 1e3 * blocks["lo_buffer_w"],
-            "slice_array_mw": 1e3 * blocks["slice_array_w"],
-            "bias_mw": 1e3 * blocks["bias_w"],
+            "lo_buffer_mw": mean_mw(blocks["lo_buffer_j"], MACRO_WINDOW),
+            "slice_array_mw": mean_mw(blocks["slice_array_j"], MACRO_WINDOW),
+            "bias_mw": mean_mw(blocks["bias_j"], MACRO_WINDOW),
         }
         figures |= {f"se_fbb{fbb:02d}_pct": result["se_pct"] for fbb, result in swept.items()}
         return figures

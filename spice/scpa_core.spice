@@ -11,6 +11,6 @@ xarr lo en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 * BODY BIAS
 xdac vref fbb0 fbb1 fbb2 fbb3 vdac fbb_on vdd vss fbb_dac
 xbias fbb_on vbp vdd vss well_bias
-xbufp vdac vpw vbp fbb_on vdd vss well_buffer_p
-xbufn vpw vnw vbp fbb_on vdd vss well_buffer_n
+xbufp vdac vpw vpw vbp fbb_on vdd vss well_buffer_p $ sense wire taps the far end of the array and carries no load current
+xbufn vpw vnw vnw vbp fbb_on vdd vss well_buffer_n $ sense wire taps the far end of the array and carries no load current
 .ends scpa_core

@@ -1,4 +1,4 @@
-.subckt well_buffer_n vpw vnw vbp fbb_on vdd vss
+.subckt well_buffer_n vpw vnw vnw_sense vbp fbb_on vdd vss
 * REFERENCE DIVIDER
 * 100 kohm units throughout, 11 over 1 from vdd for an input at vdd/12
 xref1 vdd ref1 vss sky130_fd_pr__res_high_po w=0.35 l=106
@@ -15,7 +15,9 @@ xref11 ref10 ref vss sky130_fd_pr__res_high_po w=0.35 l=106
 xref12 ref vss vss sky130_fd_pr__res_high_po w=0.35 l=106
 
 * DIFFERENCE NETWORK
-* Ri = Rf = 1 Mohm and Rg = 100 kohm, a noise gain of 12 and 1.6 uA at most from vnw
+* Ri = Rf = 1 Mohm and Rg = 100 kohm, a noise gain of 12 and 1.6 uA at most from the well.
+* Rf and its lead capacitor read the well through vnw_sense alone, so the voltage
+* drop of the load current in the well strap stays inside the loop.
 xin1 vpw in1 vss sky130_fd_pr__res_high_po w=0.35 l=106
 xin2 in1 in2 vss sky130_fd_pr__res_high_po w=0.35 l=106
 xin3 in2 in3 vss sky130_fd_pr__res_high_po w=0.35 l=106
@@ -26,7 +28,7 @@ xin7 in6 in7 vss sky130_fd_pr__res_high_po w=0.35 l=106
 xin8 in7 in8 vss sky130_fd_pr__res_high_po w=0.35 l=106
 xin9 in8 in9 vss sky130_fd_pr__res_high_po w=0.35 l=106
 xin10 in9 fb vss sky130_fd_pr__res_high_po w=0.35 l=106
-xfb1 vnw fb1 vss sky130_fd_pr__res_high_po w=0.35 l=106
+xfb1 vnw_sense fb1 vss sky130_fd_pr__res_high_po w=0.35 l=106
 xfb2 fb1 fb2 vss sky130_fd_pr__res_high_po w=0.35 l=106
 xfb3 fb2 fb3 vss sky130_fd_pr__res_high_po w=0.35 l=106
 xfb4 fb3 fb4 vss sky130_fd_pr__res_high_po w=0.35 l=106
@@ -37,7 +39,7 @@ xfb8 fb7 fb8 vss sky130_fd_pr__res_high_po w=0.35 l=106
 xfb9 fb8 fb9 vss sky130_fd_pr__res_high_po w=0.35 l=106
 xfb10 fb9 fb vss sky130_fd_pr__res_high_po w=0.35 l=106
 xground fb vss vss sky130_fd_pr__res_high_po w=0.35 l=106
-xlead vnw fb sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ phase lead against the capacitance on fb
+xlead vnw_sense fb sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ phase lead against the capacitance on fb
 xlead_in vpw fb sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ equal to the lead, so vnw follows vpw without a pole
 
 * AMPLIFIER

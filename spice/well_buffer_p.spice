@@ -1,4 +1,4 @@
-.subckt well_buffer_p vdac vpw vbp fbb_on vdd vss
+.subckt well_buffer_p vdac vpw vpw_sense vbp fbb_on vdd vss
 * INPUT DIVIDER
 * 100 kohm units throughout, so both quarter ratios match
 xdiv1 vdac div1 vss sky130_fd_pr__res_high_po w=0.35 l=106
@@ -11,12 +11,14 @@ xdiv7 quarter div7 vss sky130_fd_pr__res_high_po w=0.35 l=106
 xdiv8 div7 vss vss sky130_fd_pr__res_high_po w=0.35 l=106
 
 * FEEDBACK
-* 300 kohm over 100 kohm, a gain of 4 and 1 uA from vpw at code 15
-xfb1 vpw fb1 vss sky130_fd_pr__res_high_po w=0.35 l=106
+* 300 kohm over 100 kohm, a gain of 4 and 1 uA from the well at code 15.
+* The divider and its lead capacitor read the well through vpw_sense alone, so the
+* voltage drop of the load current in the well strap stays inside the loop.
+xfb1 vpw_sense fb1 vss sky130_fd_pr__res_high_po w=0.35 l=106
 xfb2 fb1 fb2 vss sky130_fd_pr__res_high_po w=0.35 l=106
 xfb3 fb2 fb vss sky130_fd_pr__res_high_po w=0.35 l=106
 xfb4 fb vss vss sky130_fd_pr__res_high_po w=0.35 l=106
-xlead vpw fb sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ phase lead against the capacitance on fb
+xlead vpw_sense fb sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ phase lead against the capacitance on fb
 
 * AMPLIFIER
 xamp quarter fb vpw vbp fbb_on vdd vss well_opamp miller_side=15

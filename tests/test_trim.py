@@ -44,7 +44,7 @@ def test_power_of_wrong_sign_fails():
 
 
 def test_decoder_power():
-    measures = {"decoder_w": 1.2e-5, "en0_v": 1.79, "en15_v": 1.8, "en30_v": 1.8}
+    measures = {"decoder_j": 1.2e-5 * 150e-9, "en0_v": 1.79, "en15_v": 1.8, "en30_v": 1.8}
     assert trim.decoder_mw(measures, 1.8) == pytest.approx(0.012)
     with pytest.raises(trim.TrimError):
         trim.decoder_mw(dict(measures, en15_v=0.02), 1.8)
@@ -72,12 +72,12 @@ def test_best_code_of_nothing_fails():
 
 # BROKEN LOGS
 BROKEN = {
-    "missing measure": ("vref_w              =  5.000000e-06 from=  6.147541e-09 to=  9.426230e-09\n", ""),
-    "not a number": ("=  1.600000e-02", "=  failed"),
-    "nan": ("=  1.600000e-02", "=  nan"),
-    "twice": ("vref_w ", "vdd_w               =  1.6e-02 from=  6.147541e-09 to=  9.426230e-09\nvref_w "),
-    "window past the run": ("vdd_w               =  1.600000e-02 from=  6.147541e-09 to=  9.426230e-09",
-                            "vdd_w               =  0.000000e+00 from=  6.147541e-09 to=  5.100000e-09"),
+    "missing measure": ("vref_j              =  1.639344e-14 from=  6.147541e-09 to=  9.426230e-09\n", ""),
+    "not a number": ("=  5.245902e-11", "=  failed"),
+    "nan": ("=  5.245902e-11", "=  nan"),
+    "twice": ("vref_j ", "vdd_j               =  5.2e-11 from=  6.147541e-09 to=  9.426230e-09\nvref_j "),
+    "window past the run": ("vdd_j               =  5.245902e-11 from=  6.147541e-09 to=  9.426230e-09",
+                            "vdd_j               =  0.000000e+00 from=  6.147541e-09 to=  5.100000e-09"),
     "no window": ("=  5.737705e-10 from=  6.147541e-09 to=  9.426230e-09", "=  5.737705e-10"),
     "error line": ("No. of Data Rows", "Error: no such vector load_q\nNo. of Data Rows"),
     "aborted": ("No. of Data Rows", "doAnalyses: TRAN:  Timestep too small\nNo. of Data Rows"),
@@ -146,3 +146,33 @@ def test_bench_without_signoff_environment_fails(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert not re.search(r"^\w+ = ", done.stdout, re.M)
+
+
+# CORE ON SPLIT SUPPLIES
+CORE = (CASES / "core_wiring.spice").read_text()
+
+
+def test_split_core():
+    lines = trim.split_core(CORE).splitlines()
+    assert lines == [
+        ".subckt scpa_core_split vdd_lo vdd_array vdd_bias vss lo_in rf_out en0 en1 fbb0 vref",
+        "xlo lo_in lo vdd_lo vss lo_buffer",
+        "xarr lo en0 en1 rf_out vdd_array vss vpw vnw slice_array",
+        "Cwire lo vss 60f",
+        "xdac vref fbb0 vdac fbb_on vdd_bias vss fbb_dac",
+        "xbufn vpw vnw vnw vbp fbb_on vdd_bias vss well_buffer_n miller=2p",
+        ".ends scpa_core_split",
+    ]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("xdac vref fbb0 vdac fbb_on vdd vss fbb_dac", "xamp vref fbb0 vdac fbb_on vdd vss lo_amplifier"),
+    ("Cwire lo vss 60f", "Cwire lo vdd 60f"),
+    (".subckt scpa_core vdd vss", ".subckt scpa_core vcc vss"),
+    (".ends scpa_core", ""),
+    (CORE, ""),
+])
+def test_split_core_refuses_what_it_cannot_place(old, new):
+    assert old in CORE
+    with pytest.raises(trim.TrimError):
+        trim.split_core(CORE.replace(old, new))

@@ -5,7 +5,7 @@
 .include "@ROOT@/spice/slice_array.spice"
 .include "@ROOT@/build/spice/scpa_decoder.spice"
 .include "@ROOT@/benches/output_network.spice"
-.option num_threads=1
+.option num_threads=1 klu
 
 * SUPPLIES
 * The decoder has a source of its own, and the drivers and the loads run from the bench supply.
@@ -43,8 +43,8 @@ Xnet rf_out load 0 output_network
 .control
 set num_threads=1
 run
-let pdec = -v(vdec)*i(vdec)
-meas tran decoder_w avg pdec from=@START@ to=@STOP@
+let p_dec = -v(vdec)*i(vdec)
+meas tran decoder_j integ p_dec from=@START@ to=@STOP@
 meas tran en0_v find v(en0) at=@STOP@
 meas tran en15_v find v(en15) at=@STOP@
 meas tran en30_v find v(en30) at=@STOP@

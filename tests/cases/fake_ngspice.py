@@ -25,12 +25,12 @@ amplitude = 0.7 if code == 31 else 0.35
 values = {
     "fund_i": amplitude / 2 * window,
     "fund_q": 0.0,
-    "vdd_w": 0.016 + 0.0002 * abs(fbb - 11),
-    "vref_w": 5e-6,
-    "lo_buffer_w": 1.2e-3,
-    "slice_array_w": 9.5e-3,
-    "bias_w": 1.5e-4,
-    "decoder_w": 1e-5,
+    "vdd_j": 0.016 + 0.0002 * abs(fbb - 11),
+    "vref_j": 5e-6,
+    "lo_buffer_j": 1.2e-3,
+    "slice_array_j": 9.5e-3,
+    "bias_j": 1.5e-4,
+    "decoder_j": 1e-5,
     "en0_v": 1.8,
     "en15_v": 1.8,
     "en30_v": 1.8,
@@ -38,8 +38,14 @@ values = {
 if os.environ.get("FAKE_GARBLE") and os.environ["FAKE_GARBLE"] in deck_path:
     values["fund_i"] = float("nan")
 
+# Energies are given above as mean powers in watts and scaled by the window here.
 print("Note: No compatibility mode selected!")
 for name, rest in re.findall(r"^meas tran (\w+) \w+ \S+ (.*)$", deck, re.M):
     span = re.search(r"from=(\S+) to=(\S+)", rest)
-    text = f" from=  {float(span[1]):.6e} to=  {float(span[2]):.6e}" if span else ""
-    print(f"{name:<20}=  {values[name]:.6e}{text}")
+    value = values[name]
+    text = ""
+    if span:
+        start, stop = float(span[1]), float(span[2])
+        text = f" from=  {start:.6e} to=  {stop:.6e}"
+        value *= (stop - start) if name.endswith("_j") else 1
+    print(f"{name:<20}=  {value:.6e}{text}")
