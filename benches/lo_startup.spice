@@ -29,7 +29,7 @@ Xnetwork rf_out load 0 output_network
 .control
 set num_threads=1
 save v(lo) v(logic)
-tran 2p 220n 0 2p
+tran 10p 220n
 
 * FULL SWING PER LO PERIOD
 * A period counts as ready when the line passes below 10% and above 90% of the final supply.
@@ -56,9 +56,14 @@ if last_miss = periods - 1
 end
 print ready_ns
 
-* DUTY CYCLE OVER THE LAST 8 PERIODS
-let window_start = (periods - 8)*period
-let window_stop = periods*period
-let line_high = 100*(v(lo) gt 0.5*v(logic)[0])
-meas tran lo_duty_pct avg line_high from=$&window_start to=$&window_stop
+* DUTY CYCLE OF THE LAST PERIOD
+let mid_level = 0.5*v(logic)[0]
+meas tran last_rise when v(lo)=$&mid_level rise=last
+meas tran last_fall when v(lo)=$&mid_level fall=last
+let high_time = last_fall - last_rise
+if high_time < 0
+  let high_time = high_time + period
+end
+let lo_duty_pct = 100*high_time/period
+print lo_duty_pct
 .endc

@@ -1,11 +1,14 @@
 * Off-core series inductor, L-match and 50 ohm load, every L and C with Q = 15 at the LO
 
-.subckt output_network rf_out load vss ls=14.7n cm=0.65p lm=3.3n f0=2.44e9 q=15
-* series resonance with the array
+.subckt output_network rf_out load vss ls=13.8n cm=0.61p lm=2.91n f0=2.44e9 q=15
+* Retuned from 14.7 nH, 0.65 pF and 3.3 nH so that the array sees 100 ohms with the loss of Ls
+* in series and resonates with its 310 fF including the rf_out bus.
+
+* SERIES RESONANCE WITH THE ARRAY
 Lser rf_out s1 {ls}
 Rser s1 match {6.283185307*f0*ls/q}
 
-* L-match, 50 ohms up to Ropt = 100 ohms
+* L-MATCH TO ROPT
 Cmat match c1 {cm}
 Rcm c1 vss {1/(6.283185307*f0*cm*q)}
 Lmat match m1 {lm}

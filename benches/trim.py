@@ -37,8 +37,9 @@ DECODER_WINDOW = (CLOCK_PERIOD, 4 * CLOCK_PERIOD)
 
 MEASURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)(.*)$")
 WINDOW_WORDS = re.compile(r"from=\s*(\S+)\s+to=\s*(\S+)")
-FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|singular matrix"
-                     r"|no such vector|could not find a valid modelname|unknown subckt",
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small"
+                     r"|singular matrix|no such vector|could not find a valid modelname|unknown subckt"
+                     r"|^undefined parameter|unable to open|^too (few|many) parameters",
                      re.IGNORECASE | re.MULTILINE)
 
 
@@ -228,15 +229,14 @@ class Bench:
         self.pool = ThreadPoolExecutor(PROCESSES)
 
     def start(self, name, template, windows, conditions="", code=FULL_CODE, fbb=0):
-        fields = dict(self.common, CONDITIONS=conditions, SETTINGS=settings(code, fbb, self.lo_dbm))
-        window = MACRO_WINDOW if template != "decoder.spice" else DECODER_WINDOW
-        end = window[1] + (0.05e-9 if template != "decoder.spice" else 1e-9)
-        fields |= {"START": f"{window[0]:.6e}", "STOP": f"{window[1]:.6e}", "END": f"{end:.6e}"}
+        start, stop = next(window for window in windows.values() if window)
+        fields = dict(self.common, CONDITIONS=conditions, SETTINGS=settings(code, fbb, self.lo_dbm),
+                      START=f"{start:.6e}", STOP=f"{stop:.6e}", END=f"{stop + 0.02 * (stop - start):.6e}")
         deck = write_deck(self.folder, name, template, fields)
         return self.pool.submit(simulate, deck, windows)
 
     def run(self):
-        # SWEEP AT 27 C AND 1.4 V
+        # SWEEP AT 27 C AND 1.4 V, AND RUNS NEEDING NO TRIM
         sweep_decoder = self.start("sweep_decoder", "decoder.spice", DECODER_MEASURES, SWEEP_CONDITIONS)
         corner_decoder = self.start("decoder", "decoder.spice", DECODER_MEASURES)
         sweep = {fbb: self.start(f"sweep_fbb{fbb:02d}", "macro.spice", MACRO_MEASURES, SWEEP_CONDITIONS, fbb=fbb)

@@ -81,6 +81,7 @@ BROKEN = {
     "no window": ("=  5.737705e-10 from=  6.147541e-09 to=  9.426230e-09", "=  5.737705e-10"),
     "error line": ("No. of Data Rows", "Error: no such vector load_q\nNo. of Data Rows"),
     "aborted": ("No. of Data Rows", "doAnalyses: TRAN:  Timestep too small\nNo. of Data Rows"),
+    "undefined parameter": ("No. of Data Rows", "Undefined parameter [lo_dbm]\nNo. of Data Rows"),
     "empty": (MACRO_LOG, ""),
 }
 
