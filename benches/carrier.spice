@@ -43,7 +43,8 @@ Xdut vdd 0 lo_in rf_out code0 code1 code2 code3 code4 clk rst_n fbb0 fbb1 fbb2 f
 Xnet rf_out load 0 output_network
 
 * The window starts 10 LO periods after the enables rise and holds 8 whole periods.
-.tran 2p 9.05n 0 2p
+.option klu
+.tran 5p 9.05n 0 5p
 .save v(load) v(vdd) v(vsup) i(vsup) v(vref_src) i(vref) v(xdut.xcore.vpw) v(xdut.xcore.vnw) v(xdut.xcore.lo)
 
 .control

@@ -178,7 +178,7 @@ def split_core(text):
 
 # DECKS
 MACRO_MEASURES = {name: MACRO_WINDOW for name in ("fund_i", "fund_q", "vdd_j", "vref_j")}
-BREAKDOWN_MEASURES = {name: MACRO_WINDOW for name in ("lo_buffer_j", "slice_array_j", "bias_j")}
+BREAKDOWN_MEASURES = {name: MACRO_WINDOW for name in ("lo_buffer_j", "slice_array_j", "bias_j", "decoder_window_j")}
 DECODER_MEASURES = {"decoder_j": DECODER_WINDOW, "en0_v": None, "en15_v": None, "en30_v": None}
 
 
@@ -274,6 +274,7 @@ class Bench:
             "lo_buffer_mw": mean_mw(blocks["lo_buffer_j"], MACRO_WINDOW),
             "slice_array_mw": mean_mw(blocks["slice_array_j"], MACRO_WINDOW),
             "bias_mw": mean_mw(blocks["bias_j"], MACRO_WINDOW),
+            "decoder_window_mw": mean_mw(blocks["decoder_window_j"], MACRO_WINDOW),
         }
         figures |= {f"se_fbb{fbb:02d}_pct": result["se_pct"] for fbb, result in swept.items()}
         return figures
@@ -298,7 +299,7 @@ def main():
         print(f"trim: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
 
 

@@ -1,10 +1,34 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the macro, with its cause and the fix that was made.
+Each entry is a design failure met while building the macro, with its cause and the fix that was made. Figures come from schematic runs of the bench named in the entry.
+
+Slices and LO path
+------------------
+
+- At the slow corner the NAND output of a slice took over 150 ps to rise with a 0.42 um LO PMOS, and the slice stuck. The PMOS was widened to 0.7 um, which keeps the LO input at 1.44 fF, and the driver ratios were retuned. The slice duty cycle is 50.6% at slow and 50.5% at tt.
+- The planned LO buffer, a CMOS inverter biased at its own trip point by a feedback resistor, had no gain at ss, 1.4 V and -40 C. The supply is then below the sum of the two thresholds (about 1.8 V), so the trip point lies deep in subthreshold. The first stage became an NMOS stage with an always-on PMOS load, biased through the 54 kohm resistor from the LO line.
+- A taper of 3 to 4 in the LO chain failed at the slow corner, where a stage loaded by more than about twice its own size stops swinging rail to rail at 2.44 GHz. The chain has six stages at a taper of 1.5.
+- The output network as first drawn (14.7 nH, 0.65 pF, 3.3 nH) presented about 110 ohms to the array once the loss of the series inductor was counted. It was retuned to 13.8 nH, 0.61 pF and 2.91 nH, so the array sees 100 ohms and resonates with its 310 fF.
+
+Body-bias path
+--------------
+
+- The bias started slowly from code 0 (2 to 3.6 us). The start-up device injected into the NMOS diode and let go once vbn rose, while vbp and its 2.5 pF of gates stayed near vdd. It now pulls vbp to vss directly.
+- After a 1 us supply ramp at the slow corner and 1.4 V the bias took 4.5 us to start. The ramp coupled vbn up to 0.6 V through the wide PMOS, so the sense gate read the core as running. A 1 pF MIM on vbn brought the start to 0.5 us.
+- The code-1 loops were slow (p-well step from 15 to 1 in 1.5 us), because the output device sits in triode at 27 mV of headroom and the output stage's gain falls to about 1. A weak-inversion drive device with a small gate (W = 30 um, L = 0.25 um), a 75 kohm nulling resistor and smaller Miller capacitors fixed it.
+- A lead capacitor across Rf alone put a pole in the path from vpw to vnw and left a 0.45 us tail on vnw. An equal capacitor across Ri removed it.
+- The n-well overshot by 20 mV on the step from 15 to 1 at the slow corner, since the first stage wound down while the output slewed. The tail went from 2 units to 1 and the load from 8 units to 9.
+- A mirror of L = 16 um pushed the input pair into triode at fast and 1.4 V, and a W = 120 um pair cost settling time for little offset. Both were reverted.
+- The first stability bench rebuilt both loops from the op-amp with copies of the networks, since no probe could be placed inside a buffer. A planted fault in a buffer would not have moved its phase margin. Each buffer now senses its well through a port of its own (vpw_sense, vnw_sense), tied to the well at the far end of the array in the core, and the bench breaks the loop there by Tian's method on the real cells. The figures agree with the old bench within 0.1 degree.
 
 Simulation set-up
 -----------------
 
-- The output network's series resistors did not evaluate, because ``pi`` is not a parameter in the compatibility mode that the kit's models select. The network now writes 2 pi as a number.
-- A carrier run of the whole circuit took over ten minutes. About 70 s went into subcircuit and parameter expansion of the kit's device models, half of it for the decoder's standard cells, and each time point cost about 36 ms. The core of the macro is now a subcircuit of its own (scpa_core), so the trim runs, whose enables are static, simulate it without the decoder, and the carrier runs with a 2 ps maximum step.
+- The output network's series resistors did not evaluate, because ``pi`` is not a parameter in the compatibility mode that the kit's models select. The network writes 2 pi as a number.
+- A carrier run of the whole circuit took over ten minutes. About 70 s went into subcircuit and parameter expansion of the kit's device models, half of it for the decoder's standard cells, and each time point cost about 36 ms. The core of the macro is a subcircuit of its own (scpa_core), so runs whose enables are static simulate it without the decoder, and the whole-circuit runs take a 5 ps maximum step with the KLU solver, which keeps the fundamental within 0.01 dB of a 1 ps run and brings a run to about 1.5 minutes.
+
+Open
+----
+
+- The n-well static error under mismatch spreads from -43 to +38 mV at tt over five samples, beyond one DAC step. About 1.2 mV of pair and mirror offset is multiplied by the noise gain of 12. In one sample vnw sits 4.6 mV below vdd at code 1, the output load is in deep triode, the loop gain never reaches 0 dB, and the phase margin can't be measured. A pair of 400 um2 with a 2/16 mirror halved the spread (sigma from 14.3 to 7.6 mV in a 30-seed run) but cut the nominal phase margin to 53 and 47 degrees at tt, and was reverted. This is the first recorded attempt on row pm_nwell_mismatch.

@@ -126,6 +126,7 @@ def test_bench_known_answer(tmp_path):
     assert figures["pout_code16_dbm"] == pytest.approx(0.881, abs=1e-3)
     assert figures["decoder_mw"] == pytest.approx(0.01, abs=1e-4)
     assert figures["slice_array_mw"] == pytest.approx(9.5, abs=1e-3)
+    assert figures["decoder_window_mw"] == pytest.approx(4e-4, rel=1e-3)
     assert figures["se_fbb11_pct"] > figures["se_fbb10_pct"] > figures["se_fbb00_pct"]
     with open(work / "trim_sweep.csv") as handle:
         rows = list(csv.DictReader(handle))

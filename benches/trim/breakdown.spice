@@ -67,7 +67,7 @@ Xnet rf_out load 0 output_network
 
 * A 5 ps step keeps the fundamental within 0.01 dB of a 1 ps run, and KLU halves the run time.
 .tran 5p @END@
-.save v(vdd_lo) i(vsup_lo) v(vdd_array) i(vsup_array) v(vdd_bias) i(vsup_bias) v(vref) i(vref)
+.save v(vdd_lo) i(vsup_lo) v(vdd_array) i(vsup_array) v(vdd_bias) i(vsup_bias) v(vdd_dec) i(vsup_dec) v(vref) i(vref)
 
 .control
 set num_threads=1
@@ -78,8 +78,10 @@ run
 let p_lo = -v(vdd_lo)*i(vsup_lo)
 let p_array = -v(vdd_array)*i(vsup_array)
 let p_bias = -v(vdd_bias)*i(vsup_bias) - v(vref)*i(vref)
+let p_dec = -v(vdd_dec)*i(vsup_dec)
 meas tran lo_buffer_j integ p_lo from=@START@ to=@STOP@
 meas tran slice_array_j integ p_array from=@START@ to=@STOP@
 meas tran bias_j integ p_bias from=@START@ to=@STOP@
+meas tran decoder_window_j integ p_dec from=@START@ to=@STOP@
 .endc
 .end

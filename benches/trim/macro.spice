@@ -68,7 +68,8 @@ meas tran fund_i integ load_i from=@START@ to=@STOP@
 meas tran fund_q integ load_q from=@START@ to=@STOP@
 
 * SUPPLY POWER
-* The decoder leaks in this window too and is counted again in its own run, which is under a microwatt.
+* The decoder leaks in this window too and is counted again in its own run. The breakdown prints
+* that leakage as decoder_window_mw, which is under a microwatt.
 let p_vdd = -v(vdd)*i(vsup)
 let p_vref = -v(vref)*i(vref)
 meas tran vdd_j integ p_vdd from=@START@ to=@STOP@

@@ -31,6 +31,7 @@ values = {
     "slice_array_j": 9.5e-3,
     "bias_j": 1.5e-4,
     "decoder_j": 1e-5,
+    "decoder_window_j": 4e-7,
     "en0_v": 1.8,
     "en15_v": 1.8,
     "en30_v": 1.8,
