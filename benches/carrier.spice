@@ -62,8 +62,8 @@ let pout_dbm = 10*log10(pout_mw)
 
 * SUPPLY POWER
 let psup = -v(vsup)*i(vsup) - v(vref_src)*i(vref)
-meas tran psup_w avg psup from=5.737705e-9 to=9.016393e-9
-let supply_mw = 1e3*psup_w
+meas tran psup_j integ psup from=5.737705e-9 to=9.016393e-9
+let supply_mw = 1e3*psup_j/(8/2.44e9)
 let se_pct = 100*pout_mw/supply_mw
 
 * WELL RIPPLE
