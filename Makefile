@@ -42,7 +42,8 @@ check: build test
 trim: build
 	@mkdir -p runs/trim
 	for corner in $(CORNERS); do \
-	  signoff sim signoff/scpa.toml trim --corner $$corner | tee runs/trim/$$corner.log || exit 1; \
+	  signoff sim signoff/scpa.toml trim --corner $$corner --samples 0 | tee runs/trim/$$corner.log; \
+	  cp build/signoff/scpa.sim.trim/spec/trim/$$corner/trim_sweep.csv runs/trim/$$corner.csv || exit 1; \
 	done
 
 clean:

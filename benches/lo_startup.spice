@@ -1,4 +1,4 @@
-LO buffer start-up from a supply ramp into the 31 slice inputs
+LO buffer start-up from a supply ramp into the 31 enabled slices
 .include ../spice/slice_array.spice
 .include ../benches/output_network.spice
 .param lo_dbm=0
@@ -15,8 +15,9 @@ Vlogic logic 0 {vdd}
 Vlo lo_source 0 sin(0 {sqrt(8*50*1e-3*pwr(10,lo_dbm/10))} 2.44e9)
 Rlo lo_source lo_in 50
 
-* ENABLES HELD LOW
-Venable enable_source 0 pwl(0 0 220n 0)
+* ENABLES HELD HIGH
+* Every slice is enabled, so each LO input carries its full Miller load.
+Venable enable_source 0 {vdd}
 Xenable enable_source 0 0 logic logic en sky130_fd_sc_hd__buf_2
 
 * DEVICE UNDER TEST
@@ -29,41 +30,64 @@ Xnetwork rf_out load 0 output_network
 .control
 set num_threads=1
 save v(lo) v(logic)
-tran 10p 220n
+tran 5p 220n 0 10p
+linearize v(lo) v(logic)
 
-* FULL SWING PER LO PERIOD
-* A period counts as ready when the line passes below 10% and above 90% of the final supply.
-* The last period that misses sets ready_ns; a miss in the final period reports 1000 ns.
+* RISING CROSSINGS OF MID-SUPPLY
 let period = 1/2.44e9
 let periods = floor(220e-9/period)
-let high_level = 0.9*v(logic)[0]
-let low_level = 0.1*v(logic)[0]
+let step = time[1] - time[0]
+let full = v(logic)[0]
+let above = v(lo) gt 0.5*full
+let points = length(above)
+let rising = (above[1,points-1] - above[0,points-2]) gt 0.5
+let marked = rising*vector(points - 1)
+let last_rise = vecmax(marked)
+
+* WINDOWS CENTRED ON THE FINAL PHASE
+* Each window is one LO period centred on the phase of the last rising crossing, so a line
+* that follows the LO crosses once near the centre of every window.
+let phase = (last_rise + 1)*step - floor((last_rise + 1)*step/period)*period
+let offset = phase - period/2
+if offset < 0
+  let offset = offset + period
+end
+
+* LOCK AND FULL SWING PER PERIOD
+* A window counts as ready with exactly one rising crossing within an eighth of a period of its
+* centre and a swing below 10% and above 90% of the final supply. A stuck or free-running line
+* misses in the last window and reports 1000 ns.
 let last_miss = -1
 let k = 0
-while k < periods
-  let start = k*period
-  let stop = (k + 1)*period
-  meas tran line_top max v(lo) from=$&start to=$&stop
-  meas tran line_bottom min v(lo) from=$&start to=$&stop
-  if (line_top < high_level) | (line_bottom > low_level)
+while k < periods - 1
+  let start = k*period + offset
+  let first_mark = ceil(start/step) - 1
+  let last_mark = ceil((start + period)/step) - 2
+  let marks = last_mark - first_mark + 1
+  let count = mean(rising[$&first_mark,$&last_mark])*marks
+  let crossing = (mean(marked[$&first_mark,$&last_mark])*marks + 1)*step
+  let line_top = vecmax(v(lo)[$&first_mark,$&last_mark])
+  let line_bottom = vecmin(v(lo)[$&first_mark,$&last_mark])
+  if abs(count - 1) > 0.5
+    let last_miss = k
+  else
+    if abs(crossing - start - period/2) > period/8
+      let last_miss = k
+    end
+  end
+  if (line_top < 0.9*full) | (line_bottom > 0.1*full)
     let last_miss = k
   end
   let k = k + 1
 end
-let ready_ns = (last_miss + 1)*period*1e9
-if last_miss = periods - 1
+let ready_ns = ((last_miss + 1)*period + offset)*1e9
+if last_miss = periods - 2
   let ready_ns = 1000
 end
 print ready_ns
 
-* DUTY CYCLE OF THE LAST PERIOD
-let mid_level = 0.5*v(logic)[0]
-meas tran last_rise when v(lo)=$&mid_level rise=last
-meas tran last_fall when v(lo)=$&mid_level fall=last
-let high_time = last_fall - last_rise
-if high_time < 0
-  let high_time = high_time + period
-end
-let lo_duty_pct = 100*high_time/period
+* DUTY CYCLE OVER THE LAST 8 PERIODS
+let tail = points - 1 - floor(8*period/step)
+let lo_duty_pct = 100*mean(above[$&tail,$&points-1])
 print lo_duty_pct
 .endc

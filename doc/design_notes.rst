@@ -32,3 +32,4 @@ Open
 ----
 
 - The n-well static error under mismatch spreads from -43 to +38 mV at tt over five samples, beyond one DAC step. About 1.2 mV of pair and mirror offset is multiplied by the noise gain of 12. In one sample vnw sits 4.6 mV below vdd at code 1, the output load is in deep triode, the loop gain never reaches 0 dB, and the phase margin can't be measured. A pair of 400 um2 with a 2/16 mirror halved the spread (sigma from 14.3 to 7.6 mV in a 30-seed run) but cut the nominal phase margin to 53 and 47 degrees at tt, and was reverted. This is the first recorded attempt on row pm_nwell_mismatch.
+- The second attempt gave the n-well op-amp a first stage of twice the current (2.1 uA more), a 200/2 pair, a 6/12 mirror, lead capacitors of 15 x 15 um and its network at w = 1.41 um. Every stability sample then gave a value, the five-sample n-well error fell to -16.9 to +5.4 mV and a 30-seed sigma to 7.5 mV, and the phase margin stayed at 67 degrees or more. The n-well settled in 2.02 us at the slow corner and 1.8 V, though, over the 2 us limit, for every lead and Miller capacitor tried from 14 to 17 um. A larger Miller capacitor slows the code-1 loop and a smaller one lets the step from 15 to 1 ring. The change was reverted. The p-well buffer's own offset (sigma 4.4 mV) passes straight into vnw and is the largest single share, so a larger p-well pair is the next step.
