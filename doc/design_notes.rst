@@ -20,6 +20,12 @@ Body-bias path
 - A lead capacitor across Rf alone put a pole in the path from vpw to vnw and left a 0.45 us tail on vnw. An equal capacitor across Ri removed it.
 - The n-well overshot by 20 mV on the step from 15 to 1 at the slow corner, since the first stage wound down while the output slewed. The tail went from 2 units to 1 and the load from 8 units to 9.
 - A mirror of L = 16 um pushed the input pair into triode at fast and 1.4 V, and a W = 120 um pair cost settling time for little offset. Both were reverted.
+- Under mismatch the n-well static error spread from -43 to +38 mV at tt over five samples, beyond one DAC step, because about 1.2 mV of pair and mirror offset is multiplied by the noise gain of 12. In one sample vnw sat 4.6 mV below vdd at code 1, the output load was in deep triode, the loop gain never reached 0 dB and the phase margin could not be measured, so row pm_nwell_mismatch failed. Three attempts were recorded.
+
+  1. A 400 um2 pair with a 2/16 mirror and resistors at w = 0.69 um halved the spread (sigma from 14.3 to 7.6 mV in a 30-seed run) but cut the nominal phase margin to 53 and 47 degrees at tt. Reverted.
+  2. The n-well op-amp alone got a first stage of twice the current, a 200/2 pair, a 6/12 mirror, lead capacitors of 15 x 15 um and its network at w = 1.41 um. Every sample then gave a phase margin, but the n-well settled in 2.02 us at the slow corner and 1.8 V for every lead and Miller capacitor tried. Reverted.
+  3. The same n-well op-amp, with the p-well op-amp also at two tail units and a 400 um2 pair. The step from 15 to 1 was the hazard: a fast p-well drops vpw within 0.3 us, while vnw can rise only as fast as its load current allows, overshoots by 15 to 25 mV and recovers slowly (3.2 us). The p-well Miller capacitor went to 25 x 25 um so that vpw falls about as fast as before. The n-well settles in 1.80 us at worst, the five-sample phase margin is 68.4 to 69.5 degrees, the five-sample n-well error is -10.8 to +3.2 mV, and a 30-seed sigma is 7.1 mV. Kept. Each buffer now draws about 22 uA against its 20 uA budget.
+
 - The first stability bench rebuilt both loops from the op-amp with copies of the networks, since no probe could be placed inside a buffer. A planted fault in a buffer would not have moved its phase margin. Each buffer now senses its well through a port of its own (vpw_sense, vnw_sense), tied to the well at the far end of the array in the core, and the bench breaks the loop there by Tian's method on the real cells. The figures agree with the old bench within 0.1 degree.
 
 Simulation set-up
@@ -28,8 +34,3 @@ Simulation set-up
 - The output network's series resistors did not evaluate, because ``pi`` is not a parameter in the compatibility mode that the kit's models select. The network writes 2 pi as a number.
 - A carrier run of the whole circuit took over ten minutes. About 70 s went into subcircuit and parameter expansion of the kit's device models, half of it for the decoder's standard cells, and each time point cost about 36 ms. The core of the macro is a subcircuit of its own (scpa_core), so runs whose enables are static simulate it without the decoder, and the whole-circuit runs take a 5 ps maximum step with the KLU solver, which keeps the fundamental within 0.01 dB of a 1 ps run and brings a run to about 1.5 minutes.
 
-Open
-----
-
-- The n-well static error under mismatch spreads from -43 to +38 mV at tt over five samples, beyond one DAC step. About 1.2 mV of pair and mirror offset is multiplied by the noise gain of 12. In one sample vnw sits 4.6 mV below vdd at code 1, the output load is in deep triode, the loop gain never reaches 0 dB, and the phase margin can't be measured. A pair of 400 um2 with a 2/16 mirror halved the spread (sigma from 14.3 to 7.6 mV in a 30-seed run) but cut the nominal phase margin to 53 and 47 degrees at tt, and was reverted. This is the first recorded attempt on row pm_nwell_mismatch.
-- The second attempt gave the n-well op-amp a first stage of twice the current (2.1 uA more), a 200/2 pair, a 6/12 mirror, lead capacitors of 15 x 15 um and its network at w = 1.41 um. Every stability sample then gave a value, the five-sample n-well error fell to -16.9 to +5.4 mV and a 30-seed sigma to 7.5 mV, and the phase margin stayed at 67 degrees or more. The n-well settled in 2.02 us at the slow corner and 1.8 V, though, over the 2 us limit, for every lead and Miller capacitor tried from 14 to 17 um. A larger Miller capacitor slows the code-1 loop and a smaller one lets the step from 15 to 1 ring. The change was reverted. The p-well buffer's own offset (sigma 4.4 mV) passes straight into vnw and is the largest single share, so a larger p-well pair is the next step.

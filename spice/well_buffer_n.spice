@@ -1,49 +1,51 @@
 .subckt well_buffer_n vpw vnw vnw_sense vbp fbb_on vdd vss
 * REFERENCE DIVIDER
-* 100 kohm units throughout, 11 over 1 from vdd for an input at vdd/12
-xref1 vdd ref1 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xref2 ref1 ref2 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xref3 ref2 ref3 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xref4 ref3 ref4 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xref5 ref4 ref5 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xref6 ref5 ref6 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xref7 ref6 ref7 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xref8 ref7 ref8 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xref9 ref8 ref9 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xref10 ref9 ref10 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xref11 ref10 ref vss sky130_fd_pr__res_high_po w=0.35 l=106
-xref12 ref vss vss sky130_fd_pr__res_high_po w=0.35 l=106
+* 100 kohm units throughout, 11 over 1 from vdd for an input at vdd/12.
+* Units are 1.41 um wide, since a ratio error reaches vnw at the noise gain of 12.
+xref1 vdd ref1 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xref2 ref1 ref2 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xref3 ref2 ref3 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xref4 ref3 ref4 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xref5 ref4 ref5 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xref6 ref5 ref6 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xref7 ref6 ref7 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xref8 ref7 ref8 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xref9 ref8 ref9 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xref10 ref9 ref10 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xref11 ref10 ref vss sky130_fd_pr__res_high_po w=1.41 l=459
+xref12 ref vss vss sky130_fd_pr__res_high_po w=1.41 l=459
 
 * DIFFERENCE NETWORK
 * Ri = Rf = 1 Mohm and Rg = 100 kohm, a noise gain of 12 and 1.6 uA at most from the well.
 * Rf and its lead capacitor read the well through vnw_sense alone, so the voltage
 * drop of the load current in the well strap stays inside the loop.
-xin1 vpw in1 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xin2 in1 in2 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xin3 in2 in3 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xin4 in3 in4 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xin5 in4 in5 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xin6 in5 in6 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xin7 in6 in7 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xin8 in7 in8 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xin9 in8 in9 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xin10 in9 fb vss sky130_fd_pr__res_high_po w=0.35 l=106
-xfb1 vnw_sense fb1 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xfb2 fb1 fb2 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xfb3 fb2 fb3 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xfb4 fb3 fb4 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xfb5 fb4 fb5 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xfb6 fb5 fb6 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xfb7 fb6 fb7 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xfb8 fb7 fb8 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xfb9 fb8 fb9 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xfb10 fb9 fb vss sky130_fd_pr__res_high_po w=0.35 l=106
-xground fb vss vss sky130_fd_pr__res_high_po w=0.35 l=106
-xlead vnw_sense fb sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ phase lead against the capacitance on fb
-xlead_in vpw fb sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ equal to the lead, so vnw follows vpw without a pole
+xin1 vpw in1 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xin2 in1 in2 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xin3 in2 in3 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xin4 in3 in4 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xin5 in4 in5 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xin6 in5 in6 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xin7 in6 in7 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xin8 in7 in8 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xin9 in8 in9 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xin10 in9 fb vss sky130_fd_pr__res_high_po w=1.41 l=459
+xfb1 vnw_sense fb1 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xfb2 fb1 fb2 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xfb3 fb2 fb3 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xfb4 fb3 fb4 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xfb5 fb4 fb5 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xfb6 fb5 fb6 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xfb7 fb6 fb7 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xfb8 fb7 fb8 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xfb9 fb8 fb9 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xfb10 fb9 fb vss sky130_fd_pr__res_high_po w=1.41 l=459
+xground fb vss vss sky130_fd_pr__res_high_po w=1.41 l=459
+xlead vnw_sense fb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ phase lead against the capacitance on fb
+xlead_in vpw fb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ equal to the lead, so vnw follows vpw without a pole
 
 * AMPLIFIER
-xamp ref fb vnw vbp fbb_on vdd vss well_opamp miller_side=10
+* Pair of two units and two tail units for the offset at a noise gain of 12
+xamp ref fb vnw vbp fbb_on vdd vss well_opamp miller_side=15 pair_units=2 tail_units=2
 
 * RAIL SWITCH
 xrail vnw fbb_on vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 300 ohm against the well ripple

@@ -21,7 +21,11 @@ xfb4 fb vss vss sky130_fd_pr__res_high_po w=0.35 l=106
 xlead vpw_sense fb sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ phase lead against the capacitance on fb
 
 * AMPLIFIER
-xamp quarter fb vpw vbp fbb_on vdd vss well_opamp miller_side=15
+* Pair of two units, which halves the amplifier's share of the vpw error that vnw inherits.
+* The Miller capacitor is kept large so that vpw falls no faster than the n-well buffer
+* can source on a step down to code 1, where that buffer would overshoot and recover
+* slowly with its load in triode.
+xamp quarter fb vpw vbp fbb_on vdd vss well_opamp miller_side=25 pair_units=2 tail_units=2
 
 * RAIL SWITCH
 xinvp fbb_off fbb_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static

@@ -1,16 +1,16 @@
-.subckt well_opamp inp inn out vbp en vdd vss miller_side=20
+.subckt well_opamp inp inn out vbp en vdd vss miller_side=20 pair_units=1 tail_units=1
 * ENABLE
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 
 * FIRST STAGE
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one bias unit, limits windup while the output slews
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w={10*tail_units} l=1 ad={2.9*tail_units} as={2.9*tail_units} pd={20*tail_units+0.58} ps={20*tail_units+0.58} $ bias units set per buffer, few enough to limit windup while the output slews
 * The pair bodies sit on the tail node, because the body effect would cost the
 * input range that the 1.4 V slow corner leaves.
-xinp first_out inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ 100 um2 for about 1 mV offset, weak inversion
-xinn first_diode inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ 100 um2 for about 1 mV offset, weak inversion
-xmir_diode first_diode first_diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching, Vgs low enough for the pair at 1.4 V
-xmir_out first_out first_diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching, Vgs low enough for the pair at 1.4 V
+xinp first_out inp tail tail sky130_fd_pr__pfet_01v8 w={100*pair_units} l={pair_units} ad={29*pair_units} as={29*pair_units} pd={200*pair_units+0.58} ps={200*pair_units+0.58} $ 100 um2 per unit squared, offset about 1 mV over the units, weak inversion
+xinn first_diode inn tail tail sky130_fd_pr__pfet_01v8 w={100*pair_units} l={pair_units} ad={29*pair_units} as={29*pair_units} pd={200*pair_units+0.58} ps={200*pair_units+0.58} $ 100 um2 per unit squared, offset about 1 mV over the units, weak inversion
+xmir_diode first_diode first_diode vss vss sky130_fd_pr__nfet_01v8 w={2+2*pair_units} l={4+4*pair_units} ad={0.58+0.58*pair_units} as={0.58+0.58*pair_units} pd={4.58+4*pair_units} ps={4.58+4*pair_units} $ long for matching, Vgs low enough for the pair at 1.4 V
+xmir_out first_out first_diode vss vss sky130_fd_pr__nfet_01v8 w={2+2*pair_units} l={4+4*pair_units} ad={0.58+0.58*pair_units} as={0.58+0.58*pair_units} pd={4.58+4*pair_units} ps={4.58+4*pair_units} $ long for matching, Vgs low enough for the pair at 1.4 V
 
 * SECOND STAGE
 xdrive out first_out vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ weak inversion and a small gate, some gain left in triode at 27 mV
