@@ -55,13 +55,17 @@ end
 
 * LOCK AND FULL SWING PER PERIOD
 * A window counts as ready with exactly one rising crossing within an eighth of a period of its
-* centre and a swing below 10% and above 90% of the final supply. A stuck or free-running line
-* misses in the last window and reports 1000 ns.
+* centre and a swing below 10% and above 90% of the final supply. A stuck line, or one running at
+* its own frequency, keeps missing windows to the end of the run, and a miss in the last window
+* reports 1000 ns.
 let last_miss = -1
 let k = 0
 while k < periods - 1
   let start = k*period + offset
   let first_mark = ceil(start/step) - 1
+  if first_mark < 0
+    let first_mark = 0
+  end
   let last_mark = ceil((start + period)/step) - 2
   let marks = last_mark - first_mark + 1
   let count = mean(rising[$&first_mark,$&last_mark])*marks
@@ -88,6 +92,6 @@ print ready_ns
 
 * DUTY CYCLE OVER THE LAST 8 PERIODS
 let tail = points - 1 - floor(8*period/step)
-let lo_duty_pct = 100*mean(above[$&tail,$&points-1])
+let lo_duty_pct = 100*mean(above[tail,points-1])
 print lo_duty_pct
 .endc
