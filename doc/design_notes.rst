@@ -7,8 +7,11 @@ Slices and LO path
 ------------------
 
 - At the slow corner the NAND output of a slice took over 150 ps to rise with a 0.42 um LO PMOS, and the slice stuck. The PMOS was widened to 0.7 um, which keeps the LO input at 1.44 fF, and the driver ratios were retuned. The slice duty cycle is 50.6% at slow and 50.5% at tt.
-- The planned LO buffer, a CMOS inverter biased at its own trip point by a feedback resistor, had no gain at ss, 1.4 V and -40 C. The supply is then below the sum of the two thresholds (about 1.8 V), so the trip point lies deep in subthreshold. The first stage became an NMOS stage with an always-on PMOS load, biased through the 54 kohm resistor from the LO line.
-- A taper of 3 to 4 in the LO chain failed at the slow corner, where a stage loaded by more than about twice its own size stops swinging rail to rail at 2.44 GHz. The chain has six stages at a taper of 1.5.
+- The planned LO buffer, a CMOS inverter biased at its own trip point by a feedback resistor, had no gain at ss, 1.4 V and -40 C. The supply is then below the sum of the two thresholds (about 1.8 V), so the trip point lies deep in subthreshold. A taper of 3 to 4 failed there too, since a stage loaded by more than about twice its own size stops swinging rail to rail at 2.44 GHz.
+- The second LO buffer, an NMOS input stage with a bias resistor from the LO line back to its gate, closed a DC loop across seven inversions. It ran free without an LO (rail to rail at tt, 0.56 mW), its loop took 45 to 71 ns to settle, and at the slow corner with the slices enabled it did not drive the array (-49 dBm after 82 ns). The lo_startup bench loaded it with the slices disabled and checked only the swing, so it passed.
+- Several chains were tried for the third buffer. A self-biased inverter after the NMOS stage swung only 0.3 to 1.08 V at slow. A DC-coupled chain drifted in duty from stage to stage until the line stuck, because the PMOS drive is a quarter of the NMOS drive there and the edges take a third of the period. Fully AC-coupled inverters never reached the low rail at slow (20% duty). Gate networks of 100 kohm recovered too slowly when the LO started (79 to 98% duty at 10 ns).
+- The buffer that was kept has an NMOS input stage with a resistor load, biased from its own drain so that its loop encloses only that stage, and four class-B stages whose NMOS and PMOS gates are each AC coupled and biased just at their thresholds from shared reference diodes. Each device swings around its own threshold, so no dead zone is left at the slow corner. The line reaches both rails at every corner at 0 and -6 dBm with a duty cycle of 51 to 52%, and rests quiet without an LO.
+- The lo_startup bench now loads the buffer with the 31 slices enabled, and counts a period as ready only with exactly one rising crossing of vdd/2 near the LO's phase and a full swing, so a stuck or free-running line reads 1000 ns. With the input capacitor removed it read 1000 ns at tt.
 - The output network as first drawn (14.7 nH, 0.65 pF, 3.3 nH) presented about 110 ohms to the array once the loss of the series inductor was counted. It was retuned to 13.8 nH, 0.61 pF and 2.91 nH, so the array sees 100 ohms and resonates with its 310 fF.
 
 Body-bias path
@@ -34,3 +37,14 @@ Simulation set-up
 - The output network's series resistors did not evaluate, because ``pi`` is not a parameter in the compatibility mode that the kit's models select. The network writes 2 pi as a number.
 - A carrier run of the whole circuit took over ten minutes at a 1 ps step. About 70 s went into subcircuit and parameter expansion of the kit's device models, half of it for the decoder's standard cells, and each time point cost about 36 ms. The whole-circuit runs take a 5 ps maximum step with the KLU solver, which keeps the fundamental within 0.01 dB of a 1 ps run and brings a run to about 1.5 minutes.
 
+
+Open
+----
+
+These are not failures of a row, but the first-cut design misses its plan here.
+
+- The LO buffer takes 2.1 mW at tt against a budget of 1.6 mW, and 1.1 mW at the slow corner against 1.0 mW. The line alone is about 105 fF (0.83 mW at tt), and the last stage is sized for the slow corner.
+- The slice NANDs and drivers take 3.6 mW at tt against a budget of 2.9 mW.
+- With an ideal 50% LO line the bottom plate reads 36.5% duty at the slow corner, so the slice itself distorts the duty cycle there.
+- The last LO stage couples about 110 mV peak to peak of ripple onto the shared PMOS bias node at the fast corner. Bias networks of their own for each stage, or larger hold capacitors, are the next step.
+- Each well buffer draws about 22 uA against its budget of 20 uA.
