@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working from the requirement and the plan alone. Each finding below carries its failing case, its severity, what was done about it and the run that covers it. A finding whose bench does not exist yet is marked open, and its row stands on the pending list.
 
-The second table holds the cases of a later reading of the plan, which was done without simulation.
+The second table holds the cases of a later reading of the plan, which was done without simulation. Each was then run on the shortest bench that shows it.
 
 Findings on the plan
 --------------------
@@ -99,4 +99,4 @@ Cases of the second reading
      - The start-up and settling rows pass when the well bias never starts. A dead beta-multiplier's final current is leakage, so the time to within 5% of it is short, and wells that never moved settle at once to a wrong value.
      - serious
      - The startup bench prints the final bias current and the settle bench each well's static error. Rows of the project's own configuration hold the current within a band of its design value and each error within one DAC step in nominal runs.
-     - Rows bias_current and pwell_error, nwell_error of signoff/scpa.toml.
+     - The project's own rows bias_current, pwell_error and nwell_error, at every corner and at 1.4 and 1.8 V. With the start-up device removed, bias_current read 6e-6 uA at slow and the errors -368 and +71 mV at tt, so all three failed.

@@ -34,7 +34,66 @@ Supply inductance and decoupling belong to the SoC and are left out of every ben
 
 ## Results
 
-RESULTS
+All figures below are from schematic simulation (no block is drawn yet), made by the clean-clone CI run of 2026-12-20 (`make check`, which runs `signoff run signoff/scpa.toml`). Corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, high R and C) and fast (ff, 1.8 V, 85 C, low R and C). The LO is 0 dBm available behind 50 ohms unless stated, and the output network is the lumped fixture with Q = 15.
+
+### Output power and efficiency (trim bench, whole circuit)
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Peak output power, trimmed (dBm) | >= -1 | 4.28 | -0.30 | 3.77 |
+| Peak system efficiency, trimmed (%) | >= 15 | 24.2 | 19.8 | 20.6 |
+| Trim gain over code 0 (points) | >= 1, slow only | -0.13 | 1.64 | -0.38 |
+| System efficiency at code 16 (%) | >= 6 | 11.3 | 9.5 | 9.7 |
+| Supply power at full code (mW) | <= 15, tt only | 11.06 | 4.71 | 11.59 |
+| Peak system efficiency, stretch (%) | 28, tt only | 24.2 (not met) | | |
+
+The trim search picked body-bias code 15 at every corner. The code is chosen at 27 C and 1.4 V, so at the fast corner's 85 C and 1.8 V it ends slightly below code 0, which the specification accepts. Power by block at the trimmed code, full code (trim bench):
+
+| Block | tt (mW) | slow (mW) | fast (mW) |
+|---|---|---|---|
+| Slice array (switches, NANDs, drivers) | 8.85 | 3.53 | 9.30 |
+| LO buffer | 2.10 | 1.12 | 2.16 |
+| DAC, well bias and well buffers | 0.093 | 0.051 | 0.118 |
+| Decoder at 20 MHz (own run) | 0.011 | 0.006 | 0.011 |
+
+### Whole circuit with the decoder (carrier bench)
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Output power, code 31 loaded through the decoder, fbb code 15 (dBm) | >= -1 | 4.27 | -0.32 | 3.77 |
+| System efficiency, without the decoder's clock power (%) | | 24.2 | 19.8 | 20.5 |
+| Ripple on vpw / vnw, peak to peak (mV) | | 2.8 / 5.2 | 1.3 / 1.2 | 3.1 / 7.5 |
+
+### Well buffers and start-up
+
+Each entry gives the worst of 1.4 and 1.8 V at that corner.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| P-well buffer phase margin (deg) | >= 55 | 81.7 | 83.3 | 77.3 |
+| N-well buffer phase margin (deg) | >= 55 | 69.5 | 72.2 | 66.8 |
+| P-well settling to 5 mV (us) | <= 2 | 1.10 | 1.23 | 0.89 |
+| N-well settling to 5 mV (us) | <= 2 | 1.69 | 1.80 | 1.44 |
+| N-well phase margin, 5 mismatch samples (deg) | >= 55 | 68.4 to 69.5 | | |
+| N-well settling, 5 mismatch samples (us) | <= 2 | 1.52 to 1.70 | | |
+| P-well static error (mV) | within 26.7 | -1.1 | -0.5 | -2.4 |
+| N-well static error (mV) | within 26.7 | -4.9 | -3.1 | -6.6 |
+| Bias start-up to 5% (us) | <= 2 | 0.0 | 0.46 | 0.0 |
+| Bias current (uA) | 2.58 to 6.02 | 4.1 to 4.3 | 3.0 to 3.1 | 5.2 to 5.5 |
+| LO buffer ready after the supply ramp, -6 dBm (ns) | <= 200 | 39 | 91 | 31 |
+| LO duty cycle at the slices, -6 dBm (%) | 47 to 53 | 52.0 | 51.2 | 51.5 |
+
+A start-up time of 0.0 us means that the bias current was already within 5% of its final value when the supply ramp ended. The static-error, bias-current and duty-cycle rows are the project's own. They catch a bias that never starts or a well parked at a wrong voltage, which the settling and start-up rows alone would pass.
+
+### Not built yet
+
+The real-number model (rows model_agreement and ampm), the logic testbench and reset test, the decoder's OpenROAD flow, the drawn slice array, the planted faults and the datasheet are not built yet. Their rows stand on the pending list, signoff/pending, with their reasons, and `make check` prints it.
+
+### Departures from the plan
+
+- The LO buffer's first stage is an NMOS common-source stage with a resistor load and resistive feedback from its own drain, not a CMOS inverter, and the chain is class B with AC-coupled gates. At ss, 1.4 V and -40 C the two thresholds add to more than the supply, so a CMOS inverter biased at its trip point has no gain. It takes 2.1 mW at tt against a budget of 1.6 mW.
+- The output network is retuned to 13.8 nH, 0.61 pF and 2.91 nH, so the array sees 100 ohms with the loss of the series inductor and resonates with its parasitics.
+- Each well buffer senses its well through a separate port, tied to the well at the far end of the array, which lets the stability bench break the loop on the real cells. Each buffer draws about 22 uA against its budget of 20 uA.
 
 ## Use
 
