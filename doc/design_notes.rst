@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the macro, with its cause and the fix that was made. Figures come from schematic runs of the bench named in the entry.
+Each entry is a design failure met while building the macro, with its cause and the fix that was made. Every figure is from schematic simulation, either a plain ngspice run of the block at the corner named in the entry, made while it was designed, or the signoff bench that the entry names.
 
 Slices and LO path
 ------------------
@@ -13,6 +13,7 @@ Slices and LO path
 - The buffer that was kept has an NMOS input stage with a resistor load, biased from its own drain so that its loop encloses only that stage, and four class-B stages whose NMOS and PMOS gates are each AC coupled and biased just at their thresholds from shared reference diodes. Each device swings around its own threshold, so no dead zone is left at the slow corner. The line reaches both rails at every corner at 0 and -6 dBm with a duty cycle of 51 to 52%, and rests quiet without an LO.
 - The lo_startup bench now loads the buffer with the 31 slices enabled, and counts a period as ready only with exactly one rising crossing of vdd/2 near the LO's phase and a full swing, so a stuck or free-running line reads 1000 ns. With the input capacitor removed it read 1000 ns at tt.
 - The output network as first drawn (14.7 nH, 0.65 pF, 3.3 nH) presented about 110 ohms to the array once the loss of the series inductor was counted. It was retuned to 13.8 nH, 0.61 pF and 2.91 nH, so the array sees 100 ohms and resonates with its 310 fF.
+- The recorded trim sweep at the slow corner's models, 27 C and 1.4 V reads -9.8 to -10.4 dBm and 3.0 to 3.4% system efficiency at every body-bias code (runs/trim/slow.csv), while the slow corner itself (-40 C) gives -0.3 dBm and 19.8%. A plain ngspice run of code 15 at ss, 27 C and 1.4 V, held for 68 LO periods, shows the LO line still toggling between 0.15 and 1.38 V with both wells and the enables correct, but the fundamental at 2.44 GHz into the load falls to about -54 dBm while the supply still draws 1.7 mW. The line no longer follows the LO, which fits the low-frequency oscillation of the shared bias nodes seen with the input capacitor removed. The same run at -40 C falls from -0.3 dBm in the benches' window to about -4 dBm after 60 periods. The windows of the carrier and trim benches, 10 LO periods after the enables, do not see the decay. This is not fixed yet. The trim at the slow corner therefore chose its code from a broken sweep (code 15, the same code that the working corners choose), and the LO buffer needs bias networks of its own for each stage and a long-run check in lo_startup with the slices enabled at 27 C.
 
 Body-bias path
 --------------
@@ -36,7 +37,6 @@ Simulation set-up
 
 - The output network's series resistors did not evaluate, because ``pi`` is not a parameter in the compatibility mode that the kit's models select. The network writes 2 pi as a number.
 - A carrier run of the whole circuit took over ten minutes at a 1 ps step. About 70 s went into subcircuit and parameter expansion of the kit's device models, half of it for the decoder's standard cells, and each time point cost about 36 ms. The whole-circuit runs take a 5 ps maximum step with the KLU solver, which keeps the fundamental within 0.01 dB of a 1 ps run and brings a run to about 1.5 minutes.
-
 
 Open
 ----

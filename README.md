@@ -85,6 +85,10 @@ Each entry gives the worst of 1.4 and 1.8 V at that corner.
 
 A start-up time of 0.0 us means that the bias current was already within 5% of its final value when the supply ramp ended. The static-error, bias-current and duty-cycle rows are the project's own. They catch a bias that never starts or a well parked at a wrong voltage, which the settling and start-up rows alone would pass.
 
+### Known problem
+
+At the slow corner's models but 27 C and 1.4 V, inside the specified range, the LO line stops following the LO after a few tens of LO periods, and the output falls to about -54 dBm (plain ngspice run, schematic). The recorded trim sweep at those conditions reads 3% system efficiency at every body-bias code (runs/trim/slow.csv). The benches measure 10 LO periods after the enables rise and do not see it. The item stands on the pending list, and the design notes describe it under Slices and LO path.
+
 ### Not built yet
 
 The real-number model (rows model_agreement and ampm), the logic testbench and reset test, the decoder's OpenROAD flow, the drawn slice array, the planted faults and the datasheet are not built yet. Their rows stand on the pending list, signoff/pending, with their reasons, and `make check` prints it.
