@@ -99,4 +99,4 @@ Cases of the second reading
      - The start-up and settling rows pass when the well bias never starts. A dead beta-multiplier's final current is leakage, so the time to within 5% of it is short, and wells that never moved settle at once to a wrong value.
      - serious
      - The startup bench prints the final bias current and the settle bench each well's static error. Rows of the project's own configuration hold the current within a band of its design value and each error within one DAC step in nominal runs.
-     - The project's own rows bias_current, pwell_error and nwell_error, at every corner and at 1.4 and 1.8 V. With the start-up device removed, bias_current read 6e-6 uA at slow and the errors -368 and +71 mV at tt, so all three failed.
+     - The project's own rows bias_current, pwell_error and nwell_error, at every corner and at 1.4 and 1.8 V. With the start-up device removed in a scratch copy (signoff sim of the startup and settle benches, schematic), bias_current read 6e-6 uA at slow and the errors -368 and +71 mV at tt, so all three failed.
