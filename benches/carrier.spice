@@ -3,6 +3,7 @@
 .param lo_amp={sqrt(0.4*pwr(10, lo_dbm/10))}
 
 .include ../spice/slice_array.spice
+.include ../spice/slice_array_loaded.spice
 .include ../spice/well_buffer_p.spice
 .include ../spice/well_buffer_n.spice
 .include ../build/spice/scpa_decoder.spice

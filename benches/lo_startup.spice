@@ -1,5 +1,6 @@
 LO buffer start-up from a supply ramp into the 31 enabled slices
 .include ../spice/slice_array.spice
+.include ../spice/slice_array_loaded.spice
 .include ../benches/output_network.spice
 .param lo_dbm=0
 * The output network writes its losses with pi, which ngspice's hsa mode leaves undefined.
@@ -24,7 +25,7 @@ Xenable enable_source 0 0 logic logic en sky130_fd_sc_hd__buf_2
 * Wells sit on their rails, as at body-bias code 0.
 Xbuffer lo_in lo vdd 0 lo_buffer
 Xarray lo en en en en en en en en en en en en en en en en en en en en en en en en en en en en en en en
-+ rf_out vdd 0 0 vdd slice_array
++ rf_out vdd 0 0 vdd slice_array_loaded
 Xnetwork rf_out load 0 output_network
 
 .control

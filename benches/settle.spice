@@ -1,6 +1,7 @@
 Well buffer settling after fbb code steps 1 to 15, 15 to 1 and 0 to 15
 
 .include ../spice/slice_array.spice
+.include ../spice/slice_array_loaded.spice
 .include ../spice/well_buffer_p.spice
 .include ../spice/well_buffer_n.spice
 .include output_network.spice
@@ -34,7 +35,7 @@ xbuffer_n vpw vnw vnw vbp fbb_on vdd 0 well_buffer_n
 vlo lo_source 0 0
 rlo lo_source lo 50
 xarray lo en en en en en en en en en en en en en en en en en en en en en en en en en en en en en en en
-+ rf_out vdd 0 vpw vnw slice_array
++ rf_out vdd 0 vpw vnw slice_array_loaded
 xnetwork rf_out load 0 output_network
 
 .tran 2n 18.5u 0 20n

@@ -2,6 +2,7 @@ Well buffer loop gain into the slice array wells, fbb codes 1 and 15
 .param upper=0 inject_pv=0 inject_pi=0 inject_nv=0 inject_ni=0
 
 .include ../spice/slice_array.spice
+.include ../spice/slice_array_loaded.spice
 .include ../spice/well_buffer_p.spice
 .include ../spice/well_buffer_n.spice
 .include output_network.spice
@@ -43,7 +44,7 @@ inwell_probe 0 nwell_sense dc 0 ac {inject_ni}
 vlo lo_source 0 0
 rlo lo_source lo 50
 xarray lo en en en en en en en en en en en en en en en en en en en en en en en en en en en en en en en
-+ rf_out vdd 0 vpw vnw slice_array
++ rf_out vdd 0 vpw vnw slice_array_loaded
 xnetwork rf_out load 0 output_network
 
 .control

@@ -2,6 +2,7 @@ Well bias start-up after supply ramps of 1 us and 100 us, fbb code 15
 .param ramp=1u
 
 .include ../spice/slice_array.spice
+.include ../spice/slice_array_loaded.spice
 .include ../spice/well_buffer_p.spice
 .include ../spice/well_buffer_n.spice
 .include output_network.spice
@@ -33,7 +34,7 @@ xbuffer_n vpw vnw vnw vbp fbb_on vdd 0 well_buffer_n
 vlo lo_source 0 0
 rlo lo_source lo 50
 xarray lo en en en en en en en en en en en en en en en en en en en en en en en en en en en en en en en
-+ rf_out vdd 0 vpw vnw slice_array
++ rf_out vdd 0 vpw vnw slice_array_loaded
 xnetwork rf_out load 0 output_network
 
 .save v(vdd) v(vpw) v(vnw) i(vbias_meter)

@@ -136,7 +136,7 @@ def decoder_mw(measures, vdd):
 
 
 # SPLIT CORE
-SUPPLY_GROUPS = {"lo_buffer": "vdd_lo", "slice_array": "vdd_array", "fbb_dac": "vdd_bias",
+SUPPLY_GROUPS = {"lo_buffer": "vdd_lo", "slice_array_loaded": "vdd_array", "fbb_dac": "vdd_bias",
                  "well_bias": "vdd_bias", "well_buffer_p": "vdd_bias", "well_buffer_n": "vdd_bias"}
 SPLIT_PORTS = ["vdd_lo", "vdd_array", "vdd_bias"]
 

@@ -40,39 +40,4 @@ Xunit27 rf_out b27 sky130_fd_pr__cap_mim_m3_1 W=2.0 L=2.0
 Xunit28 rf_out b28 sky130_fd_pr__cap_mim_m3_1 W=2.0 L=2.0
 Xunit29 rf_out b29 sky130_fd_pr__cap_mim_m3_1 W=2.0 L=2.0
 Xunit30 rf_out b30 sky130_fd_pr__cap_mim_m3_1 W=2.0 L=2.0
-
-* BOTTOM-PLATE LOADS
-* The MIM model has no bottom-plate parasitic, so each plate gets 1.5 fF to vss: about 0.6 fF
-* from the met3 plate to substrate and 0.9 fF from its feed out of the slice.
-Cbottom0 b0 vss 1.5f
-Cbottom1 b1 vss 1.5f
-Cbottom2 b2 vss 1.5f
-Cbottom3 b3 vss 1.5f
-Cbottom4 b4 vss 1.5f
-Cbottom5 b5 vss 1.5f
-Cbottom6 b6 vss 1.5f
-Cbottom7 b7 vss 1.5f
-Cbottom8 b8 vss 1.5f
-Cbottom9 b9 vss 1.5f
-Cbottom10 b10 vss 1.5f
-Cbottom11 b11 vss 1.5f
-Cbottom12 b12 vss 1.5f
-Cbottom13 b13 vss 1.5f
-Cbottom14 b14 vss 1.5f
-Cbottom15 b15 vss 1.5f
-Cbottom16 b16 vss 1.5f
-Cbottom17 b17 vss 1.5f
-Cbottom18 b18 vss 1.5f
-Cbottom19 b19 vss 1.5f
-Cbottom20 b20 vss 1.5f
-Cbottom21 b21 vss 1.5f
-Cbottom22 b22 vss 1.5f
-Cbottom23 b23 vss 1.5f
-Cbottom24 b24 vss 1.5f
-Cbottom25 b25 vss 1.5f
-Cbottom26 b26 vss 1.5f
-Cbottom27 b27 vss 1.5f
-Cbottom28 b28 vss 1.5f
-Cbottom29 b29 vss 1.5f
-Cbottom30 b30 vss 1.5f
 .ends cap_array

@@ -1,4 +1,4 @@
-* Slice array, 31 slices on the unit capacitors with the well loads
+* Slice array, 31 slices on the unit capacitors and the well decoupling
 
 .subckt slice_array lo en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16
 + en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 rf_out vdd vss vpw vnw
@@ -39,18 +39,6 @@ Xslice30 lo en30 b30 vdd vss vpw vnw slice
 * CAPACITORS
 Xcaps b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25
 + b26 b27 b28 b29 b30 rf_out vss cap_array
-
-* WIRE LOADS
-Clo_wire lo vss 60f $ centre-fed LO line across the 31 slices
-Crf_bus rf_out vss 30f $ met4 top-plate bus and its exit from the centre
-Cpw_wire vpw vss 20f $ p-well tap strap
-Cnw_wire vnw vss 20f $ n-well tap strap
-
-* WELL JUNCTIONS
-* P-well of the switch NMOS row, about 250 x 4 um, to the DNW at vdd (0.2 fF/um2 and 0.1 fF/um at 1.4 V reverse)
-Cpw_dnw vpw vdd 0.25p
-* N-well of the switch PMOS row, about 250 x 8 um, to the substrate
-Cnw_sub vnw vss 0.3p
 
 * WELL DECOUPLING
 * MIM, because each well sits within 0.4 V of its return rail, where a MOS capacitor is in

@@ -159,7 +159,7 @@ def test_split_core():
     assert lines == [
         ".subckt scpa_core_split vdd_lo vdd_array vdd_bias vss lo_in rf_out en0 en1 fbb0 vref",
         "xlo lo_in lo vdd_lo vss lo_buffer",
-        "xarr lo en0 en1 rf_out vdd_array vss vpw vnw slice_array",
+        "xarr lo en0 en1 rf_out vdd_array vss vpw vnw slice_array_loaded",
         "Cwire lo vss 60f",
         "xdac vref fbb0 vdac fbb_on vdd_bias vss fbb_dac",
         "xbufn vpw vnw vnw vbp fbb_on vdd_bias vss well_buffer_n miller=2p",

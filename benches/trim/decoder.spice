@@ -3,6 +3,7 @@
 @CONDITIONS@
 .include "@NETLIST@"
 .include "@ROOT@/spice/slice_array.spice"
+.include "@ROOT@/spice/slice_array_loaded.spice"
 .include "@ROOT@/build/spice/scpa_decoder.spice"
 .include "@ROOT@/benches/output_network.spice"
 .option num_threads=1 klu
@@ -34,7 +35,7 @@ Xdec clk rst_n code0 code1 code2 code3 code4
 * LO held low and wells at their rails, so the slices draw nothing but their enable charge.
 Xload 0 en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30
-+ rf_out vbench 0 0 vbench slice_array
++ rf_out vbench 0 0 vbench slice_array_loaded
 Xnet rf_out load 0 output_network
 
 .tran 0.2n @END@

@@ -3,6 +3,7 @@
 @CONDITIONS@
 .include "@NETLIST@"
 .include "@ROOT@/spice/slice_array.spice"
+.include "@ROOT@/spice/slice_array_loaded.spice"
 .include "@ROOT@/spice/well_buffer_p.spice"
 .include "@ROOT@/spice/well_buffer_n.spice"
 .include "@ROOT@/build/spice/scpa_decoder.spice"

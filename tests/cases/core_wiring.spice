@@ -5,7 +5,7 @@
 * AMPLITUDE PATH
 xlo lo_in lo vdd vss lo_buffer
 xarr lo en0 en1
-+ rf_out vdd vss vpw vnw slice_array
++ rf_out vdd vss vpw vnw slice_array_loaded
 Cwire lo vss 60f $ an estimated load stays where it is
 
 * BODY BIAS

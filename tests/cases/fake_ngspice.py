@@ -8,7 +8,7 @@ import sys
 deck_path = sys.argv[-1]
 deck = open(deck_path).read()
 if os.environ.get("FAKE_FAIL") and os.environ["FAKE_FAIL"] in deck_path:
-    print("Error: unknown subckt: xdut.xarr slice_array")
+    print("Error: unknown subckt: xdut.xarr slice_array_loaded")
     print("ERROR: fatal error in ngspice, exit(1)")
     sys.exit(1)
 
