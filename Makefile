@@ -8,7 +8,7 @@ CORNERS := tt slow fast
 
 export TMPDIR := /tmp
 
-.PHONY: all build decoder test check carrier trim clean
+.PHONY: all build decoder test check carrier trim crossings clean
 
 all: build carrier
 
@@ -41,10 +41,19 @@ check: build test
 # TRIM AT EVERY CORNER, RECORDED
 trim: build
 	@mkdir -p runs/trim
-	for corner in $(CORNERS); do \
-	  signoff sim signoff/scpa.toml trim --corner $$corner --samples 0 | tee runs/trim/$$corner.log; \
+	set -o pipefail; for corner in $(CORNERS); do \
+	  signoff sim signoff/scpa.toml trim --corner $$corner --samples 0 | tee runs/trim/$$corner.log || exit 1; \
 	  cp build/signoff/scpa.sim.trim/spec/trim/$$corner/trim_sweep.csv runs/trim/$$corner.csv || exit 1; \
 	done
+
+# CROSSINGS OF THE RANGES, RECORDED
+# Kept out of CI. A failed row is recorded too, and the target still ends with signoff's status.
+crossings: build
+	@mkdir -p runs/crossings
+	@status=0; signoff run crossings/scpa_crossings.toml > runs/crossings/signoff.log 2>&1 || status=$$?; \
+	tail -n 1 runs/crossings/signoff.log; \
+	cp build/signoff/scpa_crossings/spec/table.md build/signoff/scpa_crossings/spec/values.csv runs/crossings/ || exit 1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@
 .include ../spice/slice_array_loaded.spice
 .include ../spice/well_buffer_p.spice
 .include ../spice/well_buffer_n.spice
+.include ../spice/body_bias.spice
 .include ../build/spice/scpa_decoder.spice
 .include ../spice/scpa_core.spice
 .include ../spice/scpa_top.spice
@@ -43,41 +44,31 @@ Xbf3 one_src 0 0 vbench vbench fbb3 sky130_fd_sc_hd__buf_2
 Xdut vdd 0 lo_in rf_out code0 code1 code2 code3 code4 clk rst_n fbb0 fbb1 fbb2 fbb3 vref scpa_top
 Xnet rf_out load 0 output_network
 
-* The window starts 10 LO periods after the enables rise and holds 8 whole periods.
+* The enables rise at about 1.3 ns, and the steady window opens over 100 LO periods later.
 .option klu
-.tran 5p 9.05n 0 5p
+.tran 5p 46.75n 0 5p
 .save v(load) v(vdd) v(vsup) i(vsup) v(vref_src) i(vref) v(xdut.xcore.vpw) v(xdut.xcore.vnw) v(xdut.xcore.lo)
++ v(xdut.xcore.xarr.xarray.b0) v(xdut.xcore.xarr.xarray.b15)
 
 .control
 set num_threads=1
 run
-
-* FUNDAMENTAL INTO THE LOAD
-let vc = v(load)*cos(2*pi*2.44e9*time)
-let vs = v(load)*sin(2*pi*2.44e9*time)
-meas tran fund_i integ vc from=5.737705e-9 to=9.016393e-9
-meas tran fund_q integ vs from=5.737705e-9 to=9.016393e-9
-let amplitude = 2*sqrt(fund_i^2 + fund_q^2)/(8/2.44e9)
-let pout_mw = 1e3*amplitude^2/100
-let pout_dbm = 10*log10(pout_mw)
-
-* SUPPLY POWER
-let psup = -v(vsup)*i(vsup) - v(vref_src)*i(vref)
-meas tran psup_j integ psup from=5.737705e-9 to=9.016393e-9
-let supply_mw = 1e3*psup_j/(8/2.44e9)
-let se_pct = 100*pout_mw/supply_mw
+let load = v(load)
+let supply_power = -v(vsup)*i(vsup) - v(vref_src)*i(vref)
+let half = v(vdd)[length(v(vdd))-1]/2
+let plate_end = v(xdut.xcore.xarr.xarray.b0)
+let plate_centre = v(xdut.xcore.xarr.xarray.b15)
+.include carrier_measure.inc
 
 * WELL RIPPLE
-meas tran vpw_max max v(xdut.xcore.vpw) from=5.737705e-9 to=9.016393e-9
-meas tran vpw_min min v(xdut.xcore.vpw) from=5.737705e-9 to=9.016393e-9
-meas tran vnw_max max v(xdut.xcore.vnw) from=5.737705e-9 to=9.016393e-9
-meas tran vnw_min min v(xdut.xcore.vnw) from=5.737705e-9 to=9.016393e-9
+meas tran vpw_max max v(xdut.xcore.vpw) from=$&steady_start to=$&steady_stop
+meas tran vpw_min min v(xdut.xcore.vpw) from=$&steady_start to=$&steady_stop
+meas tran vnw_max max v(xdut.xcore.vnw) from=$&steady_start to=$&steady_stop
+meas tran vnw_min min v(xdut.xcore.vnw) from=$&steady_start to=$&steady_stop
 let vpw_ripple_mv = 1e3*(vpw_max - vpw_min)
 let vnw_ripple_mv = 1e3*(vnw_max - vnw_min)
 let vpw_mean_mv = 500*(vpw_max + vpw_min)
 let vnw_drop_mv = 1e3*v(vdd)[length(v(vdd))-1] - 500*(vnw_max + vnw_min)
-
-print pout_dbm pout_mw supply_mw se_pct
 print vpw_ripple_mv vnw_ripple_mv vpw_mean_mv vnw_drop_mv
 .endc
 .end

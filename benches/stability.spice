@@ -5,6 +5,7 @@ Well buffer loop gain into the slice array wells, fbb codes 1 and 15
 .include ../spice/slice_array_loaded.spice
 .include ../spice/well_buffer_p.spice
 .include ../spice/well_buffer_n.spice
+.include ../spice/body_bias.spice
 .include output_network.spice
 
 * SUPPLIES
@@ -25,10 +26,7 @@ xdrive3 high_source 0 0 vbench vbench fbb3 sky130_fd_sc_hd__buf_2
 xdrive_en vbench 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 
 * BODY BIAS
-xdac vref fbb0 fbb1 fbb2 fbb3 vdac fbb_on vdd 0 fbb_dac
-xbias fbb_on vbp vdd 0 well_bias
-xbuffer_p vdac vpw pwell_sense vbp fbb_on vdd 0 well_buffer_p
-xbuffer_n vpw vnw nwell_sense vbp fbb_on vdd 0 well_buffer_n
+xbody vref fbb0 fbb1 fbb2 fbb3 vpw pwell_sense vnw nwell_sense vdd 0 body_bias
 
 * LOOP PROBES
 * Each loop is broken between its well and its sense port, where the well is driven
@@ -123,8 +121,8 @@ meas ac nwell_phase15_deg find loop_deg when loop_db=0 fall=1
 alterparam inject_ni=0
 reset
 op
-let pwell_tail_vsd_v = v(vdd) - v(xbuffer_p.xamp.tail)
-let nwell_tail_vsd_v = v(vdd) - v(xbuffer_n.xamp.tail)
+let pwell_tail_vsd_v = v(vdd) - v(xbody.xbufp.xamp.tail)
+let nwell_tail_vsd_v = v(vdd) - v(xbody.xbufn.xamp.tail)
 
 * WORST MARGIN
 let pwell_pm_deg = 180 + ac2.pwell_phase1_deg

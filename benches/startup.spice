@@ -5,6 +5,7 @@ Well bias start-up after supply ramps of 1 us and 100 us, fbb code 15
 .include ../spice/slice_array_loaded.spice
 .include ../spice/well_buffer_p.spice
 .include ../spice/well_buffer_n.spice
+.include ../spice/body_bias.spice
 .include output_network.spice
 
 * SUPPLIES
@@ -23,11 +24,7 @@ xdrive3 vbench 0 0 vbench vbench fbb3 sky130_fd_sc_hd__buf_2
 xdrive_en vbench 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 
 * BODY BIAS
-xdac vref fbb0 fbb1 fbb2 fbb3 vdac fbb_on vdd 0 fbb_dac
-vbias_meter vdd bias_supply 0
-xbias fbb_on vbp bias_supply 0 well_bias
-xbuffer_p vdac vpw vpw vbp fbb_on vdd 0 well_buffer_p
-xbuffer_n vpw vnw vnw vbp fbb_on vdd 0 well_buffer_n
+xbody vref fbb0 fbb1 fbb2 fbb3 vpw vpw vnw vnw vdd 0 body_bias
 
 * WELL LOAD
 * LO stopped and held low behind its 50 ohm source, every slice enabled
@@ -37,7 +34,7 @@ xarray lo en en en en en en en en en en en en en en en en en en en en en en en e
 + rf_out vdd 0 vpw vnw slice_array_loaded
 xnetwork rf_out load 0 output_network
 
-.save v(vdd) v(vpw) v(vnw) i(vbias_meter)
+.save v(vdd) v(vpw) v(vnw) @m.xbody.xbias.xunit.msky130_fd_pr__pfet_01v8[id] @r.xbody.xbias.xdegen.rbody[i]
 
 .control
 set num_threads=1
@@ -46,8 +43,13 @@ set num_threads=1
 alterparam ramp=1u
 reset
 tran 2n 9u 0 20n
-meas tran bias_final_fast avg i(vbias_meter) from=8.5u to=9u
-let distance = abs(i(vbias_meter)/bias_final_fast - 1)
+* The diode and resistor branches of the beta multiplier, read as device currents
+let bias_branches = abs(@m.xbody.xbias.xunit.msky130_fd_pr__pfet_01v8[id]) + abs(@r.xbody.xbias.xdegen.rbody[i])
+meas tran bias_final_fast avg bias_branches from=8.5u to=9u
+let distance = abs(bias_branches/bias_final_fast - 1)
+meas tran pwell_peak_fast max v(vpw) from=0 to=9u
+let nwell_forward = v(vdd) - v(vnw)
+meas tran nwell_peak_fast max nwell_forward from=0 to=9u
 meas tran enter_fast when distance=0.05 cross=last
 let bias_fast_ramp_us = 1e6*(enter_fast - 1u)
 if bias_fast_ramp_us < 0
@@ -58,8 +60,12 @@ end
 alterparam ramp=100u
 reset
 tran 20n 108u 0 100n
-meas tran bias_final_slow avg i(vbias_meter) from=107.5u to=108u
-let distance = abs(i(vbias_meter)/bias_final_slow - 1)
+let bias_branches = abs(@m.xbody.xbias.xunit.msky130_fd_pr__pfet_01v8[id]) + abs(@r.xbody.xbias.xdegen.rbody[i])
+meas tran bias_final_slow avg bias_branches from=107.5u to=108u
+let distance = abs(bias_branches/bias_final_slow - 1)
+meas tran pwell_peak_slow max v(vpw) from=0 to=108u
+let nwell_forward = v(vdd) - v(vnw)
+meas tran nwell_peak_slow max nwell_forward from=0 to=108u
 meas tran enter_slow when distance=0.05 cross=last
 let bias_slow_ramp_us = 1e6*(enter_slow - 100u)
 if bias_slow_ramp_us < 0
@@ -82,5 +88,16 @@ if bias_slow_ramp_us > bias_us
   let bias_us = bias_slow_ramp_us
 end
 print bias_fast_ramp_us bias_slow_ramp_us bias_us
+
+* PEAK FORWARD BIAS OF THE WELLS
+let pwell_peak_v = tran1.pwell_peak_fast
+if pwell_peak_slow > pwell_peak_v
+  let pwell_peak_v = pwell_peak_slow
+end
+let nwell_peak_v = tran1.nwell_peak_fast
+if nwell_peak_slow > nwell_peak_v
+  let nwell_peak_v = nwell_peak_slow
+end
+print pwell_peak_v nwell_peak_v
 .endc
 .end

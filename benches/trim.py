@@ -23,10 +23,11 @@ PROCESSES = 4
 
 # WINDOWS
 # The code is loaded at 1 ns. A further 1 ns covers clock to enable at the slow corner, then
-# the window starts after 10 LO periods, on a whole period, and holds 8 periods.
+# the window starts after 40 LO periods, on a whole period, and holds 8 periods. The LO
+# buffer's coupling networks take about 30 periods to settle at the slow process.
 LOAD_EDGE = 1e-9
 ENABLE_DELAY = 1e-9
-SETTLE_PERIODS = 10
+SETTLE_PERIODS = 40
 MEASURE_PERIODS = 8
 START_PERIOD = math.ceil((LOAD_EDGE + ENABLE_DELAY) / LO_PERIOD) + SETTLE_PERIODS
 MACRO_WINDOW = (START_PERIOD * LO_PERIOD, (START_PERIOD + MEASURE_PERIODS) * LO_PERIOD)
@@ -136,8 +137,7 @@ def decoder_mw(measures, vdd):
 
 
 # SPLIT CORE
-SUPPLY_GROUPS = {"lo_buffer": "vdd_lo", "slice_array_loaded": "vdd_array", "fbb_dac": "vdd_bias",
-                 "well_bias": "vdd_bias", "well_buffer_p": "vdd_bias", "well_buffer_n": "vdd_bias"}
+SUPPLY_GROUPS = {"lo_buffer": "vdd_lo", "slice_array_loaded": "vdd_array", "body_bias": "vdd_bias"}
 SPLIT_PORTS = ["vdd_lo", "vdd_array", "vdd_bias"]
 
 

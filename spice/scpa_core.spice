@@ -9,8 +9,5 @@ xarr lo en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + rf_out vdd vss vpw vnw slice_array_loaded
 
 * BODY BIAS
-xdac vref fbb0 fbb1 fbb2 fbb3 vdac fbb_on vdd vss fbb_dac
-xbias fbb_on vbp vdd vss well_bias
-xbufp vdac vpw vpw vbp fbb_on vdd vss well_buffer_p $ sense wire taps the far end of the array and carries no load current
-xbufn vpw vnw vnw vbp fbb_on vdd vss well_buffer_n $ sense wire taps the far end of the array and carries no load current
+xbody vref fbb0 fbb1 fbb2 fbb3 vpw vpw vnw vnw vdd vss body_bias $ sense inputs join the wells at the array's ports
 .ends scpa_core

@@ -2,20 +2,25 @@
 
 .subckt slice lo en out vdd vss vpw vnw
 * ENABLE GATE
-* The LO PMOS is the widest that keeps the LO input under 1.5 fF. At 0.42 um it could not lift
-* the NAND output within half a period at the slow corner.
-Xnand_pa nout lo vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 AD=0.203 AS=0.203 PD=1.98 PS=1.98 $ LO pull-up, sets the slow-corner rise
+* Sized for ss and 1.4 V, where a PMOS gives a fifth of the NMOS current per micron and the LO
+* edges take 50 to 90 ps. A weaker LO pull-up leaves the NAND output short of vdd at the end of
+* the half period, and the pulse dies a stage or two later.
+Xnand_pa nout lo vdd vdd sky130_fd_pr__pfet_01v8 W=2.2 L=0.15 AD=0.638 AS=0.638 PD=4.98 PS=4.98 $ lifts nout in about 100 ps at ss and 1.4 V
 Xnand_pb nout en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ static input, minimum
-Xnand_na nout lo nmid vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ minimum on the LO line
-Xnand_nb nmid en vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26 $ static input, widened to ease the stack
+Xnand_na nout lo nmid vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 AD=0.145 AS=0.145 PD=1.58 PS=1.58 $ weak on purpose, sets the bottom-plate duty at the 1.4 V corners
+Xnand_nb nmid en vss vss sky130_fd_pr__nfet_01v8 W=0.78 L=0.15 AD=0.2262 AS=0.2262 PD=2.14 PS=2.14 $ static input, trims the same duty
 
 * DRIVERS
-Xdrv1_p d1 nout vdd vdd sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 AD=0.1856 AS=0.1856 PD=1.86 PS=1.86 $ light load on the NAND output
+* Each stage drives at most about twice its own input, the largest fanout that still swings
+* rail to rail at 2.44 GHz at ss and 1.4 V.
+Xdrv1_p d1 nout vdd vdd sky130_fd_pr__pfet_01v8 W=1.4 L=0.15 AD=0.406 AS=0.406 PD=3.38 PS=3.38 $ rise of d1 sets where the bottom plate goes high
 Xdrv1_n d1 nout vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ minimum
-Xdrv2_p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 AD=0.435 AS=0.435 PD=3.58 PS=3.58 $ about 2.3 x the NMOS, balances the duty at tt and slow
-Xdrv2_n d2 d1 vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 AD=0.1856 AS=0.1856 PD=1.86 PS=1.86 $ taper of about 2.3 into the switch gate
+Xdrv2_p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 W=2.05 L=0.15 AD=0.5945 AS=0.5945 PD=4.68 PS=4.68 $ weaker than the NMOS on purpose, a stronger pull-up ends the high phase early at ff and 1.4 V
+Xdrv2_n d2 d1 vss vss sky130_fd_pr__nfet_01v8 W=1.38 L=0.15 AD=0.4002 AS=0.4002 PD=3.34 PS=3.34 $ fast fall of the switch gate, which starts the high phase
 
 * SWITCH INVERTER
-Xsw_p out d2 vdd vnw sky130_fd_pr__pfet_01v8 W=4.3 L=0.15 AD=1.247 AS=1.247 PD=9.18 PS=9.18 $ same on-resistance as the NMOS at body-bias code 15, tt
+* At ss and 1.4 V the two thresholds add to about vdd, so the bottom plate floats while d2
+* crosses mid-rail. The driver edges keep that float short.
+Xsw_p out d2 vdd vnw sky130_fd_pr__pfet_01v8 W=2.15 L=0.15 AD=0.6235 AS=0.6235 PD=4.88 PS=4.88 m=2 $ 4.3 um, same on-resistance as the NMOS at body-bias code 15, tt
 Xsw_n out d2 vss vpw sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ 31 in parallel near 0.3 x Ropt at tt
 .ends slice

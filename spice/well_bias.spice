@@ -1,4 +1,4 @@
-.subckt well_bias en vbp vdd vss
+.subckt well_bias en ready vbp vdd vss
 * ENABLE
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
@@ -17,12 +17,39 @@ xdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 * read the core as running. The capacitor holds vbn below the NOR threshold.
 xhold vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, several times the coupling capacitance
 * The sense NOR pulls the kick node high only while vbn is near ground. Its
-* pull-up is long so that the standing current stays near 0.1 uA at 1.8 V.
+* pull-up is long to keep its standing current small.
 xsense_pen sense_mid enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, switch
-xsense_pup kick vbn sense_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
+xsense_pup kick vbn sense_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
 xsense_ndn kick vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats the pull-up once vbn is up
 xsense_nen kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, switch
-xkick vbp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of uA, pulls vbp and its 2.5 pF of gates down in 0.1 us
+xkick vbp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few uA at most, so vbp never falls far below its running level
+
+* READY
+* The buffers and their rail switches wait for ready, since a buffer released while
+* the kick still holds vbp low sources far more than its well can take. Ready needs
+* vbn up and the kick gone, and pending holds it off from the enable edge on, where
+* the kick node has not yet risen.
+xpend_pup pending vbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, high while vbn is near ground
+xpend_hold pending supply_good vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds pending high while the supply is low
+xpend_good pending supply_good pend_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, switch
+xpend_pdn pend_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so ready lags the kick
+xpend_delay pending vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pF to vdd, so pending rises with a supply ramp and lets vbp recover from the kick before release
+xready_pa ready_mid1 pending vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xready_pb ready_mid2 kick ready_mid1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xready_pc ready enb ready_mid2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xready_na ready pending vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xready_nb ready kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xready_nc ready enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+
+* SUPPLY CHECK
+* Ready also waits for a supply that leaves the op-amps their headroom, a PMOS threshold and
+* about 0.2 V. On a slow supply ramp the bias starts below 1 V, where a released n-well
+* buffer cannot regulate and pulls vnw half a volt below vdd.
+xsupply_diode supply_mid supply_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, tracks the threshold of the op-amp pairs
+xsupply_load supply_mid supply_foot vss sky130_fd_pr__res_high_po w=0.35 l=1060 $ about 1 Mohm, 1 uA at most
+xsupply_switch supply_foot en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off at code 0
+xsupply_mirror supply_good supply_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to the diode
+xsupply_sink supply_good vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about a tenth of a branch, sets the 0.2 V
 
 * POWER DOWN
 xoff_p vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static

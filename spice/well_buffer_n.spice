@@ -14,6 +14,11 @@ xref9 ref8 ref9 vss sky130_fd_pr__res_high_po w=1.41 l=459
 xref10 ref9 ref10 vss sky130_fd_pr__res_high_po w=1.41 l=459
 xref11 ref10 ref vss sky130_fd_pr__res_high_po w=1.41 l=459
 xref12 ref vss vss sky130_fd_pr__res_high_po w=1.41 l=459
+* The capacitors divide as the resistors do, so ref holds vdd/12 while vdd moves. Without
+* them ref lags a 1 us supply ramp by tens of mV, which the noise gain of 12 turns into
+* half a volt of forward bias on the n-well.
+xref_top vdd ref sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pF
+xref_bottom ref vss sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2 $ eleven times the top, above the gate and wiring load of ref
 
 * DIFFERENCE NETWORK
 * Ri = Rf = 1 Mohm and Rg = 100 kohm, a noise gain of 12 and 1.6 uA at most from the well.
@@ -44,8 +49,10 @@ xlead vnw_sense fb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ phase lead against the
 xlead_in vpw fb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ equal to the lead, so vnw follows vpw without a pole
 
 * AMPLIFIER
-* Pair of two units and two tail units for the offset at a noise gain of 12
-xamp ref fb vnw vbp fbb_on vdd vss well_opamp miller_side=15 pair_units=2 tail_units=2
+* Pair of two units and two tail units for the offset at a noise gain of 12. Parked at four
+* of the nine load units, the output device pulls vnw down on release only until the load,
+* still in triode, sources as much, and the loop takes it from there.
+xamp ref fb vnw vbp fbb_on vdd vss well_opamp miller_side=15 pair_units=2 tail_units=2 park_units=4
 
 * RAIL SWITCH
 xrail vnw fbb_on vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 300 ohm against the well ripple

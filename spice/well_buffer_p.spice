@@ -24,11 +24,15 @@ xlead vpw_sense fb sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ phase lead against the
 * Pair of two units, which halves the amplifier's share of the vpw error that vnw inherits.
 * The Miller capacitor is kept large so that vpw falls no faster than the n-well buffer
 * can source on a step down to code 1, where that buffer would overshoot and recover
-* slowly with its load in triode.
-xamp quarter fb vpw vbp fbb_on vdd vss well_opamp miller_side=25 pair_units=2 tail_units=2
+* slowly with its load in triode. Parked at six of its nine load units, the output device
+* lets vpw rise on release at a third of the load's slew rate until the loop takes over.
+xamp quarter fb vpw vbp fbb_on vdd vss well_opamp miller_side=25 pair_units=2 tail_units=2 park_units=6
 
-* RAIL SWITCH
+* RAIL SWITCH AND INPUT HOLD
+* The input is held at ground with the well, so that on release it rises with the time
+* constant of the divider and the loop follows it without slewing.
 xinvp fbb_off fbb_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 xinvn fbb_off fbb_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xinput_hold quarter fbb_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, against 150 kohm
 xrail vpw fbb_off vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 300 ohm against the well ripple
 .ends well_buffer_p

@@ -72,13 +72,13 @@ def test_best_code_of_nothing_fails():
 
 # BROKEN LOGS
 BROKEN = {
-    "missing measure": ("vref_j              =  1.639344e-14 from=  6.147541e-09 to=  9.426230e-09\n", ""),
+    "missing measure": ("vref_j              =  1.639344e-14 from=  1.844262e-08 to=  2.172131e-08\n", ""),
     "not a number": ("=  5.245902e-11", "=  failed"),
     "nan": ("=  5.245902e-11", "=  nan"),
-    "twice": ("vref_j ", "vdd_j               =  5.2e-11 from=  6.147541e-09 to=  9.426230e-09\nvref_j "),
-    "window past the run": ("vdd_j               =  5.245902e-11 from=  6.147541e-09 to=  9.426230e-09",
-                            "vdd_j               =  0.000000e+00 from=  6.147541e-09 to=  5.100000e-09"),
-    "no window": ("=  5.737705e-10 from=  6.147541e-09 to=  9.426230e-09", "=  5.737705e-10"),
+    "twice": ("vref_j ", "vdd_j               =  5.2e-11 from=  1.844262e-08 to=  2.172131e-08\nvref_j "),
+    "window past the run": ("vdd_j               =  5.245902e-11 from=  1.844262e-08 to=  2.172131e-08",
+                            "vdd_j               =  0.000000e+00 from=  1.844262e-08 to=  1.530000e-08"),
+    "no window": ("=  5.737705e-10 from=  1.844262e-08 to=  2.172131e-08", "=  5.737705e-10"),
     "error line": ("No. of Data Rows", "Error: no such vector load_q\nNo. of Data Rows"),
     "aborted": ("No. of Data Rows", "doAnalyses: TRAN:  Timestep too small\nNo. of Data Rows"),
     "undefined parameter": ("No. of Data Rows", "Undefined parameter [lo_dbm]\nNo. of Data Rows"),
@@ -157,18 +157,17 @@ CORE = (CASES / "core_wiring.spice").read_text()
 def test_split_core():
     lines = trim.split_core(CORE).splitlines()
     assert lines == [
-        ".subckt scpa_core_split vdd_lo vdd_array vdd_bias vss lo_in rf_out en0 en1 fbb0 vref",
+        ".subckt scpa_core_split vdd_lo vdd_array vdd_bias vss lo_in rf_out en0 en1 fbb0 fbb1 fbb2 fbb3 vref",
         "xlo lo_in lo vdd_lo vss lo_buffer",
         "xarr lo en0 en1 rf_out vdd_array vss vpw vnw slice_array_loaded",
         "Cwire lo vss 60f",
-        "xdac vref fbb0 vdac fbb_on vdd_bias vss fbb_dac",
-        "xbufn vpw vnw vnw vbp fbb_on vdd_bias vss well_buffer_n miller=2p",
+        "xbody vref fbb0 fbb1 fbb2 fbb3 vpw vpw vnw vnw vdd_bias vss body_bias spare=2p",
         ".ends scpa_core_split",
     ]
 
 
 @pytest.mark.parametrize("old, new", [
-    ("xdac vref fbb0 vdac fbb_on vdd vss fbb_dac", "xamp vref fbb0 vdac fbb_on vdd vss lo_amplifier"),
+    ("xbody vref fbb0 fbb1 fbb2 fbb3 vpw vpw vnw vnw vdd vss body_bias", "xbody vref fbb0 vdac fbb_on vdd vss well_bias"),
     ("Cwire lo vss 60f", "Cwire lo vdd 60f"),
     (".subckt scpa_core vdd vss", ".subckt scpa_core vcc vss"),
     (".ends scpa_core", ""),

@@ -6,6 +6,7 @@
 .include "@ROOT@/spice/slice_array_loaded.spice"
 .include "@ROOT@/spice/well_buffer_p.spice"
 .include "@ROOT@/spice/well_buffer_n.spice"
+.include "@ROOT@/spice/body_bias.spice"
 .include "@ROOT@/build/spice/scpa_decoder.spice"
 .include "@SPLIT_CORE@"
 .include "@ROOT@/benches/output_network.spice"

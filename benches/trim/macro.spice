@@ -6,6 +6,7 @@
 .include "@ROOT@/spice/slice_array_loaded.spice"
 .include "@ROOT@/spice/well_buffer_p.spice"
 .include "@ROOT@/spice/well_buffer_n.spice"
+.include "@ROOT@/spice/body_bias.spice"
 .include "@ROOT@/build/spice/scpa_decoder.spice"
 .include "@ROOT@/spice/scpa_core.spice"
 .include "@ROOT@/spice/scpa_top.spice"
