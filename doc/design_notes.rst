@@ -6,14 +6,20 @@ Each entry is a design failure met while building the macro, with its cause and 
 Slices and LO path
 ------------------
 
-- At the slow corner the NAND output of a slice took over 150 ps to rise with a 0.42 um LO PMOS, and the slice stuck. The PMOS was widened to 0.7 um, which keeps the LO input at 1.44 fF, and the driver ratios were retuned. The slice duty cycle is 50.6% at slow and 50.5% at tt.
+- At the slow corner the NAND output of a slice took over 150 ps to rise with a 0.42 um LO PMOS, and the slice stuck. The PMOS was widened to 0.7 um, which kept the LO input at 1.44 fF. That was not enough (see the stall below). The duty cycle of 50.6% at slow that was first noted here came from a one-slice run with an ideal line. In the whole circuit the bottom plate sat at 60.7% at the slow corner, because the NAND saw the LO high for 57% of the period on edges of about 230 ps.
 - The planned LO buffer, a CMOS inverter biased at its own trip point by a feedback resistor, had no gain at ss, 1.4 V and -40 C. The supply is then below the sum of the two thresholds (about 1.8 V), so the trip point lies deep in subthreshold. A taper of 3 to 4 failed there too, since a stage loaded by more than about twice its own size stops swinging rail to rail at 2.44 GHz.
 - The second LO buffer, an NMOS input stage with a bias resistor from the LO line back to its gate, closed a DC loop across seven inversions. It ran free without an LO (rail to rail at tt, 0.56 mW), its loop took 45 to 71 ns to settle, and at the slow corner with the slices enabled it did not drive the array (-49 dBm after 82 ns). The lo_startup bench loaded it with the slices disabled and checked only the swing, so it passed.
 - Several chains were tried for the third buffer. A self-biased inverter after the NMOS stage swung only 0.3 to 1.08 V at slow. A DC-coupled chain drifted in duty from stage to stage until the line stuck, because the PMOS drive is a quarter of the NMOS drive there and the edges take a third of the period. Fully AC-coupled inverters never reached the low rail at slow (20% duty). Gate networks of 100 kohm recovered too slowly when the LO started (79 to 98% duty at 10 ns).
 - The buffer that was kept has an NMOS input stage with a resistor load, biased from its own drain so that its loop encloses only that stage, and four class-B stages whose NMOS and PMOS gates are each AC coupled and biased just at their thresholds from shared reference diodes. Each device swings around its own threshold, so no dead zone is left at the slow corner. The line reaches both rails at every corner at 0 and -6 dBm with a duty cycle of 51 to 52%, and rests quiet without an LO.
 - The lo_startup bench now loads the buffer with the 31 slices enabled, and counts a period as ready only with exactly one rising crossing of vdd/2 near the LO's phase and a full swing, so a stuck or free-running line reads 1000 ns. With the input capacitor removed it read 1000 ns at tt.
 - The output network as first drawn (14.7 nH, 0.65 pF, 3.3 nH) presented about 110 ohms to the array once the loss of the series inductor was counted. It was retuned to 13.8 nH, 0.61 pF and 2.91 nH, so the array sees 100 ohms and resonates with its 310 fF.
-- The recorded trim sweep at the slow corner's models, 27 C and 1.4 V reads -9.8 to -10.4 dBm and 3.0 to 3.4% system efficiency at every body-bias code (runs/trim/slow.csv), while the slow corner itself (-40 C) gives -0.3 dBm and 19.8%. A plain ngspice run of code 15 at ss, 27 C and 1.4 V, held for 68 LO periods, shows the LO line still toggling between 0.15 and 1.38 V with both wells and the enables correct, but the fundamental at 2.44 GHz into the load falls to about -54 dBm while the supply still draws 1.7 mW. The line no longer follows the LO, which fits the low-frequency oscillation of the shared bias nodes seen with the input capacitor removed. The same run at -40 C falls from -0.3 dBm in the benches' window to about -4 dBm after 60 periods. The windows of the carrier and trim benches, 10 LO periods after the enables, do not see the decay. This is not fixed yet. The trim at the slow corner therefore chose its code from a broken sweep (code 15, the same code that the working corners choose), and the LO buffer needs bias networks of its own for each stage and a long-run check in lo_startup with the slices enabled at 27 C.
+- The recorded trim sweep at the slow corner's models, 27 C and 1.4 V read -9.8 to -10.4 dBm and 3.0 to 3.4% system efficiency at every body-bias code (runs/trim/slow.csv of the first build), and a carrier run at the slow corner held for 100 LO periods fell from -0.6 to -5.8 dBm. The slices stopped switching after a few tens of periods while the line still toggled. Two causes worked together. At ss and 1.4 V a CMOS stage cannot swing rail to rail at 2.44 GHz once it drives more than about twice its own input (a chain of 4:1 inverters works at a fanout of 1.5, barely at 2 and dies within two stages at 2.5, at -40 C and at 27 C). The 0.7 um NAND pull-up and the step of 2.5 into the switch gate were past that, so the slices were marginal. Then the LO buffer's input bias (54 kohm on 1 pF) settled over more than 60 periods, its output mean drifted from 0.64 to 0.69 V and the line duty from 52 to 55%, and the marginal slices tipped one after another. The shared bias references, one finger on 100 kohm each, added a slower drift of about 30 mV. The 110 mV of ripple on the shared PMOS bias noted earlier was not the cause, since stiffer references removed the late drift but not the early one. The benches measured 10 to 18 periods after the enables and did not see it.
+
+  Fix: each slice stage now drives at most about twice its input (NAND LO pull-up 2.2 um, driver 1 at 1.4/0.42 um, driver 2 at 2.05/1.38 um, switch unchanged), so the LO input is about 3 fF and the line about 160 fF. The LO buffer's input coupling is 0.1 pF on 25 kohm, its references run four fingers on 25 kohm, and the chain is 3, 6 and 12 fingers into a line driver of 28 PMOS and 33 NMOS fingers, which gives 50 to 70 ps edges on the line at the slow corner. The carrier now measures 103 periods after the enables and a row holds it within 0.2 dB of the trim's window at every corner and at 27 C and 1.4 V on each process.
+- A stronger chain of 2, 4, 10 and 28 fingers could not drive the heavier line at ss and 27 C, where the line swung only 0.2 to 1.1 V. A 3 um input amplifier on 4 kohm and the 3, 6, 12, 28 chain fixed it.
+- DC-coupled CMOS tails after the class-B chain were tried in six variants. The line came out off centre or short of the rails at the slow corner and took 1.9 to 2.2 mW there, because of the fanout limit above.
+- With 38 NMOS fingers in the line driver the line duty fell to 45.1% at the slow corner, below the lo_duty row. 33 fingers were kept.
+- The four AC-coupled stages of the LO buffer take about 30 LO periods to settle after the LO starts, and the slices multiply the line's duty error there by 3 to 4. The output power in periods 10 to 18 after the enables was 0.35 to 0.88 dB away from the steady value at ss (1.4 V, -40 and 27 C). Three attempts to shorten the settling were recorded, none kept: references of 8 fingers on 12.5 kohm (late drift gone, but -2.07 dBm at period 10 at ss and 27 C), every coupling RC at 0.6 ns (the line lost swing at ss and 27 C and the slices stalled), and stages 1 to 3 alone at 0.6 ns (-8.3 dBm). The trim's window was moved to 40 LO periods after the enables instead, where the power is within 0.1 dB of its value 100 periods later (scratch runs of the LO buffer, array and output network at each condition).
 
 Body-bias path
 --------------
@@ -30,7 +36,14 @@ Body-bias path
   2. The n-well op-amp alone got a first stage of twice the current, a 200/2 pair, a 6/12 mirror, lead capacitors of 15 x 15 um and its network at w = 1.41 um. Every sample then gave a phase margin, but the n-well settled in 2.02 us at the slow corner and 1.8 V for every lead and Miller capacitor tried. Reverted.
   3. The same n-well op-amp, with the p-well op-amp also at two tail units and a 400 um2 pair. The step from 15 to 1 was the hazard: a fast p-well drops vpw within 0.3 us, while vnw can rise only as fast as its load current allows, overshoots by 15 to 25 mV and recovers slowly (3.2 us). The p-well Miller capacitor went to 25 x 25 um so that vpw falls about as fast as before. The n-well settles in 1.80 us at worst, the five-sample phase margin is 68.4 to 69.5 degrees, the five-sample n-well error is -10.8 to +3.2 mV, and a 30-seed sigma is 7.1 mV. Kept. Each buffer now draws about 22 uA against its 20 uA budget.
 
-- The first stability bench rebuilt both loops from the op-amp with copies of the networks, since no probe could be placed inside a buffer. A planted fault in a buffer would not have moved its phase margin. Each buffer now senses its well through a port of its own (vpw_sense, vnw_sense), tied to the well at the far end of the array in the core, and the bench breaks the loop there by Tian's method on the real cells. The figures agree with the old bench within 0.1 degree.
+- Both wells reached about 0.64 V of forward bias on leaving code 0 at the fast corner, past the 0.5 V where the vertical bipolars that the models leave out begin to conduct. The buffers and their rail switches were released on fbb_on, while the start-up kick was still pulling vbp to 0.54 V for about 80 ns, so both output stages ran at many times their bias current. On the settle bench with its new steps from code 0 the first build peaked at 0.61 to 0.86 V (p-well) and 0.52 to 0.84 V (n-well). The bias now gives a ``ready`` output, a NOR of the enable, the kick and a ``pending`` node that falls only once vbn is up and a supply check passes, and the buffers and rail switches take ``ready``. The kick device went from L = 1 um to 4 um. Each op-amp parks its output device on a replica until release, the p-well input is held at ground until release and the n-well reference divider has a matching capacitive divider. The peaks are now 0.38 to 0.44 V at every corner and supply (signoff sim of the settle and startup benches, schematic).
+- The first ``ready`` fell at the same vbn as the kick, but the kick node falls more slowly, so the buffers were released during the kick (0.48 V on the step from 0 to 15). The kick joined the NOR and ``pending`` got a 0.1 pF delay.
+- With the output device off until release the p-well rose to 0.38 V at code 1, and with it fully on the p-well crept up to code 1 at triode gain (3.1 us). The replica parking fixed both. A transmission gate for the parking failed at ss, 1.4 V and -40 C, where both of its devices were off at mid-rail, so the switches sit at the rails.
+- The p-well overshot to 0.45 to 0.6 V at code 15, because its input had already stepped when the amplifier was released and the first stage slewed. The input hold on ``quarter`` fixed it.
+- After a 1 us supply ramp the n-well reference lagged, and vnw ended 0.49 to 0.66 V below vdd. The capacitive divider on ``ref`` fixed it.
+- The ``pending`` delay capacitor first went to vss and held the node low during a supply ramp, which released the buffers unbiased. It now returns to vdd.
+- On the 100 us ramp the bias started below 1 V, where the released n-well buffer cannot regulate, and the well took 0.5 V. The supply check fixed it. With 0.1 V of margin the p-well still reached 0.47 V at the fast corner and 1.4 V, so the margin is 0.2 V. At the fast corner ``pending`` then leaked low on the slow ramp, and a holding PMOS fixed that glitch.
+- The first stability bench rebuilt both loops from the op-amp with copies of the networks, since no probe could be placed inside a buffer. A planted fault in a buffer would not have moved its phase margin. Each buffer now senses its well through a port of its own (vpw_sense, vnw_sense), joined to the well at the array's port in the core, and the bench breaks the loop there by Tian's method on the real cells. The figures agree with the old bench within 0.1 degree.
 
 Simulation set-up
 -----------------

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working from the requirement and the plan alone. Each finding below carries its failing case, its severity, what was done about it and the run that covers it. A finding whose bench does not exist yet is marked open, and its row stands on the pending list.
 
-The second table holds the cases of a later reading of the plan, which was done without simulation. Each was then run on the shortest bench that shows it.
+The second table holds the cases of a later reading of the plan, which was done without simulation. Each was then run on the shortest bench that shows it. The third holds the findings on the first build, whose carrier deck was run longer than its bench runs it.
 
 Findings on the plan
 --------------------
@@ -70,7 +70,7 @@ Findings on the plan
    * - 11
      - LO buffer over budget at the slow corner with slice LO inputs the size of a nand2_1.
      - minor
-     - Each slice's LO input is at most 1.5 fF, and the standing current is budgeted.
+     - Each slice's LO input was held to 1.5 fF and the standing current budgeted. The 1.5 fF limit was withdrawn after the first build, whose slices stalled at the slow process with it (finding 1 of the third table). The LO input is now about 3 fF.
      - The trim bench's power breakdown by block (lo_buffer_mw).
    * - 12
      - N-well ripple of about 8 mV peak to peak on 10 pF from the switching PMOS drains.
@@ -100,3 +100,43 @@ Cases of the second reading
      - serious
      - The startup bench prints the final bias current and the settle bench each well's static error. Rows of the project's own configuration hold the current within a band of its design value and each error within one DAC step in nominal runs.
      - The project's own rows bias_current, pwell_error and nwell_error, at every corner and at 1.4 and 1.8 V. With the start-up device removed in a scratch copy (signoff sim of the startup and settle benches, schematic), bias_current read 6e-6 uA at slow and the errors -368 and +71 mV at tt, so all three failed.
+
+Findings on the first build
+---------------------------
+
+The first build was read again with its netlists, benches and figures, and its carrier deck was run longer than the bench runs it. Each finding below was then run on the bench named in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - The slices stop switching at the slow process after a few tens of LO periods (ss, -40 C, 1.4 V: -0.6 dBm at periods 20 to 28, -5.8 dBm at 88 to 96; ss, 27 C, 1.4 V: about -55 dBm), while the carrier and trim windows close 18 to 22 periods after the enables.
+     - serious
+     - Every slice stage drives at most about twice its input, the LO line driver is stronger, and the LO buffer's bias networks settle within about 30 periods. The carrier's binding window opens 103 periods after the enables, and the trim's window 40 periods after.
+     - The project's rows carrier_steady (every corner) and carrier_steady_sweep (27 C and 1.4 V on each process) on the carrier bench.
+   * - 2
+     - Both wells reach about 0.65 V of forward bias on leaving code 0 at the fast corner, because the start-up kick pulls vbp while the buffers and rail switches are already released.
+     - serious
+     - The buffers and rail switches are released on a ready signal once the bias is up, and the kick is bounded.
+     - A step from code 0 to 1 in the settle bench, and the project's rows pwell_peak_step, nwell_peak_step (settle bench) and pwell_peak_ramp, nwell_peak_ramp (startup bench) at 0.45 V at every corner and supply.
+   * - 3
+     - The bottom-plate duty cycle is 60.7% at the slow corner (the NAND sees the LO high 57% of the period on slow edges), which costs about 0.5 dB.
+     - serious
+     - The NAND's LO pull-up and the driver ratios are sized for the slow corner's edges, and the line driver's NMOS fingers set the line duty.
+     - The project's rows bottom_duty_end and bottom_duty_centre (45 to 55%) on the carrier bench at every corner.
+   * - 4
+     - The drawn array cannot pass LVS while slice_array and cap_array hold ideal capacitors for wire loads, well junctions and bottom plates.
+     - serious
+     - The estimates moved to the wrapper slice_array_loaded, used with the schematic. The well junctions stay there, since Magic extracts none. The bottom-plate feeds have no port and are left to the extraction. The buffers' sense inputs join the wells at the array's ports, so slice_array has no sense ports.
+     - The lvs check of the drawn array's configuration.
+   * - 5
+     - Ls resonated at the nominal MIM value only, so the array saw 100 + j39 ohms at cap high and 100 - j36 ohms at cap low.
+     - minor
+     - Ls is 13.71 nH, which centres the reactance between cap high (378 fF with the rf_out bus) and cap low (263 fF).
+     - The crossings of slow transistors with low passives and fast transistors with high passives (make crossings).
