@@ -8,12 +8,12 @@ CORNERS := tt slow fast
 
 export TMPDIR := /tmp
 
-.PHONY: all build decoder test check carrier trim crossings clean
+.PHONY: all build decoder layout plots test check carrier trim crossings clean
 
 all: build carrier
 
-# DECODER NETLIST
-build: decoder
+# DECODER NETLIST AND ARRAY LAYOUT
+build: decoder layout
 
 decoder: build/spice/scpa_decoder.spice
 
@@ -24,6 +24,18 @@ build/synth/scpa_decoder.v: rtl/scpa_decoder.sv synth/scpa_decoder.tcl
 build/spice/scpa_decoder.spice: build/synth/scpa_decoder.v synth/verilog_to_spice.py
 	@mkdir -p build/spice
 	$(PYTHON) synth/verilog_to_spice.py $< $@
+
+layout: build/layout/slice_array.gds
+
+build/layout/slice_array.gds: layout/slice_array.tcl spice/slice.spice
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/slice_array.tcl > magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# LAYOUT PICTURE, COMMITTED
+plots: build/layout/slice_array.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py
 
 # CARRIER AT THE TYPICAL CORNER
 carrier: build
