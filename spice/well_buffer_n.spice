@@ -45,14 +45,20 @@ xfb8 fb7 fb8 vss sky130_fd_pr__res_high_po w=1.41 l=459
 xfb9 fb8 fb9 vss sky130_fd_pr__res_high_po w=1.41 l=459
 xfb10 fb9 fb vss sky130_fd_pr__res_high_po w=1.41 l=459
 xground fb vss vss sky130_fd_pr__res_high_po w=1.41 l=459
-xlead vnw_sense fb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ phase lead against the capacitance on fb
-xlead_in vpw fb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ equal to the lead, so vnw follows vpw without a pole
+* The lead's zero with Rf becomes a slow closed-loop pole, which sets the settling tail
+* after a large step (0.38 us with 0.45 pF leads and a pair of two units). A pair of one
+* unit needs less lead. The input lead is a little larger than the feedback lead, so its
+* zero sits on that pole rather than on the lead's own zero.
+xlead vnw_sense fb sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ phase lead against the capacitance on fb, about 0.25 pF
+xlead_in vpw fb sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3 $ 5% above the lead; more lets vnw overshoot at code 1, where the loop recovers slowly
 
 * AMPLIFIER
-* Pair of two units and two tail units for the offset at a noise gain of 12. Parked at four
-* of the nine load units, the output device pulls vnw down on release only until the load,
-* still in triode, sources as much, and the loop takes it from there.
-xamp ref fb vnw vbp fbb_on vdd vss well_opamp miller_side=15 pair_units=2 tail_units=2 park_units=4
+* Pair of one unit (100 um2 a device) and two tail units. A pair of two units halves the
+* offset but loads fb with twice the gate capacitance, and the lead it then needs made the
+* settling 0.35 us longer. Parked at four of the nine load units, the output device pulls
+* vnw down on release only until the load, still in triode, sources as much, and the loop
+* takes it from there.
+xamp ref fb vnw vbp fbb_on vdd vss well_opamp miller_side=15 pair_units=1 tail_units=2 park_units=4
 
 * RAIL SWITCH
 xrail vnw fbb_on vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 300 ohm against the well ripple

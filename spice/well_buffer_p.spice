@@ -30,9 +30,12 @@ xamp quarter fb vpw vbp fbb_on vdd vss well_opamp miller_side=25 pair_units=2 ta
 
 * RAIL SWITCH AND INPUT HOLD
 * The input is held at ground with the well, so that on release it rises with the time
-* constant of the divider and the loop follows it without slewing.
+* constant of the divider and the loop follows it without slewing. The feedback node is
+* held too: the tail surge at bias start lifts it by up to 0.2 V, and released still
+* lifted it pulls vpw to ground at code 1, where the loop recovers slowly.
 xinvp fbb_off fbb_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 xinvn fbb_off fbb_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 xinput_hold quarter fbb_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, against 150 kohm
+xfeedback_hold fb fbb_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, against 75 kohm
 xrail vpw fbb_off vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 300 ohm against the well ripple
 .ends well_buffer_p
