@@ -57,30 +57,20 @@ Xdut lo en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en
 + slice_array_loaded wires=0
 Xnet rf_out load 0 output_network
 
-* The window holds LO periods 103 to 111, more than 100 periods after the enables rise near 0.3 ns.
+* The enables rise near 0.3 ns, and the steady window opens over 100 LO periods later.
 .option klu
 .option num_threads=1
-.tran 5p 45.6n 0 5p
-.save v(load) v(vsup) i(vsup)
+.tran 5p 46.75n 0 5p
+.save v(load) v(vsup) i(vsup) v(vdd) v(xdut.xarray.b0) v(xdut.xarray.b15)
 
 .control
 set num_threads=1
 run
-
-* FUNDAMENTAL INTO THE LOAD
-let vc = v(load)*cos(2*pi*2.44e9*time)
-let vs = v(load)*sin(2*pi*2.44e9*time)
-meas tran fund_i integ vc from=42.213115e-9 to=45.491803e-9
-meas tran fund_q integ vs from=42.213115e-9 to=45.491803e-9
-let amplitude = 2*sqrt(fund_i^2 + fund_q^2)/(8/2.44e9)
-let pout_mw = 1e3*amplitude^2/100
-let pout_dbm = 10*log10(pout_mw)
-
-* SUPPLY POWER OF THE ARRAY
-let psup = -v(vsup)*i(vsup)
-meas tran psup_j integ psup from=42.213115e-9 to=45.491803e-9
-let supply_mw = 1e3*psup_j/(8/2.44e9)
-
-print pout_dbm pout_mw supply_mw
+let load = v(load)
+let supply_power = -v(vsup)*i(vsup)
+let half = v(vdd)[length(v(vdd))-1]/2
+let plate_end = v(xdut.xarray.b0)
+let plate_centre = v(xdut.xarray.b15)
+.include carrier_measure.inc
 .endc
 .end

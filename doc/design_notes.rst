@@ -43,6 +43,12 @@ Body-bias path
 - After a 1 us supply ramp the n-well reference lagged, and vnw ended 0.49 to 0.66 V below vdd. The capacitive divider on ``ref`` fixed it.
 - The ``pending`` delay capacitor first went to vss and held the node low during a supply ramp, which released the buffers unbiased. It now returns to vdd.
 - On the 100 us ramp the bias started below 1 V, where the released n-well buffer cannot regulate, and the well took 0.5 V. The supply check fixed it. With 0.1 V of margin the p-well still reached 0.47 V at the fast corner and 1.4 V, so the margin is 0.2 V. At the fast corner ``pending`` then leaked low on the slow ramp, and a holding PMOS fixed that glitch.
+- With the buffers released on the bias, the n-well missed its 2 us settling row (2.05 us at tt and 1.4 V, 2.68 and 2.28 us at slow), since about 1 us of start-up now came before the release on every step from code 0. At slow and 1.4 V the step from 0 to 15 spent 0.15 us on the kick, 0.45 us charging the 1 pF hold capacitor on vbn from about 2 uA, 0.33 us on the fixed delay of ``pending``, 0.6 us slewing and 1.2 us in a linear tail of 0.38 us. Attempts that did not meet the row are recorded below (n-well time at slow and 1.4 V, settle bench, samples off).
+
+  1. Shorter or no ``pending`` delay, 0.05 pF: the fast corner went to 2.15 to 2.6 us, since the buffers were released during the kick.
+  2. A 0.5 pF hold on vbn: 2.64 us at fast, and the n-well peak after a supply ramp went to 0.60 V. A longer kick device (L = 8 um) was slower still.
+  3. A faster n-well loop, Miller side 12 or 13 um: 2.33 and 2.44 us, phase margin down to 61 degrees at fast. Other lead and Miller values traded the step from 15 to 1 (up to 3.5 us, overshoot at code 1 on the class-A load) against the step up.
+  4. Kept: ``pending`` now waits on current. A one-unit PMOS on vbp fights a pull-down of 1.4 diode currents, so ``ready`` rises once vbp is back at its running level, and the hold on vbn is 0.4 pF (0.25 pF sent the p-well to 0.51 V after a supply ramp at slow). A 0.2 pF capacitor on the supply check delays ``ready`` after a supply ramp only. The n-well pair went from two units to one, which halves the gate load on the feedback node, so the leads shrank to 11 and 11.3 um and the linear tail went from 1.73 to 1.33 us on the step from 1 to 15. The p-well feedback node is held at ground until release, because the tail surge at bias start lifted it by up to 0.2 V and pulled vpw to ground at code 1 (2.05 us at fast and 1.4 V). The n-well now settles in 1.88 us at worst (slow, 1.4 V, step from 0 to 15), and 1.30 to 1.44 us over the five mismatch samples at tt. The price is about twice the n-well pair offset (nominal errors of -7.7, -4.6 and -11.5 mV at tt, slow and fast) and a bias start-up of 1.57 us at slow, against 0.78 us before.
 - The first stability bench rebuilt both loops from the op-amp with copies of the networks, since no probe could be placed inside a buffer. A planted fault in a buffer would not have moved its phase margin. Each buffer now senses its well through a port of its own (vpw_sense, vnw_sense), joined to the well at the array's port in the core, and the bench breaks the loop there by Tian's method on the real cells. The figures agree with the old bench within 0.1 degree.
 
 Simulation set-up
