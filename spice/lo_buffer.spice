@@ -43,22 +43,25 @@ Xbias2_p drive2_p bias_p vss sky130_fd_pr__res_high_po W=0.35 L=12.3
 Xstage2_p chain2 drive2_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=6 $ taper of 2
 Xstage2_n chain2 drive2_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=6
 
-Xcouple3_n chain2 drive3_n sky130_fd_pr__cap_mim_m3_1 W=4.53 L=4.53
+Xcouple3_n chain2 drive3_n sky130_fd_pr__cap_mim_m3_1 W=5.23 L=5.23
 Xbias3_n drive3_n bias_n vss sky130_fd_pr__res_high_po W=0.35 L=20
-Xcouple3_p chain2 drive3_p sky130_fd_pr__cap_mim_m3_1 W=8.94 L=8.94
+Xcouple3_p chain2 drive3_p sky130_fd_pr__cap_mim_m3_1 W=10.32 L=10.32
 Xbias3_p drive3_p bias_p vss sky130_fd_pr__res_high_po W=0.35 L=6.3
-Xstage3_p chain3 drive3_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=12 $ taper of 2
-Xstage3_n chain3 drive3_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=12
+Xstage3_p chain3 drive3_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=16 $ taper of 2.7, a sharper chain3 lifts the line duty at the slow corner
+Xstage3_n chain3 drive3_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=16
 
 * LINE DRIVER
-* The line carries about 160 fF, 31 NAND inputs of about 3 fF and 60 fF of wire.
-* Extra NMOS fingers set the line duty. With 28 the line sat at 53.6% at ss and 27 C but 49.8%
-* at -40 C, and the slices turn that difference into 12 points of bottom-plate duty.
-* With 38 the line fell to 45% at the slow corner, below the lo_duty row.
-Xcouple4_n chain3 drive4_n sky130_fd_pr__cap_mim_m3_1 W=7.45 L=7.45
+* The line carries about 160 fF, 31 NAND inputs of about 3 fF and 60 fF of wire, and the driver
+* is sized to keep the slices switching with twice that wire.
+* The finger ratio sets the line duty, and the slices turn one point of it into 5 to 7 points of
+* bottom-plate duty at the 1.4 V corners. Fewer NMOS fingers lift the slow corner towards 50%, but
+* at ss and 27 C with a heavy line the line then stops short of vss, passes 54% duty, and the
+* bottom plates stick high. With 38 to 34 the line holds 48.3% at the slow corner with the LO
+* at -6 dBm and 52.7% at ss and 27 C with 120 fF of wire.
+Xcouple4_n chain3 drive4_n sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 Xbias4_n drive4_n bias_n vss sky130_fd_pr__res_high_po W=0.35 L=9
-Xcouple4_p chain3 drive4_p sky130_fd_pr__cap_mim_m3_1 W=13.72 L=13.72
+Xcouple4_p chain3 drive4_p sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1
 Xbias4_p drive4_p bias_p vss sky130_fd_pr__res_high_po W=0.35 L=2.6
-Xdriver_p lo drive4_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=28 $ 50 to 70 ps edges on the line at the slow corner, 70 to 90 ps at ss and 27 C
-Xdriver_n lo drive4_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=33
+Xdriver_p lo drive4_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=34 $ sized for twice the estimated wire
+Xdriver_n lo drive4_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=38 $ fall of the line, which the NAND sees late at ss and 27 C
 .ends lo_buffer
