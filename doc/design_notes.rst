@@ -21,6 +21,29 @@ Slices and LO path
 - With 38 NMOS fingers in the line driver the line duty fell to 45.1% at the slow corner, below the lo_duty row. 33 fingers were kept.
 - The four AC-coupled stages of the LO buffer take about 30 LO periods to settle after the LO starts, and the slices multiply the line's duty error there by 3 to 4. The output power in periods 10 to 18 after the enables was 0.35 to 0.88 dB away from the steady value at ss (1.4 V, -40 and 27 C). Three attempts to shorten the settling were recorded, none kept: references of 8 fingers on 12.5 kohm (late drift gone, but -2.07 dBm at period 10 at ss and 27 C), every coupling RC at 0.6 ns (the line lost swing at ss and 27 C and the slices stalled), and stages 1 to 3 alone at 0.6 ns (-8.3 dBm). The trim's window was moved to 40 LO periods after the enables instead, where the power is within 0.1 dB of its value 100 periods later (scratch runs of the LO buffer, array and output network at each condition).
 
+- Once the stall was mended, the bottom-plate duty cycle sat at 54.9 to 55.2% at the slow corner with body-bias code 15 and the LO line at 47.6% with -6 dBm, both at the edge of their rows, and codes 0 and 15 were 5.8 points apart at slow. With code 15 the forward-biased switch PMOS holds the plate up while d2 rises slowly. Driver 2's PMOS became two fingers of 1.3 um with its NMOS at 1.2 um, which brings the two codes within about 4 points, and driver 1's PMOS went to 1.6 um, which moves the slow corner's plate duty by about 4 points per 0.1 um. The line driver went to 34 PMOS and 38 NMOS fingers and stage 3 to 16 fingers, so the line keeps its duty with twice the estimated wire. The plate duty is now 48.4 to 52.4% at tt, slow and fast for both codes, and lo_duty reads 48.8% at slow (scratch runs of the LO buffer, array and output network, and signoff sim of lo_startup, schematic). Four attempts came before it.
+
+  1. Line driver NMOS from 33 to 30 fingers alone lifted the slow line to 48.0%, but the slow plate duty rose to 62 to 63%, and with 60 fF more line at ss and 27 C the line reached 54.9% with a low level near 0.2 V and the slices stuck high (-54 dBm). At 1.4 V the slices turn each point of line duty into 5 to 7 points of plate duty.
+  2. Driver 2 PMOS as two fingers of 1.4 um with driver 1 PMOS at 1.43 um centred the nominal duties, but the slices died at ss and 27 C with the extra line load (-57.8 dBm). A 0.6 um driver 1 NMOS rescued that case and dropped the slow duty to 36%.
+  3. Driver 1 PMOS at 1.52 um with a line driver of 30 and 33 fingers and stage 3 at 14 fell 0.9 dB at ss and 27 C with the extra line load (line at 54.1%).
+  4. Driver 1 PMOS at 1.6 um with a line driver of 34 and 38 fingers and stage 3 at 14 passed every scratch check, but lo_startup read 47.56% at slow. Stage 3 at 16 fingers fixed it.
+
+  The cost is about 0.3 mW in the LO buffer and 0.3 mW in the slices, so the efficiency of LO buffer and array at tt fell from 20.6 to 19.8%.
+
+Drawn array
+-----------
+
+- The first layouts failed DRC on metal1 notches between drain straps and contact pads (m1.2), small metal3 pads in the via stacks (m3.6), the generator's PMOS n-well within 4.5 um of the deep n-well (nwell.7), notches between per-device well tabs (nwell.2a), a via under the right dummy MIM (capm.8), a unit MIM within 1.34 um of the dummy's metal3 (capm.11) and a notch at the dummy's strap (met3.2). Each was fixed in the script. Magic also loaded a stale .mag of an earlier run, which doubled every device in LVS, so the script writes GDS only.
+- The switches moved 1.6 um away from d2, which cut the coupling from d2 to the bottom plate from 0.84 to 0.55 fF, and the decoupling moved up with a wider centre gap, which cut the rf_out wiring from 65 to 60 fF.
+- On its extraction the array stalls at the slow corner (array bench, -46.1 dBm with the slice sized for the schematic, against -0.04 dBm on the schematic). Each slice's inner nodes carry 2.3 fF (nout), 1.8 fF (d1) and 4.2 fF (d2) of wiring, much of it coupling to nodes that switch the other way (the LO line, the bottom plate and d1), so d1 reaches only 0.94 V and d2 never falls. With the slice-internal wiring taken out of the extraction the slow corner came back to -0.15 dBm, so the slice sized for the schematic has no margin for any wiring. Attempts on the extraction at the slow corner (signoff sim of the array bench, scale factors on the NAND, driver 1 and driver 2):
+
+  1. Every gate 1.3 times wider: -9.8 dBm. The drivers alone 1.5 times wider: -65 dBm, since the NAND then cannot lift the larger driver 1.
+  2. NAND 1.5, driver 1 1.8 and driver 2 1.6 times wider: -1.10 dBm. NAND 1.7, driver 1 2.0 and driver 2 1.7 times: -0.49 dBm, with the bottom plate high for only 38% of the period.
+  3. The same with driver 1 PMOS at 3.36 um and driver 2 NMOS at 2.07 um, and Ls centred for the extracted rf_out (12.47 nH): -0.17 dBm and 45.0% duty, which meets the array's row. The array alone then takes 16.2 mW at tt and 16.9 mW at fast, so with the LO buffer the system efficiency falls below 15% at the fast corner, and the LO line carries about 270 fF.
+
+  No sizing tried meets the array's row at the slow corner and the efficiency rows together. The array's row stays on the pending list, and the macro's rows still run on the schematic array. The next step is the floorplan, where d2 and the bottom plate cross the whole slice next to the rails and the LO line.
+- The extraction gives rf_out 59.7 fF against the 30 fF estimate. 26 fF of it is metal4 over metal3 inside each unit MIM (about 0.83 fF a unit), which the MIM model may already hold. Ls will need centring again on the extracted value once the array's extraction is in the macro's rows.
+
 Body-bias path
 --------------
 
