@@ -34,83 +34,104 @@ Supply inductance and decoupling belong to the SoC and are left out of every ben
 
 ## Results
 
-All figures below are from schematic simulation (no block is drawn yet), made by the clean-clone CI run of 2026-12-20 (`make check`, which runs `signoff run signoff/scpa.toml`). Corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, high R and C) and fast (ff, 1.8 V, 85 C, low R and C). The LO is 0 dBm available behind 50 ohms unless stated, and the output network is the lumped fixture with Q = 15.
+The figures below come from the sign-off run of 2026-12-21 (`signoff run signoff/scpa.toml`, the configuration that `make check` runs), on the schematic netlists of every block. The slice array is drawn, and its own figures follow under Drawn slice array, but the macro's rows still run on the schematic array, because the extracted array stalls at the slow corner. Corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, high R and C) and fast (ff, 1.8 V, 85 C, low R and C). The LO is 0 dBm available behind 50 ohms unless stated, and the output network is the lumped fixture with Q = 15.
 
-### Output power and efficiency (trim bench, whole circuit)
+### Output power and efficiency (trim bench, whole circuit, schematic)
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Peak output power, trimmed (dBm) | >= -1 | 4.28 | -0.30 | 3.77 |
-| Peak system efficiency, trimmed (%) | >= 15 | 24.2 | 19.8 | 20.6 |
-| Trim gain over code 0 (points) | >= 1, slow only | -0.13 | 1.64 | -0.38 |
-| System efficiency at code 16 (%) | >= 6 | 11.3 | 9.5 | 9.7 |
-| Supply power at full code (mW) | <= 15, tt only | 11.06 | 4.71 | 11.59 |
-| Peak system efficiency, stretch (%) | 28, tt only | 24.2 (not met) | | |
+| Peak output power, trimmed (dBm) | >= -1 | 4.40 | 0.88 | 3.88 |
+| Peak system efficiency, trimmed (%) | >= 15 | 19.7 | 17.9 | 17.0 |
+| Trim gain over code 0 (points) | >= 1, slow only | 0.08 | 1.60 | -0.16 |
+| System efficiency at code 16 (%) | >= 6 | 8.8 | 7.8 | 7.5 |
+| Supply power at full code (mW) | <= 15, tt only | 13.99 | 6.82 | 14.39 |
+| Peak system efficiency, stretch (%) | 28, tt only | 19.7 (not met) | | |
 
-The trim search picked body-bias code 15 at every corner. The code is chosen at 27 C and 1.4 V, so at the fast corner's 85 C and 1.8 V it ends slightly below code 0, which the specification accepts. Power by block at the trimmed code, full code (trim bench):
+The trim search picked body-bias code 15 at every corner. The code is chosen at 27 C and 1.4 V, so at the fast corner's 85 C and 1.8 V it ends slightly below code 0, which the specification accepts. The sweeps are recorded in runs/trim/. Power by block at the trimmed code, full code (trim bench):
 
 | Block | tt (mW) | slow (mW) | fast (mW) |
 |---|---|---|---|
-| Slice array (switches, NANDs, drivers) | 8.85 | 3.53 | 9.30 |
-| LO buffer | 2.10 | 1.12 | 2.16 |
-| DAC, well bias and well buffers | 0.093 | 0.051 | 0.118 |
+| Slice array (switches, NANDs, drivers) | 10.34 | 4.91 | 10.61 |
+| LO buffer | 3.55 | 1.85 | 3.65 |
+| DAC, well bias and well buffers | 0.099 | 0.054 | 0.125 |
 | Decoder at 20 MHz (own run) | 0.011 | 0.006 | 0.011 |
 
-### Whole circuit with the decoder (carrier bench)
+### Whole circuit with the decoder (carrier bench, schematic)
+
+The carrier loads code 31 through the decoder with body-bias code 15, and measures LO periods 106 to 114, over 100 periods after the enables. It also measures the trim's window (periods 45 to 53), and the project's rows hold the two within 0.2 dB, so the trim's short windows are shown to be in steady state.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Output power, code 31 loaded through the decoder, fbb code 15 (dBm) | >= -1 | 4.27 | -0.32 | 3.77 |
-| System efficiency, without the decoder's clock power (%) | | 24.2 | 19.8 | 20.5 |
-| Ripple on vpw / vnw, peak to peak (mV) | | 2.8 / 5.2 | 1.3 / 1.2 | 3.1 / 7.5 |
+| Output power, steady window (dBm) | >= -1 | 4.40 | 0.86 | 3.88 |
+| Steady window less the trim's window (dB) | within 0.2 | 0.00 | -0.01 | 0.00 |
+| The same at 27 C and 1.4 V with the corner's models (dB) | within 0.2 | 0.00 | 0.06 | 0.00 |
+| Bottom-plate duty cycle, slices 0 and 15 (%) | 45 to 55 | 51.2 | 51.2 | 50.0 |
 
-### Well buffers and start-up
+### Well buffers and start-up (schematic)
 
 Each entry gives the worst of 1.4 and 1.8 V at that corner.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| P-well buffer phase margin (deg) | >= 55 | 81.7 | 83.3 | 77.3 |
-| N-well buffer phase margin (deg) | >= 55 | 69.5 | 72.2 | 66.8 |
-| P-well settling to 5 mV (us) | <= 2 | 1.10 | 1.23 | 0.89 |
-| N-well settling to 5 mV (us) | <= 2 | 1.69 | 1.80 | 1.44 |
-| N-well phase margin, 5 mismatch samples (deg) | >= 55 | 68.4 to 69.5 | | |
-| N-well settling, 5 mismatch samples (us) | <= 2 | 1.52 to 1.70 | | |
-| P-well static error (mV) | within 26.7 | -1.1 | -0.5 | -2.4 |
-| N-well static error (mV) | within 26.7 | -4.9 | -3.1 | -6.6 |
-| Bias start-up to 5% (us) | <= 2 | 0.0 | 0.46 | 0.0 |
-| Bias current (uA) | 2.58 to 6.02 | 4.1 to 4.3 | 3.0 to 3.1 | 5.2 to 5.5 |
-| LO buffer ready after the supply ramp, -6 dBm (ns) | <= 200 | 39 | 91 | 31 |
-| LO duty cycle at the slices, -6 dBm (%) | 47 to 53 | 52.0 | 51.2 | 51.5 |
+| P-well buffer phase margin (deg) | >= 55 | 81.8 | 83.4 | 77.3 |
+| N-well buffer phase margin (deg) | >= 55 | 92.4 | 90.7 | 92.3 |
+| P-well settling to 5 mV (us) | <= 2 | 1.19 | 1.51 | 1.03 |
+| N-well settling to 5 mV (us) | <= 2 | 1.53 | 1.88 | 1.23 |
+| N-well phase margin, 5 mismatch samples (deg) | >= 55 | 93.4 to 96.6 | | |
+| N-well settling, 5 mismatch samples (us) | <= 2 | 1.30 to 1.44 | | |
+| P-well static error (mV) | within 26.7 | -1.1 | -0.5 | -2.5 |
+| N-well static error (mV) | within 26.7 | -7.7 | -4.6 | -11.5 |
+| Highest p-well forward bias after a step from code 0 (V) | <= 0.45 | 0.395 | 0.396 | 0.395 |
+| Highest n-well forward bias after a step from code 0 (V) | <= 0.45 | 0.404 | 0.403 | 0.407 |
+| Highest p-well forward bias after a supply ramp (V) | <= 0.45 | 0.396 | 0.396 | 0.425 |
+| Highest n-well forward bias after a supply ramp (V) | <= 0.45 | 0.408 | 0.421 | 0.410 |
+| Bias start-up to 5% (us) | <= 2 | 0.32 | 1.57 | 0.20 |
+| Bias current (uA) | 2.58 to 6.02 | 4.1 to 4.2 | 3.0 to 3.1 | 5.2 to 5.4 |
+| LO buffer ready after the supply ramp, -6 dBm (ns) | <= 200 | 17.5 | 29.0 | 17.5 |
+| LO duty cycle at the slices, -6 dBm (%) | 47 to 53 | 49.2 | 48.8 | 49.2 |
 
-A start-up time of 0.0 us means that the bias current was already within 5% of its final value when the supply ramp ended. The static-error, bias-current and duty-cycle rows are the project's own. They catch a bias that never starts or a well parked at a wrong voltage, which the settling and start-up rows alone would pass.
+The settle bench steps the code from 1 to 15, 15 to 1, 0 to 15, 15 to 0 and 0 to 1, with the bias off at code 0, and the startup bench ramps the supply in 1 us and 100 us with code 15. The duty-cycle, steady-window, forward-bias, static-error and bias-current rows are the project's own.
 
-### Known problem
+### Crossings (schematic, make crossings)
 
-At the slow corner's models but 27 C and 1.4 V, inside the specified range, the LO line stops following the LO after a few tens of LO periods, and the output falls to about -54 dBm (plain ngspice run, schematic). The recorded trim sweep at those conditions reads 3% system efficiency at every body-bias code (runs/trim/slow.csv). The benches measure 10 LO periods after the enables rise and do not see it. The item stands on the pending list, and the design notes describe it under Slices and LO path.
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at -40 C and 1.8 V, ff at 85 C and 1.4 V, ss at -40 C and 1.4 V with low resistors and capacitors, and ff at 85 C and 1.8 V with high ones. The configuration is crossings/scpa_crossings.toml and the records are in runs/crossings/. Every row holds there except two, which stand on the pending list. The bottom-plate duty cycle at ff, 85 C and 1.4 V reads 44.8% against 45%. At ss, -40 C and 1.4 V with low passives the n-well reaches 0.52 V of forward bias during the 100 us supply ramp, while vdd passes 0.68 to 0.87 V, below the PMOS threshold, so the rail switch cannot hold the well against the difference network and the parked output stage. Slow transistors with low passives give 0.54 dBm at the output, against 0.86 dBm at the slow corner with high passives.
+
+### Drawn slice array
+
+layout/slice_array.tcl draws the 31 slices at an 8 um pitch with the unit capacitors, dummies, deep n-well and well taps and the well decoupling (257 x 111 um, doc/slice_array.png). Its own configuration, signoff/slice_array.toml, judges DRC, LVS, extraction and the row array_pout on the array alone (LO from a 50 ps pulse behind 50 ohms, wells at their rails). Figures are from `signoff run signoff/slice_array.toml` of 2026-12-21 on the extracted layout.
+
+| Check or row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| DRC (KLayout deck and Magic), LVS | no error, match | pass | | |
+| Output power of the array alone, wells at their rails (dBm) | >= -1 | 3.96 | -48.2 (missed) | 3.97 |
+| Wiring capacitance of the extraction (fF) | | 2853 | | |
+| rf_out wiring (fF) | | 59.7 against the 30 fF estimate | | |
+
+The extracted array stalls at the slow corner, where the schematic array gives about 0 dBm on the same bench. The wiring on each slice's inner nodes (2.3, 1.8 and 4.2 fF on nout, d1 and d2, much of it coupling to nodes that switch the other way) pushes the NAND and drivers past the fanout that still swings rail to rail at ss and 1.4 V. Wider gates that meet the array's row were found, but they raise the array's power so far that the system efficiency falls below 15% at the fast corner (design notes, Drawn array). The row stands on the pending list, and the layout key stays out of signoff/scpa.toml until the floorplan and the slice are reworked together.
 
 ### Not built yet
 
-The real-number model (rows model_agreement and ampm), the logic testbench and reset test, the decoder's OpenROAD flow, the drawn slice array, the planted faults and the datasheet are not built yet. Their rows stand on the pending list, signoff/pending, with their reasons, and `make check` prints it.
+The real-number model (rows model_agreement and ampm), the logic testbench and reset test, the decoder's OpenROAD flow, the second circuit fault and the logic fault, and the datasheet are not built yet. Their rows stand on the pending list, signoff/pending, with their reasons, and `make check` prints it.
 
 ### Departures from the plan
 
-- The LO buffer's first stage is an NMOS common-source stage with a resistor load and resistive feedback from its own drain, not a CMOS inverter, and the chain is class B with AC-coupled gates. At ss, 1.4 V and -40 C the two thresholds add to more than the supply, so a CMOS inverter biased at its trip point has no gain. It takes 2.1 mW at tt against a budget of 1.6 mW.
-- The output network is retuned to 13.8 nH, 0.61 pF and 2.91 nH, so the array sees 100 ohms with the loss of the series inductor and resonates with its parasitics.
-- Each well buffer senses its well through a separate port, tied to the well at the far end of the array, which lets the stability bench break the loop on the real cells. Each buffer draws about 22 uA against its budget of 20 uA.
+- The LO buffer's first stage is an NMOS common-source stage with a resistor load and resistive feedback from its own drain, not a CMOS inverter, and the chain is class B with AC-coupled gates. At ss, 1.4 V and -40 C the two thresholds add to more than the supply, so a CMOS inverter biased at its trip point has no gain. Each slice's LO input is about 3 fF, not 1.5 fF, because the slices stalled at the slow process with the smaller input. The LO buffer takes 3.55 mW at tt against a budget of 1.6 mW, and 1.85 mW at slow against 1.0 mW.
+- The trim measures LO periods 45 to 53, over 40 periods after the enables, not 10 periods after them. The LO buffer's coupling networks take about 30 periods to settle at the slow process.
+- The output network is 13.71 nH, 0.61 pF and 2.91 nH, so the array sees 100 ohms with the loss of the series inductor, and Ls is centred between the array's capacitance at cap high and cap low.
+- Each well buffer senses its well through a separate port, joined to the well at the array's port in the core, which lets the stability bench break the loop on the real cells. The buffers and their rail switches are released by a ready signal of the bias, not by the body-bias enable. Each buffer draws about 22 uA against its budget of 20 uA.
 
 ## Use
 
 Two commands do the whole set-up on a fresh machine of this kind:
 
 ```
-make          # builds the decoder netlist and runs the carrier at the typical corner
+make          # builds the decoder netlist and the array layout, and runs the carrier at the typical corner
 make check    # unit tests, then signoff run on each configuration in signoff/, then the pending list
 ```
 
-`make trim` runs the trim search at every corner and records its table under runs/trim/.
+`make trim` runs the trim search at every corner and records its table under runs/trim/. `make crossings` runs the crossings configuration and records its table under runs/crossings/. `make layout` writes the array's GDS under build/layout/, and `make plots` redraws doc/slice_array.png from it.
 
-The project needs these tools on PATH: ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3 with pytest, and `signoff`, the sign-off command of this machine. `signoff` judges every row of the specification over the corners and mismatch samples, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which `make check` prints at the end.
+The project needs these tools on PATH: ngspice 45, Yosys with read_slang, Icarus Verilog, Magic with the sky130A technology under PDK_ROOT, Python 3 with pytest, and `signoff`, the sign-off command of this machine. `signoff` judges every row of the specification over the corners and mismatch samples, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which `make check` prints at the end.
 
 ## Layout of the repository
 
@@ -119,7 +140,10 @@ The project needs these tools on PATH: ngspice 45, Yosys with read_slang, Icarus
 | spice/ | One block a file, hand-written SPICE on the kit's devices |
 | rtl/ | The decoder in SystemVerilog |
 | synth/ | Yosys script and the netlist-to-SPICE converter for the decoder |
-| benches/ | ngspice decks, the output network and the trim command bench |
-| signoff/ | The configuration, the project's copy of the locked limits, and the pending list |
-| doc/ | Design review table and design notes |
-| tests/ | Unit tests of the project's own measurement and conversion code |
+| layout/ | Magic script of the slice array and the script of its picture |
+| benches/ | ngspice decks, their measures, the output network and the trim command bench |
+| signoff/ | The configurations, the project's copies of the locked limits, and the pending list |
+| crossings/ | The configuration of the crossings, kept out of CI |
+| runs/ | Recorded trim sweeps and crossings |
+| doc/ | Design review table, design notes and the layout picture |
+| tests/ | Unit tests of the project's own measurement and conversion code, and the planted faults |
