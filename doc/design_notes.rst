@@ -87,6 +87,6 @@ These are not fixed yet.
 
 - The drawn array stalls at the slow corner on its extraction (see Drawn array), so the macro's rows still run on the schematic array.
 - At the crossing of ff, 85 C and 1.4 V the bottom-plate duty cycle reads 44.8% (make crossings, schematic), just below the 45% of the duty rows. Over process and supply at 1.4 V the slices spread the duty by about 11 points, because each point of line duty becomes 5 to 7 points at the plate.
-- At the crossing of ss, -40 C and 1.4 V with low resistors and capacitors the n-well reaches 0.52 V of forward bias during the 100 us supply ramp, while vdd passes 0.68 to 0.87 V (make crossings, schematic, and a plain ngspice run of its deck). There the rail switch's PMOS is below its threshold and cannot hold vnw against the current of the difference network and the parked output stage. A rail switch three times wider gave 0.475 V. The supply check that holds the buffers comes too late to help, since the current flows before the bias is released. Cutting the network's ground return and the parking current until the supply check passes is the next step.
+- At the crossing of ss, -40 C and 1.4 V with low resistors and capacitors the n-well reaches 0.52 V of forward bias during the 100 us supply ramp, while vdd passes 0.68 to 0.87 V (make crossings, schematic, and a plain ngspice run of its deck). There the rail switch's PMOS is below its threshold and cannot hold vnw against the current of the difference network and the parked output stage. Rail switches three and ten times wider gave 0.475 and 0.460 V (scratch runs of the startup bench at that crossing), since the switch is in weak inversion there. The supply check that holds the buffers comes too late to help, since the current flows before the bias is released. Cutting the network's ground return and the parking current until the supply check passes is the next step.
 - The LO buffer takes 3.55 mW at tt against its 1.6 mW budget, and the slice NANDs and drivers exceed theirs too, so the peak system efficiency at tt is 19.7% against the 26% of the plan. Without an LO the line rests near mid-rail and the buffer and array draw about 0.5 mW at tt and 2.4 mW at slow.
 - Each well buffer draws about 22 uA against its budget of 20 uA. The one-unit n-well pair doubles its offset, so by estimate three sigma of vnw is near 1.3 DAC steps, and the trim absorbs only the common part.
