@@ -79,6 +79,7 @@ Simulation set-up
 
 - The output network's series resistors did not evaluate, because ``pi`` is not a parameter in the compatibility mode that the kit's models select. The network writes 2 pi as a number.
 - A carrier run of the whole circuit took over ten minutes at a 1 ps step. About 70 s went into subcircuit and parameter expansion of the kit's device models, half of it for the decoder's standard cells, and each time point cost about 36 ms. The whole-circuit runs take a 5 ps maximum step with the KLU solver, which keeps the fundamental within 0.01 dB of a 1 ps run and brings a run to about 1.5 minutes.
+- The carrier's steady window (LO periods 106 to 114) was checked once on a run of 300 periods at the slow corner (plain ngspice run of the signoff deck, schematic). Periods 292 to 300 give 0.859 dBm, 51.5% bottom-plate duty and 17.9% efficiency of the macro, against 0.861 dBm, 51.2% and 17.9% in the bench's window. The array bench, fed by a pulse source, gives the same power in its early and late windows within 1e-6 dB.
 
 Open
 ----
