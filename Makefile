@@ -62,6 +62,7 @@ trim: build
 # Kept out of CI. A failed row is recorded too, and the target still ends with signoff's status.
 crossings: build
 	@mkdir -p runs/crossings
+	signoff extract signoff/slice_array.toml slice_array > /dev/null
 	@status=0; signoff run crossings/scpa_crossings.toml > runs/crossings/signoff.log 2>&1 || status=$$?; \
 	tail -n 1 runs/crossings/signoff.log; \
 	cp build/signoff/scpa_crossings/spec/table.md build/signoff/scpa_crossings/spec/values.csv runs/crossings/ || exit 1; \

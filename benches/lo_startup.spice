@@ -25,7 +25,7 @@ Xenable enable_source 0 0 logic logic en sky130_fd_sc_hd__buf_2
 * Wells sit on their rails, as at body-bias code 0.
 Xbuffer lo_in lo vdd 0 lo_buffer
 Xarray lo en en en en en en en en en en en en en en en en en en en en en en en en en en en en en en en
-+ rf_out vdd 0 0 vdd slice_array_loaded
++ rf_out vdd 0 0 vdd slice_array_loaded wires=0
 Xnetwork rf_out load 0 output_network
 
 .control

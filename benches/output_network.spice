@@ -1,9 +1,9 @@
 * Off-core series inductor, L-match and 50 ohm load, every L and C with Q = 15 at the LO
 
-.subckt output_network rf_out load vss ls=13.71n cm=0.61p lm=2.91n f0=2.44e9 q=15
+.subckt output_network rf_out load vss ls=12.48n cm=0.61p lm=2.91n f0=2.44e9 q=15
 * Cm and Lm are set so that the array sees 100 ohms with the loss of Ls in series. Ls cancels
-* 310 fF, the middle of the array's reactance between cap high (378 fF with the rf_out bus) and
-* cap low (263 fF), so the residue is about 37 ohms either way.
+* 341 fF, the middle of the array's reactance between cap high (408 fF with the 60 fF that the
+* extraction gives rf_out) and cap low (293 fF), so the residue is about 32 ohms either way.
 
 * SERIES RESONANCE WITH THE ARRAY
 Lser rf_out s1 {ls}

@@ -33,7 +33,7 @@ xbody vref fbb0 fbb1 fbb2 fbb3 vpw vpw vnw vnw vdd 0 body_bias
 vlo lo_source 0 0
 rlo lo_source lo 50
 xarray lo en en en en en en en en en en en en en en en en en en en en en en en en en en en en en en en
-+ rf_out vdd 0 vpw vnw slice_array_loaded
++ rf_out vdd 0 vpw vnw slice_array_loaded wires=0
 xnetwork rf_out load 0 output_network
 
 .tran 2n 26.5u 0 20n

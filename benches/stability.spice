@@ -42,7 +42,7 @@ inwell_probe 0 nwell_sense dc 0 ac {inject_ni}
 vlo lo_source 0 0
 rlo lo_source lo 50
 xarray lo en en en en en en en en en en en en en en en en en en en en en en en en en en en en en en en
-+ rf_out vdd 0 vpw vnw slice_array_loaded
++ rf_out vdd 0 vpw vnw slice_array_loaded wires=0
 xnetwork rf_out load 0 output_network
 
 .control

@@ -39,8 +39,9 @@ set min_pitch 8.0
 set unit_cap 2.0                 ;# unit MIM side
 set decap_side 25.0              ;# well decoupling MIM side
 set decap_per_row 8
-set decap_rows {{vpw vss} {vnw vdd} {vnw vdd}}  ;# top plate, bottom plate
+set decap_rows {{vpw vss 25.0} {vnw vdd 24.4} {vnw vdd 24.4}}  ;# top plate, bottom plate, side
 set centre_gap 8.0               ;# between the decap halves, where rf_out leaves
+set well_space 1.27              ;# between n-wells on different nets
 
 set logic_l 0.15
 foreach device {nand_pa nand_pb nand_na nand_nb drv1_p drv1_n drv2_p drv2_n} {
@@ -71,10 +72,10 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc mcon_at {x y} {
+proc mcon_at {x y {pad 0.16}} {
     square locali $x $y 0.085
     square viali $x $y 0.085
-    square metal1 $x $y 0.16
+    square metal1 $x $y $pad
 }
 
 proc via1_at {x y} {
@@ -111,12 +112,14 @@ proc label_at {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Makes one device cell and returns its name and the offset of its channel centre.
-proc device_cell {kind w l topc botc} {
+# Makes one device cell and returns its name and the offset of its channel centre. Without
+# metal, the contact columns keep their li and lose their metal1.
+proc device_cell {kind w l topc botc {metal 1}} {
     set scratch [cellname list self]
+    set cover [expr {$metal ? 100 : 0}]
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${kind}_01v8 scratch_device \
-        w $w l $l nf 1 m 1 guard 0 topc $topc botc $botc viagate 0
+        w $w l $l nf 1 m 1 guard 0 topc $topc botc $botc viagate 0 viadrn $cover viasrc $cover
     set cell [instance list celldef scratch_device]
     select cell scratch_device
     delete
@@ -161,6 +164,30 @@ proc mim_plate {side} {
         capm_centre [expr {-$half + 0.2 + $side / 2.0}]]
 }
 
+# Fingers of one device share their contact columns, which alternate source, drain, source.
+# Their gate pads lie closer than the poly spacing, so a bar joins them.
+proc place_fingers {definition x y m l gate_y} {
+    set step [expr {2.0 * [contact_offset $l]}]
+    for {set k 0} {$k < $m} {incr k} {
+        place_device $definition [expr {$x + $k * $step}] $y
+    }
+    if {$m > 1} {
+        set x_end [expr {$x + ($m - 1) * $step}]
+        rect poly [expr {$x - 0.165}] [expr {$gate_y - 0.165}] [expr {$x_end + 0.165}] [expr {$gate_y + 0.165}]
+        rect locali [expr {$x - 0.085}] [expr {$gate_y - 0.085}] [expr {$x_end + 0.085}] [expr {$gate_y + 0.085}]
+    }
+}
+
+# Contact columns of a device's fingers, source first
+proc contact_columns {x m l} {
+    set offset [contact_offset $l]
+    set columns {}
+    for {set j 0} {$j <= $m} {incr j} {
+        lappend columns [expr {$x - $offset + 2.0 * $j * $offset}]
+    }
+    return $columns
+}
+
 # VERTICAL STACK OF A SLICE
 set wn 0.0
 set wp 0.0
@@ -171,63 +198,68 @@ foreach stage $stages {
 }
 
 # deep n-well, its ring and the p-well hole
+# The switch NMOS sits at the top of the hole with its gate contact above, next to the drivers.
 set ring_bottom 0.2
 set dnw_bottom 0.6
 set hole_bottom 2.2
 set vpw_rail [list [expr {$hole_bottom + 0.3}] [expr {$hole_bottom + 0.9}]]
-set switch_n_gate [expr {$hole_bottom + 1.25}]
-set switch_n_bottom [expr {$switch_n_gate + 0.275}]
+set switch_n_bottom [expr {[lindex $vpw_rail 1] + 0.3}]
 set switch_n_top [expr {$switch_n_bottom + $size(sw_n,w)}]
+set switch_n_gate [expr {$switch_n_top + 0.275}]
 set hole_top [expr {$switch_n_top + 0.5}]
 set dnw_top [expr {$hole_top + 1.03}]
 set ring_top [expr {$dnw_top + 0.4}]
 
 # logic rows and their channel
-set vss_rail [list [expr {$ring_top + 0.2}] [expr {$ring_top + 1.1}]]
-# The n-well of the logic PMOS reaches 0.55 um below their diffusion, past the gate contacts,
-# and must keep 4.5 um from the deep n-well.
-set nmos_top [expr {max([lindex $vss_rail 1] + 0.3 + $wn, $dnw_top + 3.1)}]
+# A narrow substrate tap row hugs the ring, so the NMOS row and everything above it sit low.
+set vss_rail [list [expr {$ring_top + 0.1}] [expr {$ring_top + 0.7}]]
+set nmos_top [expr {[lindex $vss_rail 1] + 0.2 + $wn}]
 set track_lo [expr {$nmos_top + 0.75}]
 set track_drain [expr {$nmos_top + 1.3}]
-set pmos_bottom [expr {$nmos_top + 2.0}]
-set pmos_top [expr {$pmos_bottom + $wp}]
-set vdd_rail [list [expr {$pmos_top + 0.3}] [expr {$pmos_top + 1.2}]]
-set vdd_well [list [expr {$pmos_bottom - 0.55}] [expr {[lindex $vdd_rail 1] + 0.1}]]
 
-# switch PMOS in its own n-well
-set vnw_well_bottom [expr {[lindex $vdd_well 1] + 1.4}]
-set switch_p_gate [expr {$vnw_well_bottom + 0.2}]
-set switch_p_bottom [expr {$switch_p_gate + 0.275}]
-set switch_p_top [expr {$switch_p_bottom + $size(sw_p,w)}]
-set vnw_rail [list [expr {$switch_p_top + 0.2}] [expr {$switch_p_top + 1.0}]]
+# PMOS row, logic in the vdd n-well and the switch PMOS in an n-well island on vnw
+# Both wells keep 4.5 um from the deep n-well. The generator's n-well reaches 0.55 um below
+# the PMOS diffusion, past the gate contacts.
+set pmos_bottom [expr {max($nmos_top + 2.0, $dnw_top + 4.5 + 0.55)}]
+set pmos_top [expr {$pmos_bottom + max($wp, $size(sw_p,w))}]
+set well_bottom [expr {$pmos_bottom - 0.55}]
+set switch_p_gate [expr {$pmos_bottom - 0.32}]
+set vdd_rail [list [expr {$pmos_top + 0.3}] [expr {$pmos_top + 1.2}]]
+set vnw_rail [list [expr {[lindex $vdd_rail 1] + 0.3}] [expr {[lindex $vdd_rail 1] + 1.1}]]
+set vdd_well_top [expr {[lindex $vdd_rail 1] + 0.1}]
 set vnw_well_top [expr {[lindex $vnw_rail 1] + 0.2}]
 
 # unit capacitors and the rf_out bus
+# The bus keeps 1.5 um above the unit MIMs, which cuts its fringe to their bottom plates.
 set cap_centre [expr {$vnw_well_top + 0.8 + $unit_cap / 2.0 + 0.2}]
 set cap_via [expr {$cap_centre - $unit_cap / 2.0 - 0.6}]
-set rf_bus [list [expr {$cap_centre + $unit_cap / 2.0 + 0.5}] [expr {$cap_centre + $unit_cap / 2.0 + 2.5}]]
+set rf_bus [list [expr {$cap_centre + $unit_cap / 2.0 + 1.5}] [expr {$cap_centre + $unit_cap / 2.0 + 3.5}]]
 
 # HORIZONTAL PLACES IN A SLICE
 set x_en 0.4
 set x_first [expr {$x_en + 0.6}]
-set column 0
-set stage_columns {}
+set x_last [expr {$x_first - $column_pitch}]
+set stage_x {}
 foreach stage $stages {
     lassign $stage gate nmos pmos
-    set count [expr {max($size($nmos,m), $size($pmos,m))}]
-    set xs {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend xs [expr {$x_first + $column * $column_pitch}]
-        incr column
-    }
-    lappend stage_columns $xs
+    set x [expr {$x_last + $column_pitch}]
+    lappend stage_x $x
+    set fingers [expr {max($size($nmos,m), $size($pmos,m))}]
+    set x_last [expr {$x + ($fingers - 1) * 2.0 * [contact_offset $logic_l]}]
 }
-set x_last [expr {$x_first + ($column - 1) * $column_pitch}]
-set x_d2 [expr {$x_last + [contact_offset [expr {max($size(drv2_n,l), $size(drv2_p,l))}]]}]
-# The switch rows hold nothing else, so the switches sit under the drivers and fingers grow leftwards.
-set x_switch [expr {$x_d2 - 1.6}]
-set x_out [expr {$x_switch + [contact_offset [expr {max($size(sw_n,l), $size(sw_p,l))}]]}]
-set pitch [grid [expr {max($min_pitch, $x_d2 + 0.6)}]]
+set x_d2 [expr {[lindex $stage_x end] + [contact_offset $size(drv2_p,l)]}]
+set well_reach [expr {$logic_l / 2.0 + 0.47}]
+set vdd_well_x [list [expr {$x_first - $well_reach}] [expr {$x_last + $well_reach}]]
+
+# The switches stand one well spacing right of the drivers, the PMOS in its island and the NMOS
+# below it, so that the bottom plate runs straight up from one drain to the other.
+set switch_reach [expr {$size(sw_p,l) / 2.0 + 0.47}]
+set x_switch_p [expr {[lindex $vdd_well_x 1] + $well_space + $switch_reach}]
+set x_out [expr {$x_switch_p + [contact_offset $size(sw_p,l)]}]
+set x_switch_n [expr {$x_out - [contact_offset $size(sw_n,l)]}]
+set x_switch_end [expr {$x_switch_p + ($size(sw_p,m) - 1) * 2.0 * [contact_offset $size(sw_p,l)]}]
+set island_x [list [expr {$x_switch_p - $switch_reach}] [expr {$x_switch_end + $switch_reach}]]
+set pitch [grid [expr {max($min_pitch, [lindex $island_x 1] + $well_space - [lindex $vdd_well_x 0])}]]
 # The unit MIM sits at the middle of the slice, which keeps every MIM 1.34 um from unrelated metal3.
 set x_cap [expr {$pitch / 2.0 - [dict get [mim_plate $unit_cap] capm_centre]}]
 set array_width [expr {$slices * $pitch}]
@@ -237,54 +269,65 @@ load slice_unit
 drc off
 
 # device cells
+# The logic's contact columns carry li alone, with one contact to metal1 where their net leaves.
+# Metal1 along a column couples its drain to the gate and to the next columns. The li adds about
+# 75 ohm per um of column, which costs the slow corner less than that coupling did. The switches
+# keep metal1 on their columns for their current.
 foreach stage $stages {
     lassign $stage gate nmos pmos
-    set definition($nmos) [device_cell nfet $size($nmos,w) $size($nmos,l) 1 0]
-    set definition($pmos) [device_cell pfet $size($pmos,w) $size($pmos,l) 0 1]
+    set definition($nmos) [device_cell nfet $size($nmos,w) $size($nmos,l) 1 0 0]
+    set definition($pmos) [device_cell pfet $size($pmos,w) $size($pmos,l) 0 1 0]
 }
-set definition(sw_n) [device_cell nfet $size(sw_n,w) $size(sw_n,l) 0 1]
+set definition(sw_n) [device_cell nfet $size(sw_n,w) $size(sw_n,l) 1 0]
 set definition(sw_p) [device_cell pfet $size(sw_p,w) $size(sw_p,l) 0 1]
 
 # LOGIC COLUMNS
-# Every column is source left, gate, drain right. Gates meet in the channel on li,
-# drains cross it on metal1 and sources run out to the rails.
+# Sources run out to the rails, gates meet in the channel on li and drains cross it on
+# metal1. The d2 drains join the switch gates on their own, further below.
 set nmid_straps {}
-set drain_straps [dict create]
-foreach stage $stages xs $stage_columns {
+set drain_edges [dict create]
+set d2_drains {}
+foreach stage $stages x $stage_x {
     lassign $stage gate nmos pmos ndrain pdrain nsource
-    set k 0
-    foreach x $xs {
-        if {$k < $size($nmos,m)} {
-            set w $size($nmos,w)
-            set offset [contact_offset $size($nmos,l)]
-            place_device $definition($nmos) $x [expr {$nmos_top - $w / 2.0}]
-            set xs_strap [expr {$x - $offset}]
-            set xd_strap [expr {$x + $offset}]
-            if {$nsource eq "vss"} {
-                rect metal1 [expr {$xs_strap - 0.115}] [lindex $vss_rail 1] [expr {$xs_strap + 0.115}] [expr {$nmos_top - $w + 0.1}]
-            } else {
-                lappend nmid_straps [list $xs_strap [expr {$nmos_top - $w / 2.0}]]
-            }
-            if {$ndrain eq "nmid"} {
-                lappend nmid_straps [list $xd_strap [expr {$nmos_top - $w / 2.0}]]
-            } else {
-                rect metal1 [expr {$xd_strap - 0.115}] [expr {$nmos_top - 0.1}] [expr {$xd_strap + 0.115}] [expr {$track_drain + 0.13}]
-                dict lappend drain_straps $ndrain $xd_strap
-            }
+    foreach device [list $nmos $pmos] drain [list $ndrain $pdrain] source [list $nsource vdd] {
+        set w $size($device,w)
+        # A short device takes its source contact beyond its far end, clear of the drain bars.
+        if {$device eq $nmos} {
+            set centre [expr {$nmos_top - $w / 2.0}]
+            set gate_y [expr {$nmos_top + 0.275}]
+            set source_end [expr {min($nmos_top - $w + 0.12, $nmos_top - 0.62)}]
+            set rail $vss_rail
+            set edge [expr {$nmos_top - 0.16}]
+        } else {
+            set centre [expr {$pmos_bottom + $w / 2.0}]
+            set gate_y $switch_p_gate
+            set source_end [expr {max($pmos_bottom + $w - 0.12, $pmos_bottom + 0.62)}]
+            set rail $vdd_rail
+            set edge [expr {$pmos_bottom + 0.16}]
         }
-        if {$k < $size($pmos,m)} {
-            set w $size($pmos,w)
-            set offset [contact_offset $size($pmos,l)]
-            place_device $definition($pmos) $x [expr {$pmos_bottom + $w / 2.0}]
-            set xs_strap [expr {$x - $offset}]
-            set xd_strap [expr {$x + $offset}]
-            rect metal1 [expr {$xs_strap - 0.115}] [expr {$pmos_bottom + $w - 0.1}] [expr {$xs_strap + 0.115}] [lindex $vdd_rail 0]
-            rect metal1 [expr {$xd_strap - 0.115}] [expr {$track_drain - 0.13}] [expr {$xd_strap + 0.115}] [expr {$pmos_bottom + 0.1}]
-            dict lappend drain_straps $pdrain $xd_strap
+        place_fingers $definition($device) $x $centre $size($device,m) $size($device,l) $gate_y
+        set j 0
+        foreach column [contact_columns $x $size($device,m) $size($device,l)] {
+            set net [expr {$j % 2 ? $drain : $source}]
+            if {$net in {vss vdd}} {
+                set rail_edge [lindex $rail [expr {$net eq "vss"}]]
+                rect locali [expr {$column - 0.085}] $source_end [expr {$column + 0.085}] $centre
+                mcon_at $column $source_end 0.115
+                rect metal1 [expr {$column - 0.115}] [expr {$source_end + ($source_end > $rail_edge ? 0.145 : -0.145)}] \
+                    [expr {$column + 0.115}] $rail_edge
+            } elseif {$net eq "nmid"} {
+                lappend nmid_straps [list $column [expr {$nmos_top - $w / 2.0}]]
+            } elseif {$net eq "d2"} {
+                mcon_at $column [expr {$device eq "drv2_n" ? $centre : $edge}]
+                lappend d2_drains [list $device $column $centre]
+            } else {
+                mcon_at $column $edge 0.115
+                dict lappend drain_edges $net [list $column $edge]
+            }
+            incr j
         }
-        rect locali [expr {$x - 0.085}] [expr {$nmos_top + 0.19}] [expr {$x + 0.085}] [expr {$pmos_bottom - 0.19}]
-        incr k
     }
+    rect locali [expr {$x - 0.085}] [expr {$nmos_top + 0.19}] [expr {$x + 0.085}] [expr {$pmos_bottom - 0.19}]
 }
 
 # nmid between the NAND's NMOS, on metal2 inside the row
@@ -292,6 +335,7 @@ set nmid_y [expr {$nmos_top - min($size(nand_na,w), $size(nand_nb,w)) / 2.0}]
 set nmid_xs {}
 foreach strap $nmid_straps {
     lassign $strap x
+    mcon_at $x $nmid_y
     via1_at $x $nmid_y
     lappend nmid_xs $x
 }
@@ -299,67 +343,92 @@ rect metal2 [expr {[tcl::mathfunc::min {*}$nmid_xs] - 0.16}] [expr {$nmid_y - 0.
     [expr {[tcl::mathfunc::max {*}$nmid_xs] + 0.16}] [expr {$nmid_y + 0.16}]
 
 # en and lo inputs
-set en_columns [lindex $stage_columns 0]
-set lo_columns [lindex $stage_columns 1]
-set x_lo [expr {[lindex $en_columns end] + $column_pitch / 2.0}]
-rect locali [expr {$x_en - 0.085}] [expr {$track_lo - 0.085}] [lindex $en_columns end] [expr {$track_lo + 0.085}]
+set x_lo [expr {[lindex $stage_x 1] - $column_pitch / 2.0}]
+rect locali [expr {$x_en - 0.085}] [expr {$track_lo - 0.085}] [lindex $stage_x 0] [expr {$track_lo + 0.085}]
 mcon_at $x_en $track_lo
 via1_at $x_en $track_lo
 rect metal2 [expr {$x_en - 0.1}] 0 [expr {$x_en + 0.1}] $track_lo
-rect locali [expr {$x_lo - 0.085}] [expr {$track_lo - 0.085}] [lindex $lo_columns end] [expr {$track_lo + 0.085}]
+rect locali [expr {$x_lo - 0.085}] [expr {$track_lo - 0.085}] [lindex $stage_x 1] [expr {$track_lo + 0.085}]
 mcon_at $x_lo $track_lo
 via1_at $x_lo $track_lo
 via2_at $x_lo $track_lo
+via3_at $x_lo $track_lo
 
 # drains to the next stage's gates
+# A net's drains join along the edge of their row and cross the channel in one column midway to
+# the next gate, clear of the gate strips on either side.
 foreach net {nout d1} next {2 3} {
-    set xs [dict get $drain_straps $net]
-    set x_next [lindex $stage_columns $next 0]
+    set x_next [lindex $stage_x $next]
     set x_link [expr {$x_next - $column_pitch / 2.0}]
-    rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.115}] [expr {$track_drain - 0.16}] [expr {$x_link + 0.16}] [expr {$track_drain + 0.16}]
+    foreach drain [dict get $drain_edges $net] {
+        lassign $drain column edge
+        rect metal1 [expr {$column - 0.115}] [expr {$edge - 0.16}] [expr {$x_link + 0.115}] [expr {$edge + 0.16}]
+    }
+    rect metal1 [expr {$x_link - 0.115}] [expr {$nmos_top - 0.32}] [expr {$x_link + 0.115}] [expr {$pmos_bottom + 0.32}]
     mcon_at $x_link $track_drain
-    rect locali $x_link [expr {$track_drain - 0.085}] [lindex $stage_columns $next end] [expr {$track_drain + 0.085}]
+    rect locali $x_link [expr {$track_drain - 0.085}] $x_next [expr {$track_drain + 0.085}]
 }
-set xs [dict get $drain_straps d2]
-rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.115}] [expr {$track_drain - 0.16}] [expr {[tcl::mathfunc::max {*}$xs] + 0.115}] [expr {$track_drain + 0.16}]
-via1_at $x_d2 $track_drain
 
 # SWITCH INVERTER
-# d2 runs on metal2 from the driver down to the NMOS gate and up to the PMOS gate, out on
-# metal2 from both drains up to the unit capacitor.
+# d2 runs on metal2 from the switch NMOS gate past the driver-2 NMOS drain to the PMOS gates.
+# The bottom plate runs on metal3 from one switch drain to the other and on to the capacitor.
 rect metal2 [expr {$x_d2 - 0.1}] $switch_n_gate [expr {$x_d2 + 0.1}] $switch_p_gate
+foreach drain $d2_drains {
+    lassign $drain device column centre
+    if {$device eq "drv2_n"} {
+        via1_at $column $centre
+        rect metal2 [expr {min($column, $x_d2) - 0.16}] [expr {$centre - 0.16}] [expr {max($column, $x_d2) + 0.16}] [expr {$centre + 0.16}]
+    } else {
+        rect metal1 [expr {$column - 0.115}] $switch_p_gate [expr {$column + 0.115}] [expr {$pmos_bottom + 0.1}]
+    }
+}
 foreach device {sw_n sw_p} {
     set w $size($device,w)
     if {$device eq "sw_n"} {
+        set x $x_switch_n
         set gate_y $switch_n_gate
         set centre [expr {$switch_n_bottom + $w / 2.0}]
-        set source_end [lindex $vss_rail 0]
-        set source_start [expr {$switch_n_bottom + $w - 0.1}]
+        set source_span [list [expr {$switch_n_bottom + $w - 0.1}] [lindex $vss_rail 0]]
     } else {
+        set x $x_switch_p
         set gate_y $switch_p_gate
-        set centre [expr {$switch_p_bottom + $w / 2.0}]
-        set source_end [lindex $vdd_rail 1]
-        set source_start [expr {$switch_p_bottom + 0.1}]
+        set centre [expr {$pmos_bottom + $w / 2.0}]
+        set source_span [list [expr {$pmos_bottom + $w - 0.1}] [lindex $vdd_rail 0]]
     }
-    set x_finger_first [expr {$x_switch - ($size($device,m) - 1) * $column_pitch}]
-    for {set k 0} {$k < $size($device,m)} {incr k} {
-        set x [expr {$x_switch - $k * $column_pitch}]
-        place_device $definition($device) $x $centre
-        set offset [contact_offset $size($device,l)]
-        rect metal1 [expr {$x - $offset - 0.115}] $source_start [expr {$x - $offset + 0.115}] $source_end
-        via1_at [expr {$x + $offset}] $centre
+    place_fingers $definition($device) $x $centre $size($device,m) $size($device,l) $gate_y
+    set j 0
+    set drains {}
+    foreach column [contact_columns $x $size($device,m) $size($device,l)] {
+        if {$j % 2} {
+            via1_at $column $centre
+            via2_at $column $centre
+            lappend drains $column
+        } else {
+            rect metal1 [expr {$column - 0.115}] [lindex $source_span 0] [expr {$column + 0.115}] [lindex $source_span 1]
+        }
+        incr j
     }
-    rect locali $x_finger_first [expr {$gate_y - 0.085}] [expr {$x_d2 + 0.085}] [expr {$gate_y + 0.085}]
-    mcon_at $x_d2 $gate_y
-    via1_at $x_d2 $gate_y
-    rect metal2 [expr {$x_finger_first + 0.06}] [expr {$centre - 0.16}] [expr {$x_out + 0.16}] [expr {$centre + 0.16}]
+    rect metal3 [expr {$x_out - 0.2}] [expr {$centre - 0.2}] [expr {[lindex $drains end] + 0.2}] [expr {$centre + 0.2}]
 }
-rect metal2 [expr {$x_out - 0.1}] [expr {$switch_n_bottom + $size(sw_n,w) / 2.0}] [expr {$x_out + 0.1}] $cap_via
+rect locali [expr {$x_d2 - 0.085}] [expr {$switch_n_gate - 0.085}] $x_switch_n [expr {$switch_n_gate + 0.085}]
+mcon_at $x_d2 $switch_n_gate
+via1_at $x_d2 $switch_n_gate
+rect metal1 [expr {$x_d2 - 0.16}] [expr {$switch_p_gate - 0.16}] [expr {$x_switch_p + 0.16}] [expr {$switch_p_gate + 0.16}]
+via1_at $x_d2 $switch_p_gate
+mcon_at $x_switch_p $switch_p_gate
+
+rect metal3 [expr {$x_out - 0.15}] [expr {$switch_n_bottom + $size(sw_n,w) / 2.0}] [expr {$x_out + 0.15}] $cap_via
 via2_at $x_out $cap_via
 set plate [mim_plate $unit_cap]
 set x_anchor [expr {min(max($x_out, $x_cap + [dict get $plate left] + 0.2), $x_cap + [dict get $plate right] - 0.2)}]
 rect metal3 [expr {min($x_out, $x_anchor) - 0.2}] [expr {$cap_via - 0.2}] [expr {max($x_out, $x_anchor) + 0.2}] [expr {$cap_via + 0.2}]
 rect metal3 [expr {$x_anchor - 0.2}] $cap_via [expr {$x_anchor + 0.2}] [expr {$cap_centre + [dict get $plate bottom]}]
+
+# WELLS AND TAPS OF THE PMOS ROW
+rect nwell [lindex $vdd_well_x 0] $well_bottom [lindex $vdd_well_x 1] $vdd_well_top
+rect nwell [lindex $island_x 0] $well_bottom [lindex $island_x 1] $vnw_well_top
+tap_row nsd nsc [expr {[lindex $vdd_well_x 0] + 0.25}] [expr {[lindex $vdd_well_x 1] - 0.25}] $vdd_rail
+tap_row nsd nsc [expr {[lindex $island_x 0] + 0.25}] [expr {[lindex $island_x 1] - 0.25}] $vnw_rail
 
 # UNIT CAPACITOR
 set unit [mim_cap_cell $unit_cap]
@@ -381,8 +450,6 @@ rect dnwell [expr {$ring_left + 0.4}] $dnw_bottom [expr {$ring_right - 0.4}] $dn
 rect nwell $ring_left $ring_bottom $ring_right $ring_top
 box [grid 0]um [grid $hole_bottom]um [grid $array_width]um [grid $hole_top]um
 erase nwell
-rect nwell -0.5 [lindex $vdd_well 0] [expr {$array_width + 0.5}] [lindex $vdd_well 1]
-rect nwell -0.5 $vnw_well_bottom [expr {$array_width + 0.5}] $vnw_well_top
 
 # TAP ROWS AND RAILS
 # Rails run past the slices to the end straps. Only vss taps the substrate.
@@ -391,8 +458,6 @@ set ring_rail [list [expr {$ring_bottom + 0.4}] [expr {$ring_bottom + 1.0}]]
 tap_row nsd nsc [expr {$ring_left + 0.5}] [expr {$ring_right - 0.5}] $ring_rail
 tap_row psd psc 0.3 [expr {$array_width - 0.3}] $vpw_rail
 tap_row psd psc 0.3 [expr {$array_width - 0.3}] $vss_rail
-tap_row nsd nsc 0.3 [expr {$array_width - 0.3}] $vdd_rail
-tap_row nsd nsc 0.3 [expr {$array_width - 0.3}] $vnw_rail
 
 set rails [list vdd $ring_rail vpw $vpw_rail vss $vss_rail vdd $vdd_rail vnw $vnw_rail]
 foreach {net rail} $rails {
@@ -402,25 +467,26 @@ foreach {net rail} $rails {
 # WELL DECOUPLING
 # Three rows of eight above the unit capacitors, split at the centre so that rf_out leaves
 # between the halves. Bottom plates abut, and a metal4 bar above each row joins the top plates.
+# The n-well rows are 24.4 um, since the rows' own wiring adds about 1 pF on vnw.
 set mid [expr {$array_width / 2.0}]
-set decap [mim_cap_cell $decap_side]
 set decap_plate [mim_plate $decap_side]
-set decap_pitch [expr {[dict get $decap_plate right] - [dict get $decap_plate left]}]
 set decap_half_height [expr {[dict get $decap_plate top]}]
 set decap_base [expr {[lindex $rf_bus 1] + 2.5}]
 set row_pitch [expr {2.0 * $decap_half_height + 2.6}]
 set row 0
 foreach nets $decap_rows {
-    lassign $nets top_net bottom_net
+    lassign $nets top_net bottom_net side
+    set row_cell [mim_cap_cell $side]
+    set row_plate [mim_plate $side]
     set y [expr {$decap_base + $decap_half_height + $row * $row_pitch}]
     set bar [list [expr {$y + $decap_side / 2.0 + 0.54}] [expr {$y + $decap_side / 2.0 + 1.54}]]
     set per_side [expr {$decap_per_row / 2}]
     for {set k 0} {$k < $per_side} {incr k} {
-        set offset [expr {$centre_gap / 2.0 + [dict get $decap_plate right] + $k * $decap_pitch}]
+        set offset [expr {$centre_gap / 2.0 + [dict get $row_plate right] + $k * ([dict get $row_plate right] - [dict get $row_plate left])}]
         foreach x [list [expr {$mid - $offset}] [expr {$mid + $offset}]] {
-            getcell $decap child 0 0 parent [grid $x]um [grid $y]um
-            rect metal4 [expr {$x + [dict get $decap_plate top_left]}] [expr {$y + [dict get $decap_plate top_half] - 0.1}] \
-                [expr {$x + [dict get $decap_plate top_right]}] [lindex $bar 0]
+            getcell $row_cell child 0 0 parent [grid $x]um [grid $y]um
+            rect metal4 [expr {$x + [dict get $row_plate top_left]}] [expr {$y + [dict get $row_plate top_half] - 0.1}] \
+                [expr {$x + [dict get $row_plate top_right]}] [lindex $bar 0]
         }
     }
     rect metal3 [expr {-[dict get $strap_x $bottom_net] - 0.3}] [expr {$y - 1.0}] \
@@ -467,9 +533,11 @@ foreach side {-1 1} {
 }
 
 # LO LINE AND RF_OUT BUS
-# The LO enters at the centre, so the skew to the two ends is the same.
-rect metal3 [expr {$x_lo - 0.2}] [expr {$track_lo - 0.3}] [expr {$array_width - $pitch + $x_lo + 0.2}] [expr {$track_lo + 0.3}]
-rect metal3 [expr {$mid - 0.3}] 0 [expr {$mid + 0.3}] $track_lo
+# The LO enters at the centre, so the skew to the two ends is the same. Its feed comes up in the
+# middle slice's gap between the wells, clear of that slice's d2 and bottom plate.
+set x_feed [expr {($slices / 2) * $pitch + ([lindex $vdd_well_x 1] + [lindex $island_x 0]) / 2.0}]
+rect metal4 [expr {$x_lo - 0.2}] [expr {$track_lo - 0.15}] [expr {$array_width - $pitch + $x_lo + 0.2}] [expr {$track_lo + 0.15}]
+rect metal4 [expr {$x_feed - 0.3}] 0 [expr {$x_feed + 0.3}] $track_lo
 rect metal4 [expr {$x_cap + [dict get $plate top_left]}] [lindex $rf_bus 0] \
     [expr {$array_width - $pitch + $x_cap + [dict get $plate top_right]}] [lindex $rf_bus 1]
 set bus_y [expr {([lindex $rf_bus 0] + [lindex $rf_bus 1]) / 2.0}]
@@ -477,7 +545,7 @@ square via4 $mid $bus_y 0.59
 rect metal5 [expr {$mid - 0.8}] [expr {$bus_y - 0.8}] [expr {$mid + 0.8}] $top_edge
 
 # PORTS
-label_at lo metal3 [expr {$mid - 0.3}] 0 [expr {$mid + 0.3}] 0.6
+label_at lo metal4 [expr {$x_feed - 0.3}] 0 [expr {$x_feed + 0.3}] 0.6
 for {set k 0} {$k < $slices} {incr k} {
     set x [expr {$k * $pitch + $x_en}]
     label_at en$k metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.4

@@ -7,17 +7,21 @@
 * gate was still settling 60 LO periods after the LO started, and the line duty moved with it.
 Xcouple lo_in in_gate sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ about 0.1 pF, still 20 times the input gate
 Xfeedback in_gate first vss sky130_fd_pr__res_high_po W=0.35 L=25 $ about 25 kohm
-Xload vdd first vss sky130_fd_pr__res_high_po W=0.35 L=4 $ about 4 kohm
-Xamp first in_gate vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 AD=0.87 AS=0.87 PD=6.58 PS=6.58 $ swings first over about 1 V at ss and 27 C
+Xload vdd first vss sky130_fd_pr__res_high_po W=0.35 L=6 $ about 6 kohm
+Xamp first in_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ first still swings 0.2 to 1.07 V at ss and 27 C
+* At 1.5 um on 8 kohm the trim window at ss and 27 C fell 2.3 dB below the steady output.
 
 * BIAS REFERENCES
 * Each chain device idles at the current density of its reference diode, near its threshold.
-* The references run four fingers at 20 to 40 uA so that their own time constant stays near
-* 1 ns. With one finger the shared PMOS bias drifted by 30 mV over 40 ns after the LO started,
-* which moved the line duty by 3 points.
-Xref_n_load vdd bias_n vss sky130_fd_pr__res_high_po W=0.35 L=25 $ about 25 kohm
+* The references run four fingers on 12.5 kohm, twice the current and density that 25 kohm gave.
+* The denser bias lets a smaller chain lift the line to within 20 mV of vdd at the slow corner,
+* and the lower node resistance lets the slices there recover within about 50 LO periods of the
+* LO starting.
+* With the same current on two fingers the slow-corner trim window fell 1 to 2 dB below the
+* steady output, and with twice the current on eight fingers the line peaked 45 mV short of vdd.
+Xref_n_load vdd bias_n vss sky130_fd_pr__res_high_po W=0.35 L=12.5 $ about 12.5 kohm
 Xref_n bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=4 $ four chain NMOS fingers
-Xref_p_load bias_p vss vss sky130_fd_pr__res_high_po W=0.35 L=25 $ about 25 kohm
+Xref_p_load bias_p vss vss sky130_fd_pr__res_high_po W=0.35 L=12.5 $ about 12.5 kohm
 Xref_p bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=4 $ four chain PMOS fingers
 Xhold_n bias_n vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF
 Xhold_p vdd bias_p sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF
@@ -33,35 +37,32 @@ Xcouple1_n first drive1_n sky130_fd_pr__cap_mim_m3_1 W=3.67 L=3.67
 Xbias1_n drive1_n bias_n vss sky130_fd_pr__res_high_po W=0.35 L=20
 Xcouple1_p first drive1_p sky130_fd_pr__cap_mim_m3_1 W=4.53 L=4.53
 Xbias1_p drive1_p bias_p vss sky130_fd_pr__res_high_po W=0.35 L=20
-Xstage1_p chain1 drive1_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=3 $ light load on the 4 kohm input stage
+Xstage1_p chain1 drive1_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=3 $ light load on the 6 kohm input stage
 Xstage1_n chain1 drive1_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=3
 
-Xcouple2_n chain1 drive2_n sky130_fd_pr__cap_mim_m3_1 W=3.67 L=3.67
-Xbias2_n drive2_n bias_n vss sky130_fd_pr__res_high_po W=0.35 L=20
-Xcouple2_p chain1 drive2_p sky130_fd_pr__cap_mim_m3_1 W=6.37 L=6.37
-Xbias2_p drive2_p bias_p vss sky130_fd_pr__res_high_po W=0.35 L=12.3
-Xstage2_p chain2 drive2_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=6 $ taper of 2
-Xstage2_n chain2 drive2_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=6
+Xcouple2_n chain1 drive2_n sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+Xbias2_n drive2_n bias_n vss sky130_fd_pr__res_high_po W=0.35 L=30
+Xcouple2_p chain1 drive2_p sky130_fd_pr__cap_mim_m3_1 W=5.2 L=5.2
+Xbias2_p drive2_p bias_p vss sky130_fd_pr__res_high_po W=0.35 L=18.5
+Xstage2_p chain2 drive2_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=4 $ taper of 1.3
+Xstage2_n chain2 drive2_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=4
 
-Xcouple3_n chain2 drive3_n sky130_fd_pr__cap_mim_m3_1 W=5.23 L=5.23
-Xbias3_n drive3_n bias_n vss sky130_fd_pr__res_high_po W=0.35 L=20
-Xcouple3_p chain2 drive3_p sky130_fd_pr__cap_mim_m3_1 W=10.32 L=10.32
-Xbias3_p drive3_p bias_p vss sky130_fd_pr__res_high_po W=0.35 L=6.3
-Xstage3_p chain3 drive3_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=16 $ taper of 2.7, a sharper chain3 lifts the line duty at the slow corner
-Xstage3_n chain3 drive3_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=16
+Xcouple3_n chain2 drive3_n sky130_fd_pr__cap_mim_m3_1 W=4.13 L=4.13
+Xbias3_n drive3_n bias_n vss sky130_fd_pr__res_high_po W=0.35 L=32
+Xcouple3_p chain2 drive3_p sky130_fd_pr__cap_mim_m3_1 W=8.16 L=8.16
+Xbias3_p drive3_p bias_p vss sky130_fd_pr__res_high_po W=0.35 L=10.1
+Xstage3_p chain3 drive3_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=10 $ taper of 2.5, and about 3 into the driver
+Xstage3_n chain3 drive3_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=10
 
 * LINE DRIVER
-* The line carries about 160 fF, 31 NAND inputs of about 3 fF and 60 fF of wire, and the driver
-* is sized to keep the slices switching with twice that wire.
-* The finger ratio sets the line duty, and the slices turn one point of it into 5 to 7 points of
-* bottom-plate duty at the 1.4 V corners. Fewer NMOS fingers lift the slow corner towards 50%, but
-* at ss and 27 C with a heavy line the line then stops short of vss, passes 54% duty, and the
-* bottom plates stick high. With 38 to 34 the line holds 48.3% at the slow corner with the LO
-* at -6 dBm and 52.7% at ss and 27 C with 120 fF of wire.
-Xcouple4_n chain3 drive4_n sky130_fd_pr__cap_mim_m3_1 W=8 L=8
-Xbias4_n drive4_n bias_n vss sky130_fd_pr__res_high_po W=0.35 L=9
-Xcouple4_p chain3 drive4_p sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1
-Xbias4_p drive4_p bias_p vss sky130_fd_pr__res_high_po W=0.35 L=2.6
-Xdriver_p lo drive4_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=34 $ sized for twice the estimated wire
-Xdriver_n lo drive4_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=38 $ fall of the line, which the NAND sees late at ss and 27 C
+* The extracted line carries 51 fF of wire and 31 NAND inputs of 2.6 um PMOS and 0.62 um NMOS.
+* The finger ratio and the NMOS coupling set the line duty. At the 1.4 V corners the slices move
+* their bottom-plate duty by 3 to 4 points for each point of line duty, so retune couple4_n on
+* the slow-corner carrier after any change in this chain.
+Xcouple4_n chain3 drive4_n sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 $ trims the line duty, 0.15 um moves the slow-corner plate duty by about 2 points
+Xbias4_n drive4_n bias_n vss sky130_fd_pr__res_high_po W=0.35 L=10.1
+Xcouple4_p chain3 drive4_p sky130_fd_pr__cap_mim_m3_1 W=14.2 L=14.2
+Xbias4_p drive4_p bias_p vss sky130_fd_pr__res_high_po W=0.35 L=2.95
+Xdriver_p lo drive4_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=30 $ rise of the line, which sets the NAND pull-down at ss and 1.4 V
+Xdriver_n lo drive4_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=32
 .ends lo_buffer
