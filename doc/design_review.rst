@@ -133,10 +133,10 @@ The first build was read again with its netlists, benches and figures, and its c
    * - 4
      - The drawn array cannot pass LVS while slice_array and cap_array hold ideal capacitors for wire loads, well junctions and bottom plates.
      - serious
-     - The estimates moved to the wrapper slice_array_loaded, used with the schematic. The well junctions stay there, since Magic extracts none. The bottom-plate feeds have no port and are left to the extraction. The buffers' sense inputs join the wells at the array's ports, so slice_array has no sense ports.
-     - The lvs check of the drawn array's configuration.
+     - The estimates moved to the wrapper slice_array_loaded, used with the schematic. The well junctions stay there, since Magic extracts none. The bottom-plate feeds have no port and are left to the extraction. The buffers' sense inputs join the wells at the array's ports, so slice_array has no sense ports. The macro's rows now run on the extraction, and the macro and its benches pass wires=0.
+     - The lvs check of the drawn array's configuration, and of slice_array in the macro's configuration.
    * - 5
      - Ls resonated at the nominal MIM value only, so the array saw 100 + j39 ohms at cap high and 100 - j36 ohms at cap low.
      - minor
-     - Ls is 13.71 nH, which centres the reactance between cap high (378 fF with the rf_out bus) and cap low (263 fF).
-     - The crossings of slow transistors with low passives and fast transistors with high passives (make crossings).
+     - Ls is 12.48 nH, which centres the reactance between cap high (408 fF with the 60 fF that the extraction gives rf_out) and cap low (293 fF). It was 13.71 nH on the schematic's 30 fF estimate.
+     - The crossings of slow transistors with low passives and fast transistors with high passives (make crossings, on the extraction).

@@ -34,80 +34,80 @@ Supply inductance and decoupling belong to the SoC and are left out of every ben
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-21 (`signoff run signoff/scpa.toml`, the configuration that `make check` runs), on the schematic netlists of every block. The slice array is drawn, and its own figures follow under Drawn slice array, but the macro's rows still run on the schematic array, because the extracted array stalls at the slow corner. Corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, high R and C) and fast (ff, 1.8 V, 85 C, low R and C). The LO is 0 dBm available behind 50 ohms unless stated, and the output network is the lumped fixture with Q = 15.
+The figures below come from the sign-off run of 2026-12-21 (`signoff run signoff/scpa.toml`, the configuration that `make check` runs). The slice array is drawn, and every row of the macro runs on its extraction (capacitance only), with the other blocks as schematic netlists. Corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, high R and C) and fast (ff, 1.8 V, 85 C, low R and C). The LO is 0 dBm available behind 50 ohms unless stated, and the output network is the lumped fixture with Q = 15.
 
-### Output power and efficiency (trim bench, whole circuit, schematic)
+### Output power and efficiency (trim bench, whole circuit, extracted array)
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Peak output power, trimmed (dBm) | >= -1 | 4.40 | 0.88 | 3.88 |
-| Peak system efficiency, trimmed (%) | >= 15 | 19.7 | 17.9 | 17.0 |
-| Trim gain over code 0 (points) | >= 1, slow only | 0.08 | 1.60 | -0.16 |
-| System efficiency at code 16 (%) | >= 6 | 8.8 | 7.8 | 7.5 |
-| Supply power at full code (mW) | <= 15, tt only | 13.99 | 6.82 | 14.39 |
-| Peak system efficiency, stretch (%) | 28, tt only | 19.7 (not met) | | |
+| Peak output power, trimmed (dBm) | >= -1 | 4.25 | 0.49 | 3.83 |
+| Peak system efficiency, trimmed (%) | >= 15 | 16.3 | 14.7 (missed) | 14.3 (missed) |
+| Trim gain over code 0 (points) | >= 1, slow only | 0.20 | 1.80 | 0.01 |
+| System efficiency at code 16 (%) | >= 6 | 7.3 | 6.6 | 6.4 |
+| Supply power at full code (mW) | <= 15, tt only | 16.27 (missed) | 7.61 | 16.92 |
+| Peak system efficiency, stretch (%) | 28, tt only | 16.3 (not met) | | |
 
-The trim search picked body-bias code 15 at every corner. The code is chosen at 27 C and 1.4 V, so at the fast corner's 85 C and 1.8 V it ends slightly below code 0, which the specification accepts. The sweeps are recorded in runs/trim/. Power by block at the trimmed code, full code (trim bench):
+Supply power at tt and the peak system efficiency at slow and fast miss their limits on the extraction. Both stand on the pending list after three recorded attempts (design notes, Drawn array). The trim search picked body-bias code 15 at every corner, and its sweeps are recorded in runs/trim/. Power by block at the trimmed code, full code (trim bench):
 
 | Block | tt (mW) | slow (mW) | fast (mW) |
 |---|---|---|---|
-| Slice array (switches, NANDs, drivers) | 10.34 | 4.91 | 10.61 |
-| LO buffer | 3.55 | 1.85 | 3.65 |
+| Slice array (switches, NANDs, drivers) | 12.81 | 5.86 | 13.28 |
+| LO buffer | 3.36 | 1.69 | 3.51 |
 | DAC, well bias and well buffers | 0.099 | 0.054 | 0.125 |
 | Decoder at 20 MHz (own run) | 0.011 | 0.006 | 0.011 |
 
-### Whole circuit with the decoder (carrier bench, schematic)
+### Whole circuit with the decoder (carrier bench, extracted array)
 
 The carrier loads code 31 through the decoder with body-bias code 15, and measures LO periods 106 to 114, over 100 periods after the enables. It also measures the trim's window (periods 45 to 53), and the project's rows hold the two within 0.2 dB, so the trim's short windows are shown to be in steady state.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Output power, steady window (dBm) | >= -1 | 4.40 | 0.86 | 3.88 |
-| Steady window less the trim's window (dB) | within 0.2 | 0.00 | -0.01 | 0.00 |
-| The same at 27 C and 1.4 V with the corner's models (dB) | within 0.2 | 0.00 | 0.06 | 0.00 |
-| Bottom-plate duty cycle, slices 0 and 15 (%) | 45 to 55 | 51.2 | 51.2 | 50.0 |
+| Output power, steady window (dBm) | >= -1 | 4.25 | 0.46 | 3.83 |
+| Steady window less the trim's window (dB) | within 0.2 | 0.000 | -0.034 | 0.000 |
+| The same at 27 C and 1.4 V with the corner's models (dB) | within 0.2 | 0.000 | -0.001 | 0.000 |
+| Bottom-plate duty cycle, slices 0 and 15 (%) | 45 to 55 | 52.5 | 52.4 | 51.9 |
 
-### Well buffers and start-up (schematic)
+### Well buffers and start-up (extracted array as the wells' load)
 
 Each entry gives the worst of 1.4 and 1.8 V at that corner.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| P-well buffer phase margin (deg) | >= 55 | 81.8 | 83.4 | 77.3 |
-| N-well buffer phase margin (deg) | >= 55 | 92.4 | 90.7 | 92.3 |
-| P-well settling to 5 mV (us) | <= 2 | 1.19 | 1.51 | 1.03 |
-| N-well settling to 5 mV (us) | <= 2 | 1.53 | 1.88 | 1.23 |
-| N-well phase margin, 5 mismatch samples (deg) | >= 55 | 93.4 to 96.6 | | |
-| N-well settling, 5 mismatch samples (us) | <= 2 | 1.30 to 1.44 | | |
+| P-well buffer phase margin (deg) | >= 55 | 81.1 | 82.7 | 76.6 |
+| N-well buffer phase margin (deg) | >= 55 | 92.4 | 90.7 | 92.1 |
+| P-well settling to 5 mV (us) | <= 2 | 1.18 | 1.48 | 1.03 |
+| N-well settling to 5 mV (us) | <= 2 | 1.52 | 1.86 | 1.23 |
+| N-well phase margin, 5 mismatch samples (deg) | >= 55 | 93.3 to 96.6 | | |
+| N-well settling, 5 mismatch samples (us) | <= 2 | 1.31 to 1.43 | | |
 | P-well static error (mV) | within 26.7 | -1.1 | -0.5 | -2.5 |
 | N-well static error (mV) | within 26.7 | -7.7 | -4.6 | -11.5 |
-| Highest p-well forward bias after a step from code 0 (V) | <= 0.45 | 0.395 | 0.396 | 0.395 |
+| Highest p-well forward bias after a step from code 0 (V) | <= 0.45 | 0.396 | 0.396 | 0.395 |
 | Highest n-well forward bias after a step from code 0 (V) | <= 0.45 | 0.404 | 0.403 | 0.407 |
-| Highest p-well forward bias after a supply ramp (V) | <= 0.45 | 0.396 | 0.396 | 0.425 |
-| Highest n-well forward bias after a supply ramp (V) | <= 0.45 | 0.408 | 0.421 | 0.410 |
-| Bias start-up to 5% (us) | <= 2 | 0.32 | 1.57 | 0.20 |
+| Highest p-well forward bias after a supply ramp (V) | <= 0.45 | 0.396 | 0.396 | 0.432 |
+| Highest n-well forward bias after a supply ramp (V) | <= 0.45 | 0.408 | 0.423 | 0.410 |
+| Bias start-up to 5% (us) | <= 2 | 0.31 | 1.57 | 0.19 |
 | Bias current (uA) | 2.58 to 6.02 | 4.1 to 4.2 | 3.0 to 3.1 | 5.2 to 5.4 |
-| LO buffer ready after the supply ramp, -6 dBm (ns) | <= 200 | 17.5 | 29.0 | 17.5 |
-| LO duty cycle at the slices, -6 dBm (%) | 47 to 53 | 49.2 | 48.8 | 49.2 |
+| LO buffer ready after the supply ramp, -6 dBm (ns) | <= 200 | 17.9 | 20.4 | 17.8 |
+| LO duty cycle at the slices, -6 dBm (%) | 47 to 53 | 50.0 | 47.6 | 50.3 |
 
 The settle bench steps the code from 1 to 15, 15 to 1, 0 to 15, 15 to 0 and 0 to 1, with the bias off at code 0, and the startup bench ramps the supply in 1 us and 100 us with code 15. The duty-cycle, steady-window, forward-bias, static-error and bias-current rows are the project's own.
 
-### Crossings (schematic, make crossings)
+### Crossings (make crossings, extracted array)
 
-Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at -40 C and 1.8 V, ff at 85 C and 1.4 V, ss at -40 C and 1.4 V with low resistors and capacitors, and ff at 85 C and 1.8 V with high ones. The configuration is crossings/scpa_crossings.toml and the records are in runs/crossings/. Every row holds there except two, which stand on the pending list. The bottom-plate duty cycle at ff, 85 C and 1.4 V reads 44.8% against 45%. At ss, -40 C and 1.4 V with low passives the n-well reaches 0.52 V of forward bias during the 100 us supply ramp, while vdd passes 0.68 to 0.87 V, below the PMOS threshold, so the rail switch cannot hold the well against the difference network and the parked output stage. Slow transistors with low passives give 0.54 dBm at the output, against 0.86 dBm at the slow corner with high passives.
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at -40 C and 1.8 V, ff at 85 C and 1.4 V, ss at -40 C and 1.4 V with low resistors and capacitors, and ff at 85 C and 1.8 V with high ones. The configuration is crossings/scpa_crossings.toml, which takes the drawn array's extraction, and the records are in runs/crossings/ (run of 2026-12-21). Every row holds there except one, which stands on the pending list. At ss, -40 C and 1.4 V with low passives the n-well reaches 0.52 V of forward bias during the 100 us supply ramp, while vdd passes 0.68 to 0.87 V, below the PMOS threshold, so the rail switch cannot hold the well against the difference network and the parked output stage. The output is -0.11 dBm there, and the bottom-plate duty 48.3 to 53.6% at every crossing.
 
 ### Drawn slice array
 
-layout/slice_array.tcl draws the 31 slices at an 8 um pitch with the unit capacitors, dummies, deep n-well and well taps and the well decoupling (257 x 111 um, doc/slice_array.png). Its own configuration, signoff/slice_array.toml, judges DRC, LVS, extraction and the row array_pout on the array alone (LO from a 50 ps pulse behind 50 ohms, wells at their rails). Figures are from `signoff run signoff/slice_array.toml` of 2026-12-21 on the extracted layout.
+layout/slice_array.tcl draws the 31 slices at an 8.16 um pitch with the unit capacitors, dummies, deep n-well and well taps and the well decoupling (262 x 108 um, doc/slice_array.png). The switch PMOS of each slice sits in an n-well island on vnw in the logic PMOS row, and the switch NMOS at the top of the p-well in the deep n-well under it. Its own configuration, signoff/slice_array.toml, judges DRC, LVS, extraction and the row array_pout on the array alone (LO from a 50 ps pulse behind 50 ohms, wells at their rails). Figures are from `signoff run signoff/slice_array.toml` of 2026-12-21 on the extracted layout.
 
 | Check or row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | DRC (KLayout deck and Magic), LVS | no error, match | pass | | |
-| Output power of the array alone, wells at their rails (dBm) | >= -1 | 3.96 | -48.2 (missed) | 3.97 |
-| Wiring capacitance of the extraction (fF) | | 2853 | | |
-| rf_out wiring (fF) | | 59.7 against the 30 fF estimate | | |
+| Output power of the array alone, wells at their rails (dBm) | >= -1 | 4.09 | -0.24 | 3.71 |
+| Area (um2) | | 28,578 | | |
+| Wiring capacitance of the extraction (fF) | | 2543 | | |
 
-The extracted array stalls at the slow corner, where the schematic array gives about 0 dBm on the same bench. The wiring on each slice's inner nodes (2.3, 1.8 and 4.2 fF on nout, d1 and d2, much of it coupling to nodes that switch the other way) pushes the NAND and drivers past the fanout that still swings rail to rail at ss and 1.4 V. Wider gates that meet the array's row were found, but they raise the array's power so far that the system efficiency falls below 15% at the fast corner (design notes, Drawn array). The row stands on the pending list, and the layout key stays out of signoff/scpa.toml until the floorplan and the slice are reworked together.
+On the extraction each slice's inner nodes carry 1.7 fF (nout), 1.7 fF (d1), 2.6 fF (d2) and 4.3 fF (bottom plate) of wiring, and rf_out about 60 fF, against the 30 fF that the schematic estimated. The slices were sized with the extraction in the loop and Ls (12.48 nH) was centred on the extracted rf_out (design notes, Drawn array).
 
 ### Not built yet
 
@@ -115,9 +115,9 @@ The real-number model (rows model_agreement and ampm), the logic testbench and r
 
 ### Departures from the plan
 
-- The LO buffer's first stage is an NMOS common-source stage with a resistor load and resistive feedback from its own drain, not a CMOS inverter, and the chain is class B with AC-coupled gates. At ss, 1.4 V and -40 C the two thresholds add to more than the supply, so a CMOS inverter biased at its trip point has no gain. Each slice's LO input is about 3 fF, not 1.5 fF, because the slices stalled at the slow process with the smaller input. The LO buffer takes 3.55 mW at tt against a budget of 1.6 mW, and 1.85 mW at slow against 1.0 mW.
+- The LO buffer's first stage is an NMOS common-source stage with a resistor load and resistive feedback from its own drain, not a CMOS inverter, and the chain is class B with AC-coupled gates. At ss, 1.4 V and -40 C the two thresholds add to more than the supply, so a CMOS inverter biased at its trip point has no gain. Each slice's LO input is about 5 fF, not 1.5 fF, because the slices stalled at the slow process with the smaller input. The LO buffer takes 3.36 mW at tt against a budget of 1.6 mW, and 1.69 mW at slow against 1.0 mW.
 - The trim measures LO periods 45 to 53, over 40 periods after the enables, not 10 periods after them. The LO buffer's coupling networks take about 30 periods to settle at the slow process.
-- The output network is 13.71 nH, 0.61 pF and 2.91 nH, so the array sees 100 ohms with the loss of the series inductor, and Ls is centred between the array's capacitance at cap high and cap low.
+- The output network is 12.48 nH, 0.61 pF and 2.91 nH, so the array sees 100 ohms with the loss of the series inductor, and Ls is centred between the extracted array's capacitance at cap high and cap low.
 - Each well buffer senses its well through a separate port, joined to the well at the array's port in the core, which lets the stability bench break the loop on the real cells. The buffers and their rail switches are released by a ready signal of the bias, not by the body-bias enable. Each buffer draws about 22 uA against its budget of 20 uA.
 
 ## Use

@@ -1,6 +1,6 @@
 # Crossings records
 
-`make crossings` runs crossings/scpa_crossings.toml, which holds the crossings of the specification's ranges and the rows of each block's shortest bench, and writes the files in this folder. They are generated and not edited by hand. `signoff.log` is signoff's report, `table.md` and `values.csv` its table of rows and figures. The present files come from the run of 2026-12-21 on the schematic netlists of every block.
+`make crossings` runs crossings/scpa_crossings.toml, which holds the crossings of the specification's ranges and the rows of each block's shortest bench, and writes the files in this folder. They are generated and not edited by hand. `signoff.log` is signoff's report, `table.md` and `values.csv` its table of rows and figures. The present files come from the run of 2026-12-21, with the extraction of the drawn slice array (which the target writes first with `signoff extract`) and the schematic netlists of the other blocks. signoff's table says "on the schematic" for every row, since this configuration takes the extraction as a netlist.
 
 | Corner | Process | Supply | Temperature | R and C |
 |---|---|---|---|---|
@@ -9,4 +9,4 @@
 | slow_passives_low | ss | 1.4 V | -40 C | low |
 | fast_passives_high | ff | 1.8 V | 85 C | high |
 
-Two rows miss and stand on the pending list: the bottom-plate duty cycle at fast_hot_low (44.8%) and the n-well's forward bias during the slow supply ramp at slow_passives_low (0.52 V).
+One row misses and stands on the pending list: the n-well's forward bias during the slow supply ramp at slow_passives_low (0.52 V).
