@@ -57,7 +57,7 @@ set stages {
     {d1   drv2_n  drv2_p  d2   d2   vss}
 }
 
-# HELPERS
+# DRAWING PROCEDURES
 proc grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
