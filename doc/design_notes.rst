@@ -44,13 +44,14 @@ Drawn array
   No sizing tried met the array's row at the slow corner and the efficiency rows together on that floorplan.
 - With the macro's rows moved onto the extraction (carrier bench, slices still sized for the schematic), the macro took 16.8 mW at tt against the 15 mW of supply_power, its efficiency fell to 15.4% at tt and 14.2% at fast, and the slices stalled at the slow corner and at tt, 27 C and 1.4 V (7% plate duty). A split of the supply by stage at tt, on one extracted slice with the 3.37 um NAND of a trial sizing, gave about 2.9 mW in the NANDs, 3.0 mW in driver 1, 3.8 mW in driver 2 and 4.9 mW in the switches and plates. The drivers take most of the power, and each fF on a slice node costs about 0.25 mW at tt.
 - The floorplan was drawn again to cut the wiring inside each slice. The switch PMOS moved into the logic PMOS row, in an n-well island of its own on vnw beside driver 2, and the switch NMOS to the top of the p-well hole under it, so d2 and the bottom plate no longer cross the logic rows. Logic contact columns carry li only, drains join at the row edge, fingers share contact columns and the LO line moved to metal4. With the same sizes the wiring fell from 2.25 to 1.74 fF on nout, 2.12 to 1.66 fF on d1, 4.54 to 2.55 fF on d2, 5.93 to 4.33 fF on the bottom plate and 60.5 to 52.6 fF on the LO line (Magic extraction of the array, slice 15), and the array took 1.1 mW less at tt. The slices sized for the schematic still stalled at slow (-30.1 dBm, signoff run of slice_array). Magic's resistance extraction, which the sign-off does not use, puts about 8 kohm on nout, and with it the array stalls at slow on both floorplans (scratch runs with parasitics = "rc"). That figure is not understood yet.
+- The redrawn floorplan first failed DRC where an added contact sat on a column that the generator had already contacted (ct.1_b, ct.2, mcon.2), fixed by leaving the logic columns without the generator's metal. Full metal1 pads on the drain-edge contacts came too close to the nmid via pads (m1.2), fixed with minimal pads inside the edge bar. On 0.42 um devices the source contact landed beside the neighbouring drain bar, so a short device takes its source contact beyond its far end. With three switch PMOS fingers the metal3 bar joining the drains stopped at a source column, which broke metal3 rules and left one drain floating in LVS; the bar now runs from the first drain to the last.
 - The slices were then sized with the extraction in the loop. Each candidate was drawn and extracted, and one slice of the extraction was simulated alone with the output network scaled by 31, which tracks the array bench within about 0.3 dB at slow. A coordinate search weighed the array's power at tt and an estimate of the LO line's cost against the plate duty in both windows and the output power, with the LO line waveforms taken from whole-macro runs at each corner and at 27 C and 1.4 V, and body-bias code 15. It kept the NAND near its schematic size (2.6 um LO PMOS), widened driver 1 and driver 2's NMOS, and took the switches to 0.95 of their former width, which keeps their on-resistances equal. The array alone gives -0.24, 4.09 and 3.71 dBm at slow, tt and fast (signoff run of slice_array, extracted).
 - At 1.4 V the plate duty follows the line duty with a gain, because the slower nodes do not settle within the half period and each pulse starts where the last one left off. With a 50 ps pulse on the line at ss and 27 C, a line duty of 48 and 52% gave 15 and 52% plate duty on the old floorplan with a trial sizing, and 34 and 47% on the new one with the final sizing. On the old floorplan a drift of 0.9 points of line duty between the trim's window and the steady window turned into 14 points of plate duty and 0.6 dB. The final slice holds the carrier within 0.04 dB between the windows at every corner and at 27 C and 1.4 V.
 - On the schematic the bottom-plate duty read 44.8% at the crossing of ff, 85 C and 1.4 V. With the slices sized on the extraction and the LO buffer's cut it reads 48.3 to 53.6% at every crossing (make crossings, on the extraction).
 - The extraction gives rf_out about 60 fF against the 30 fF estimate. 26 fF of it is metal4 over metal3 inside each unit MIM (about 0.83 fF a unit), which the MIM model may already hold. Ls was centred again on the extracted value, 12.48 nH between cap high (408 fF) and cap low (293 fF), which gave about 0.3 dB more output at tt and slow (one-slice runs of the extraction).
-- The LO buffer's power was cut for the extracted line. The line driver went from 34 and 38 fingers to 30 and 32, the chain from 3, 6 and 16 fingers to 3, 4 and 10, and the input stage to 2 um on 6 kohm, while the references doubled their current on 12.5 kohm so that a smaller chain still lifts the line to the rails at the slow corner. The macro took 0.3 mW less at tt (16.3 against 16.6 mW, carrier bench on the extraction, scratch runs). With 1.5 um on 8 kohm in the input stage, or the references on two fingers, the trim's window at ss and 27 C fell 1 to 2.3 dB below the steady output.
+- The LO buffer's power was cut for the extracted line. The line driver went from 34 and 38 fingers to 30 and 32, the chain from 3, 6 and 16 fingers to 3, 4 and 10, and the input stage to 2 um on 6 kohm, while the references doubled their current on 12.5 kohm so that a smaller chain still lifts the line to the rails at the slow corner. The macro took 0.3 mW less at tt (16.3 against 16.6 mW, carrier bench on the extraction, scratch runs). With 1.5 um on 8 kohm in the input stage, or the references on two fingers, the trim's window at ss and 27 C fell 1 to 2.3 dB below the steady output. With the buffer as it was and a trial slice of 3.74 um NAND input, the carrier at ss, 27 C and 1.4 V drifted by 3.24 dB between the windows, since the line topped out about 60 mV below vdd and the slices, whose NAND pull-down is weak on purpose, dropped whole cycles. References of eight fingers on 25 kohm, or smaller stages 1 and 2 on the old references, left the line 30 to 60 mV short of vdd or swinging only 0.29 to 0.97 V, and the slices stopped. The denser references on 12.5 kohm fixed both (scratch runs of the LO buffer with the extracted array).
 - On the extraction the macro misses supply_power and se_peak. Three attempts are recorded above, each measured on the extraction: the floorplan rework (1.1 mW less in the array at tt with the same sizes), the slices sized with the extraction in the loop and Ls centred again, and the LO buffer's cut (0.3 to 0.37 mW). The sign-off run gives 16.27 mW at tt against 15 mW, and 16.35, 14.72 and 14.27% peak efficiency at tt, slow and fast against 15% (signoff run of the macro on the extraction, 2026-12-21). The drivers and the LO line set the power. With one extracted slice split by stage, most of the array's power charges the NAND and driver nodes, and with a trial slice of 3.74 um NAND input the LO line alone took 1.93 mW at tt, for 61 fF of wire and 31 NAND inputs (scratch run of the LO buffer driving the extracted array). A lower power at tt needs slower gates, and at ss and 1.4 V the gates are already at the edge of settling within the half period, so the two rows stand on the pending list with these figures.
-- With the macro on the extraction the n-well settled in 2.007 us at the slow corner and 1.8 V on the step from code 15 to 1 (signoff run of the macro). There vnw rises only as fast as the buffer's class-A load charges its decoupling, and the drawn decoupling rows add about 1.1 pF of their own wiring to the 20.2 pF of MIM. The n-well rows now hold MIMs of 24.4 um, 19.2 pF, and the n-well settles in 1.72 us there and 1.86 us at worst (slow, 1.4 V; signoff run of the macro on the extraction).
+- With the macro on the extraction the n-well settled in 2.007 us at the slow corner and 1.8 V on the step from code 15 to 1 (signoff run of the macro). There vnw rises only as fast as the buffer's class-A load charges its decoupling, and the drawn decoupling rows add about 1.1 pF of their own wiring to the 20.2 pF of MIM. The n-well rows now hold MIMs of 24.4 um, 19.2 pF, abutting at their own pitch (with gaps between them at the 25 um pitch each MIM came within 1.34 um of its neighbour's metal3, capm.11), and the n-well settles in 1.72 us there and 1.86 us at worst (slow, 1.4 V; signoff run of the macro on the extraction).
 
 Body-bias path
 --------------
@@ -87,7 +88,7 @@ Simulation set-up
 
 - The output network's series resistors did not evaluate, because ``pi`` is not a parameter in the compatibility mode that the kit's models select. The network writes 2 pi as a number.
 - A carrier run of the whole circuit took over ten minutes at a 1 ps step. About 70 s went into subcircuit and parameter expansion of the kit's device models, half of it for the decoder's standard cells, and each time point cost about 36 ms. The whole-circuit runs take a 5 ps maximum step with the KLU solver, which keeps the fundamental within 0.01 dB of a 1 ps run and brings a run to about 1.5 minutes.
-- The carrier's steady window (LO periods 106 to 114) was checked once on a run of 300 periods at the slow corner (plain ngspice run of the signoff deck, schematic). Periods 292 to 300 give 0.859 dBm, 51.5% bottom-plate duty and 17.9% efficiency of the macro, against 0.861 dBm, 51.2% and 17.9% in the bench's window. The array bench, fed by a pulse source, gives the same power in its early and late windows within 1e-6 dB.
+- The carrier's steady window (LO periods 106 to 114) was checked once on a run of 300 periods at the slow corner (plain ngspice run of the signoff deck, schematic). Periods 292 to 300 give 0.859 dBm, 51.5% bottom-plate duty and 17.9% efficiency of the macro, against 0.861 dBm, 51.2% and 17.9% in the bench's window. The array bench, fed by a pulse source, gives the same power in its early and late windows within 1e-6 dB. On the extraction with the final slices, the slow corner's carrier deck held for 300 periods gives 0.455 dBm, 14.60% and 52.4% duty at periods 292 to 300, against 0.458 dBm and 52.4% at periods 106 to 114, and at ss, 27 C and 1.4 V 0.596 dBm and 50.0% against 0.597 dBm and 50.0% (plain ngspice runs of the signoff decks of the macro on the extraction).
 
 Open
 ----
