@@ -8,7 +8,7 @@ CORNERS := tt slow fast
 
 export TMPDIR := /tmp
 
-.PHONY: all build decoder layout plots test check carrier trim crossings clean
+.PHONY: all build decoder layout plots test check carrier trim model ampm crossings clean
 
 all: build carrier
 
@@ -33,9 +33,12 @@ build/layout/slice_array.gds: layout/slice_array.tcl spice/slice.spice
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/slice_array.tcl > magic.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
-# LAYOUT PICTURE, COMMITTED
-plots: build/layout/slice_array.gds layout/plot.py
+# LAYOUT PICTURE AND DATASHEET CURVES, COMMITTED
+# The settle bench writes the wells' waveforms beside its run.log, and doc/plots.py reads the run at tt and 1.8 V.
+plots: build/layout/slice_array.gds layout/plot.py doc/plots.py
 	$(PYTHON_EXE) layout/plot.py
+	signoff sim signoff/scpa.toml settle --corner tt --samples 0 > build/settle_tt.log
+	$(PYTHON) doc/plots.py
 
 # CARRIER AT THE TYPICAL CORNER
 carrier: build
@@ -56,6 +59,26 @@ trim: build
 	set -o pipefail; for corner in $(CORNERS); do \
 	  signoff sim signoff/scpa.toml trim --corner $$corner --samples 0 | tee runs/trim/$$corner.log || exit 1; \
 	  cp build/signoff/scpa.sim.trim/spec/trim/$$corner/trim_sweep.csv runs/trim/$$corner.csv || exit 1; \
+	done
+
+# MODEL AGAINST CODE AND AM-PM AT EVERY CORNER, RECORDED
+model: build
+	@mkdir -p runs/model
+	set -o pipefail; for corner in $(CORNERS); do \
+	  signoff sim signoff/scpa.toml model --corner $$corner || exit 1; \
+	  run=build/signoff/scpa.sim.model/spec/model/$$corner; \
+	  cp $$run/codes.csv runs/model/$$corner.csv && cp $$run/command.log runs/model/$$corner.log || exit 1; \
+	done
+
+# One column of phases for each of the five mismatch samples.
+ampm: build
+	@mkdir -p runs/ampm
+	set -o pipefail; for corner in $(CORNERS); do \
+	  signoff sim signoff/scpa.toml ampm --corner $$corner || exit 1; \
+	  run=build/signoff/scpa.sim.ampm/spec/ampm/$${corner}_sample_; \
+	  paste -d, $${run}{1,2,3,4,5}/ampm.csv | cut -d, -f1,2,4,6,8,10 \
+	    | sed '1s/.*/code,phase_s1,phase_s2,phase_s3,phase_s4,phase_s5/' > runs/ampm/$$corner.csv || exit 1; \
+	  for sample in 1 2 3 4 5; do echo "# sample $$sample"; cat $$run$$sample/command.log; done > runs/ampm/$$corner.log || exit 1; \
 	done
 
 # CROSSINGS OF THE RANGES, RECORDED

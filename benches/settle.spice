@@ -59,5 +59,20 @@ let bias_branches = abs(@m.xbody.xbias.xunit.msky130_fd_pr__pfet_01v8[id]) + abs
 meas tran bias_final avg bias_branches from=26.3u to=26.5u
 let bias_ua = 1e6*bias_final
 print bias_ua
+
+* WELL WAVEFORMS
+* Written after every measure, on a 20 ns grid of a plot of their own, so that the figures
+* stay as they are and the file stays small. doc/plots.py reads it.
+let run_stop = time[length(time) - 1]
+set run_stop = $&run_stop
+set run_plot = $curplot
+setplot new
+compose time start=0 stop=$run_stop step=20n
+let vpw = interpolate({$run_plot}.v(vpw))
+let vnw = interpolate({$run_plot}.v(vnw))
+let vdd = interpolate({$run_plot}.v(vdd))
+set wr_singlescale
+set wr_vecnames
+wrdata wells.txt vpw vnw vdd
 .endc
 .end

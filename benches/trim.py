@@ -187,11 +187,11 @@ def settings(code, fbb, lo_dbm):
     return f".param lo_dbm={lo_dbm}\n.param " + " ".join(bits)
 
 
-def write_deck(folder, name, template, fields):
-    text = (TEMPLATES / template).read_text()
+def write_deck(folder, name, template, fields, templates=TEMPLATES):
+    text = (templates / template).read_text()
     for key, value in fields.items():
         text = text.replace(f"@{key}@", str(value))
-    left = re.search(r"@[A-Z]+@", text)
+    left = re.search(r"@[A-Z_]+@", text)
     if left:
         raise TrimError(f"{template}: {left.group()} was not filled")
     path = folder / f"{name}.spice"

@@ -81,7 +81,24 @@ Body-bias path
   2. A 0.5 pF hold on vbn: 2.64 us at fast, and the n-well peak after a supply ramp went to 0.60 V. A longer kick device (L = 8 um) was slower still.
   3. A faster n-well loop, Miller side 12 or 13 um: 2.33 and 2.44 us, phase margin down to 61 degrees at fast. Other lead and Miller values traded the step from 15 to 1 (up to 3.5 us, overshoot at code 1 on the class-A load) against the step up.
   4. Kept: ``pending`` now waits on current. A one-unit PMOS on vbp fights a pull-down of 1.4 diode currents, so ``ready`` rises once vbp is back at its running level, and the hold on vbn is 0.4 pF (0.25 pF sent the p-well to 0.51 V after a supply ramp at slow). A 0.2 pF capacitor on the supply check delays ``ready`` after a supply ramp only. The n-well pair went from two units to one, which halves the gate load on the feedback node, so the leads shrank to 11 and 11.3 um and the linear tail went from 1.73 to 1.33 us on the step from 1 to 15. The p-well feedback node is held at ground until release, because the tail surge at bias start lifted it by up to 0.2 V and pulled vpw to ground at code 1 (2.05 us at fast and 1.4 V). The n-well now settles in 1.88 us at worst (slow, 1.4 V, step from 0 to 15), and 1.30 to 1.44 us over the five mismatch samples at tt. The price is about twice the n-well pair offset (nominal errors of -7.7, -4.6 and -11.5 mV at tt, slow and fast) and a bias start-up of 1.57 us at slow, against 0.78 us before.
+- At the crossing of ss, -40 C and 1.4 V with low resistors and capacitors the n-well reached 0.52 V of forward bias during the 100 us supply ramp, while vdd passed 0.68 to 0.87 V (make crossings, on the schematic and on the extracted array). The well's decoupling to vdd fed the difference network about 0.27 uA on the ramp (19.2 pF at 14 kV/s), which flowed through Rf and Rg to ground and held vnw near 0.2 to 0.27 V until the rail switch conducted near 0.9 V of supply. Attempts (signoff sim of the startup bench at that crossing, extracted array, and plain ngspice runs of its deck):
+
+  1. Rail switches three and ten times wider: 0.475 and 0.460 V, since the switch is in weak inversion there.
+  2. A switch in series with Rg, open until release: 0.954 V. fb drifted to about vdd/2 while held, and at release the output device sank 0.78 mA against fb far above ref.
+  3. A PMOS at the top of Rf, open until release: 0.391 V, but the bias start-up at that crossing went from 0.82 to 1.46 us, since fb sat at ground and the input pair overrode the parking.
+  4. Kept: a changeover feed. Until release a 1 um PMOS feeds the network from vdd, so fb waits near ref and nothing pulls on the well, and at release a 40 um PMOS joins Rf to the well (about 1.3 kohm, 1.3 mV on vnw at code 15). The n-well peaks at 0.398 V there (0.392 V on the 100 us ramp), 0.043 V before release on the 100 us ramp and 0.037 V on a 1 ms ramp. The n-well phase margin falls by up to 0.8 degrees (86.3 at that crossing) and its error moves by 0.1 to 0.2 mV, and the carrier at slow is unchanged (signoff sim of the startup, settle, stability and carrier benches).
+
 - The first stability bench rebuilt both loops from the op-amp with copies of the networks, since no probe could be placed inside a buffer. A planted fault in a buffer would not have moved its phase margin. Each buffer now senses its well through a port of its own (vpw_sense, vnw_sense), joined to the well at the array's port in the core, and the bench breaks the loop there by Tian's method on the real cells. The figures agree with the old bench within 0.1 degree.
+
+Model, logic and flow
+---------------------
+
+- Icarus 13 refuses unpacked structs ("sorry: Unpacked structs not supported"), so the model's phasors are pairs of reals. Case items on strings compiled but failed at run time with an operand width error, and an unknown parameter name then fell through without an error, so the parameter reader compares names in an if chain and stops on a name that it does not know.
+- The switch run first loaded one slice with the ideal full-code current into the network's 100 ohms, (2/pi) vdd / (31 x 100 ohm), 0.37 mA at tt. The NMOS switch saturates there, with 0.56 V across it at 1.8 V, and at 1.6 V it could not carry the current at all (the plate went to 2.1 V), so the chord resistance was meaningless. The model's own full-code current is 0.24 mA at tt and 0.16 mA at slow, so the run now loads copies at a quarter to all of the ideal current, and the bench fits eq. (8) at the current that the model gives, over six fixed passes (plain ngspice runs of the switch deck at tt, and signoff sim of the model bench).
+- The model agrees with the transistor run of the whole circuit within 0.02, 0.26 and 0.03 dB at tt, slow and fast (signoff sim of the model bench at each corner, extracted array). Its supply power at tt reads 16.99 mW against the trim bench's 16.27 mW, since it counts each slice's energy from a run without the load.
+- The stock flow buffered the decoder's ports with delay cells at the slow corner, whose Liberty allows 10 ns edges, and the one on rst_n drove the 31 reset pins with a 4 ns edge. A maximum transition of 1.5 ns in the constraints made the flow repair it with buf_2 to buf_8. Comments at the end of lines in flow/config.mk left spaces in the Liberty paths, which the script's file check refused; they moved onto lines of their own.
+- The reset test first counted the model's output power at code 0, minus infinity, as unknown, which gave the correct design one unknown. A NaN or an unknown bit counts, an infinity does not.
+- The planted slip single_finger_switch drops the switch PMOS's multiplier. It takes the array alone to -2.72 dBm and 27.7% plate duty at slow (signoff sim of the array bench on a patched copy), and the model's switch resistance at slow from 1.79 to 6.33 kohm, its output to -2.18 dBm and its AM-PM over the codes to 25.5 degrees (signoff sim of the model bench on the patched copy). The model then misses the transistors by 1.03 dB, since the switch works far into saturation.
 
 Simulation set-up
 -----------------
@@ -95,7 +112,7 @@ Open
 
 These are not fixed yet.
 
-- At the crossing of ss, -40 C and 1.4 V with low resistors and capacitors the n-well reaches 0.52 V of forward bias during the 100 us supply ramp, while vdd passes 0.68 to 0.87 V (make crossings, on the schematic and again on the extracted array, and a plain ngspice run of its deck). There the rail switch's PMOS is below its threshold and cannot hold vnw against the current of the difference network and the parked output stage. Rail switches three and ten times wider gave 0.475 and 0.460 V (scratch runs of the startup bench at that crossing), since the switch is in weak inversion there. The supply check that holds the buffers comes too late to help, since the current flows before the bias is released. Cutting the network's ground return and the parking current until the supply check passes is the next step.
 - Without an LO the line rests near mid-rail and the buffer and array draw about 0.5 mW at tt and 2.4 mW at slow (schematic, before the extraction).
 - Magic's resistance extraction puts about 8 kohm on each slice's nout, and with it the array stalls at the slow corner. The sign-off extracts capacitance only.
 - Each well buffer draws about 22 uA against its budget of 20 uA. The one-unit n-well pair doubles its offset, so by estimate three sigma of vnw is near 1.3 DAC steps, and the trim absorbs only the common part.
+- On the 100 us supply ramp at ss, -40 C and 1.4 V with low resistors and capacitors the bias's ``ready`` rises for 1.8 us while vdd passes 1.06 to 1.09 V, falls back, and rises for good at 93 us; before about 43 us it rests near 0.6 of vdd (plain ngspice run of the startup deck at that crossing). No row breaks with it, but it is not understood yet.

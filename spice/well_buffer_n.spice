@@ -34,7 +34,7 @@ xin7 in6 in7 vss sky130_fd_pr__res_high_po w=1.41 l=459
 xin8 in7 in8 vss sky130_fd_pr__res_high_po w=1.41 l=459
 xin9 in8 in9 vss sky130_fd_pr__res_high_po w=1.41 l=459
 xin10 in9 fb vss sky130_fd_pr__res_high_po w=1.41 l=459
-xfb1 vnw_sense fb1 vss sky130_fd_pr__res_high_po w=1.41 l=459
+xfb1 feed fb1 vss sky130_fd_pr__res_high_po w=1.41 l=459
 xfb2 fb1 fb2 vss sky130_fd_pr__res_high_po w=1.41 l=459
 xfb3 fb2 fb3 vss sky130_fd_pr__res_high_po w=1.41 l=459
 xfb4 fb3 fb4 vss sky130_fd_pr__res_high_po w=1.41 l=459
@@ -51,6 +51,16 @@ xground fb vss vss sky130_fd_pr__res_high_po w=1.41 l=459
 * zero sits on that pole rather than on the lead's own zero.
 xlead vnw_sense fb sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ phase lead against the capacitance on fb, about 0.25 pF
 xlead_in vpw fb sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3 $ 5% above the lead; more lets vnw overshoot at code 1, where the loop recovers slowly
+
+* NETWORK FEED
+* Until release the network hangs from vdd, not from the well. On a slow supply ramp the rail
+* switch stays below its threshold up to about 0.9 V at ss and -40 C, and the network's 1.1 Mohm
+* to ground then held vnw half a volt below vdd. Unloaded, the well rides up with vdd on its
+* decoupling, and fb still sits near ref at release.
+xinvp fbb_off fbb_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xinvn fbb_off fbb_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xfeed_well vnw_sense fbb_off feed vnw_sense sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 1.3 kohm at code 15, ss and -40 C, so under 1.5 mV on vnw; body on its source against the body effect
+xfeed_supply feed fbb_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 7 kohm at ss and -40 C, small against Rf, so fb waits near ref
 
 * AMPLIFIER
 * Pair of one unit (100 um2 a device) and two tail units. A pair of two units halves the

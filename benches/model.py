@@ -1,0 +1,394 @@
+#!/usr/bin/env python3
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import trim  # noqa: E402
+
+TEMPLATES = ROOT / "benches" / "model"
+M = 31
+LO_HZ = trim.LO_HZ
+FULL_CODE = 31
+FBB_REF = 15
+PROCESSES = 2
+
+# SWITCH TEST CURRENT
+# The ideal full-code current of one slice into the 100 ohms that the output network presents,
+# (2/pi) vdd / (M R). The switch run loads copies at a quarter to all of it.
+DESIGN_OHMS = 100.0
+LOAD_SHARES = (0.25, 0.5, 0.75, 1.0)
+LOW_SUPPLY_STEP = 0.2
+CURRENT_ITERATIONS = 6
+
+# WINDOWS
+# The core run keeps the trim's window. The line run has no LO buffer to settle: 8 periods, then 8.
+CORE_WINDOW = trim.MACRO_WINDOW
+LINE_WINDOW = (8 / LO_HZ, 16 / LO_HZ)
+
+PLATE_MEASURES = [f"plate{slice}_{part}" for slice in range(M) for part in "iq"]
+CORE_MEASURES = {name: CORE_WINDOW for name in PLATE_MEASURES + ["lo_buffer_j", "slice_array_j", "bias_j"]}
+LINE_MEASURES = {name: LINE_WINDOW for name in PLATE_MEASURES}
+UNIT_MEASURES = {f"cu{slice}": None for slice in range(M)}
+SWITCH_CONDITIONS = ("nom", "low", "fbb")
+SWITCH_STATES = ("up", "down")
+SWITCH_MEASURES = {f"v_{state}_{load}_{condition}": None for condition in SWITCH_CONDITIONS for state in SWITCH_STATES
+                   for load in ["idle"] + [f"load{index + 1}" for index in range(len(LOAD_SHARES))]}
+SWITCH_MEASURES |= {f"i_{state}_{condition}": None for condition in SWITCH_CONDITIONS for state in SWITCH_STATES}
+
+MODEL_ROW = re.compile(r"^row (\d+) (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)$")
+
+
+class ModelError(Exception):
+    pass
+
+
+# NETLIST UNDER TEST
+def rf_out_capacitance(text, cell="slice_array"):
+    """Capacitance from rf_out to ground and to each bottom plate b0..b30 in the cell's netlist."""
+    lines, inside, found = [], False, False
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line:
+            lines.append(line)
+    to_ground, to_plate = 0.0, [0.0] * M
+    for line in lines:
+        fields = line.split()
+        key = fields[0].lower()
+        if key == ".subckt" and len(fields) > 1 and fields[1] == cell:
+            inside = found = True
+        elif key == ".ends":
+            inside = False
+        elif inside and key.startswith("c") and "rf_out" in fields[1:3]:
+            if len(fields) < 4:
+                raise ModelError(f"{cell}: capacitor line {line!r} is incomplete")
+            other = fields[2] if fields[1] == "rf_out" else fields[1]
+            farads = spice_number(fields[3])
+            plate = re.fullmatch(r"b(\d+)", other)
+            if plate and int(plate.group(1)) < M:
+                to_plate[int(plate.group(1))] += farads
+            elif other != "rf_out":
+                to_ground += farads
+    if not found:
+        raise ModelError(f"no subcircuit {cell} in the netlist under test")
+    return to_ground, to_plate
+
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", word.lower())
+    if not match:
+        raise ModelError(f"{word!r} is not a SPICE number")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def network_values(text):
+    """Defaults of the output network's subcircuit line and its load resistor."""
+    header = re.search(r"^\.subckt output_network\s+(.*)$", text, re.M | re.I)
+    load = re.search(r"^Rload\s+\S+\s+\S+\s+(\S+)", text, re.M)
+    if not header or not load:
+        raise ModelError("output network: no .subckt output_network line or no Rload")
+    values = dict(re.findall(r"(\w+)=(\S+)", header.group(1)))
+    try:
+        return {"l_series": spice_number(values["ls"]), "c_match": spice_number(values["cm"]),
+                "l_match": spice_number(values["lm"]), "q_network": spice_number(values["q"]),
+                "r_load": spice_number(load.group(1))}
+    except KeyError as missing:
+        raise ModelError(f"output network: no default for {missing}") from None
+
+
+# BOTTOM PLATES
+def plate_phasors(measures, window):
+    """Amplitude (V peak) and delay (s) of each bottom plate's fundamental, delays unwrapped about slice 15."""
+    duration = window[1] - window[0]
+    omega = 2 * math.pi * LO_HZ
+    phases, amplitudes = [], []
+    for slice in range(M):
+        in_phase, quadrature = measures[f"plate{slice}_i"], measures[f"plate{slice}_q"]
+        amplitudes.append(2 * math.hypot(in_phase, quadrature) / duration)
+        phases.append(math.atan2(quadrature, in_phase))
+    centre = phases[M // 2]
+    delays = []
+    for phase in phases:
+        step = (phase - centre + math.pi) % (2 * math.pi) - math.pi
+        delays.append((centre + step) / omega)
+    if min(amplitudes) <= 0:
+        raise ModelError("a bottom plate does not switch")
+    return amplitudes, delays
+
+
+# SWITCH
+def chord_resistance(measures, state, condition, test_current):
+    """Points (current, chord resistance) of one switch from the loaded copies."""
+    idle = measures[f"v_{state}_idle_{condition}"]
+    points = []
+    for index, share in enumerate(LOAD_SHARES):
+        current = share * test_current
+        drop = abs(measures[f"v_{state}_load{index + 1}_{condition}"] - idle)
+        points.append((current, drop / current))
+    return points
+
+
+def resistance_at(points, current):
+    """Chord resistance at a current, linear between the loaded points."""
+    points = sorted(points)
+    if not points[0][0] <= current <= points[-1][0]:
+        raise ModelError(f"switch current {current:.3g} A lies outside the tested {points[0][0]:.3g} to "
+                         f"{points[-1][0]:.3g} A")
+    for (low_i, low_r), (high_i, high_r) in zip(points, points[1:]):
+        if current <= high_i:
+            return low_r + (high_r - low_r) * (current - low_i) / (high_i - low_i)
+    return points[-1][1]
+
+
+def fit_on_resistance(r_nominal, r_low, r_biased, vdd, vdd_low, vbb):
+    """K, Vt0 and gamma of r_on = 1 / (K (vdd - Vt0 + gamma vbb)) through three points."""
+    g_nominal, g_low, g_biased = 1 / r_nominal, 1 / r_low, 1 / r_biased
+    k = (g_nominal - g_low) / (vdd - vdd_low)
+    if k <= 0:
+        raise ModelError(f"on-resistance does not fall with supply ({r_low:.4g} to {r_nominal:.4g} ohm)")
+    vt = vdd - g_nominal / k
+    gamma = (g_biased - g_nominal) / (k * vbb)
+    return k, vt, gamma
+
+
+def fit_leakage(nominal, low, biased, vdd, vdd_low, vbb):
+    """i_leak_0 and the voltages of its exponential growth with body bias and supply."""
+    if min(nominal, low, biased) <= 0:
+        raise ModelError("static current is not positive")
+    return nominal, vbb / math.log(biased / nominal), (vdd - vdd_low) / math.log(nominal / low)
+
+
+# MODEL IN ICARUS
+def write_params(path, scalars, slices):
+    with open(path, "w") as handle:
+        for name, value in scalars.items():
+            handle.write(f"{name} {value:.9e}\n")
+        for name, values in slices.items():
+            for slice, value in enumerate(values):
+                handle.write(f"{name} {slice} {value:.9e}\n")
+
+
+def read_model_rows(text):
+    rows = {}
+    for line in text.splitlines():
+        match = MODEL_ROW.match(line.strip())
+        if match:
+            code, enabled = int(match.group(1)), int(match.group(2))
+            values = [float(word) for word in match.groups()[2:]]
+            if any(math.isnan(value) for value in values):
+                raise ModelError(f"model gives NaN at code {code}")
+            rows[code] = dict(zip(("pout_dbm", "supply_mw", "load_phase_deg", "rf_amp", "switch_current"), values),
+                              enabled=enabled)
+    missing = sorted(set(range(32)) - set(rows))
+    if missing:
+        raise ModelError(f"model printed no row for codes {missing}")
+    return rows
+
+
+def run_model(folder, params, vdd, vbb):
+    image = folder / "model_top.vvp"
+    if not image.exists():
+        sources = [TEMPLATES / "model_top.sv", ROOT / "rtl" / "scpa_decoder.sv", ROOT / "model" / "scpa_model.sv"]
+        subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], check=True)
+    done = subprocess.run(["vvp", "-n", str(image), f"+scpa_params={params}", f"+vdd={vdd}", f"+vbb={vbb}"],
+                          capture_output=True, text=True, cwd=folder)
+    if done.returncode != 0 or "FATAL" in done.stdout:
+        raise ModelError(f"model run failed: {done.stdout[-400:]}{done.stderr[-400:]}")
+    return read_model_rows(done.stdout)
+
+
+def ampm_deg(phases):
+    """Spread of the load's phase over codes 1 to 31, unwrapped about code 31."""
+    reference = phases[FULL_CODE]
+    offsets = [(phases[code] - reference + 180) % 360 - 180 for code in range(1, 32)]
+    return max(offsets) - min(offsets)
+
+
+# BENCH
+class ModelBench:
+    def __init__(self, environment):
+        try:
+            self.folder = Path(environment["SIGNOFF_DIR"])
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.vbb = float(environment["SIGNOFF_VREF"])
+            self.header = environment["SIGNOFF_HEADER"]
+            self.netlist = environment["SIGNOFF_NETLIST"]
+        except (KeyError, ValueError) as error:
+            raise ModelError(f"signoff environment incomplete: {error}") from None
+        self.lo_dbm = float(environment.get("SIGNOFF_LO_DBM", "0"))
+        self.test_current = (2 / math.pi) * self.vdd / (M * DESIGN_OHMS)
+        core = self.folder / "scpa_core_split.spice"
+        core.write_text(trim.split_core((ROOT / "spice" / "scpa_core.spice").read_text()))
+        self.common = {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": ROOT, "SPLIT_CORE": core,
+                       "CONDITIONS": "", "ITEST": f"{self.test_current:.6e}", "VBB": self.vbb}
+        self.pool = ThreadPoolExecutor(PROCESSES)
+
+    def start(self, name, template, measures, window=None, fbb=0, code=FULL_CODE, templates=TEMPLATES):
+        fields = dict(self.common, SETTINGS=trim.settings(code, fbb, self.lo_dbm))
+        if window:
+            fields |= {"START": f"{window[0]:.6e}", "STOP": f"{window[1]:.6e}",
+                       "END": f"{window[1] + 0.02 * (window[1] - window[0]):.6e}"}
+        deck = trim.write_deck(self.folder, name, template, fields, templates)
+        return self.pool.submit(trim.simulate, deck, measures)
+
+    def block_runs(self, drive):
+        """Switch, unit capacitors and bottom plates at body-bias codes 0 and 15, as model parameters."""
+        switch = self.start("switch", "switch.spice", SWITCH_MEASURES)
+        units = self.start("units", "units.spice", UNIT_MEASURES)
+        if drive == "core":
+            plates = {fbb: self.start(f"core_fbb{fbb:02d}", "core.spice", CORE_MEASURES, CORE_WINDOW, fbb=fbb)
+                      for fbb in (0, FBB_REF)}
+            window = CORE_WINDOW
+        else:
+            common = self.common
+            plates = {}
+            for fbb, vbb in ((0, 0.0), (FBB_REF, self.vbb)):
+                self.common = dict(common, VBB=vbb)
+                plates[fbb] = self.start(f"line_fbb{fbb:02d}", "line.spice", LINE_MEASURES, LINE_WINDOW)
+            self.common = common
+            window = LINE_WINDOW
+        return switch, units, plates, window
+
+    def parameters(self, switch, units, plates, window, decoder_mw=None):
+        c_par, coupling = rf_out_capacitance(Path(self.netlist).read_text())
+        network = network_values((ROOT / "benches" / "output_network.spice").read_text())
+        units = units.result()
+        c_unit = [units[f"cu{slice}"] + coupling[slice] for slice in range(M)]
+        if min(c_unit) <= 0:
+            raise ModelError("a unit capacitor reads zero or less")
+        switch = switch.result()
+        vdd_low = self.vdd - LOW_SUPPLY_STEP
+        leak = [sum(switch[f"i_{state}_{condition}"] for state in SWITCH_STATES) / 2 for condition in SWITCH_CONDITIONS]
+        i_leak_0, v_leak_bb, v_leak_dd = fit_leakage(leak[0], leak[1], leak[2], self.vdd, vdd_low, self.vbb)
+
+        measured = {fbb: job.result() for fbb, job in plates.items()}
+        phasors = {fbb: plate_phasors(values, window) for fbb, values in measured.items()}
+        periods = (window[1] - window[0]) * LO_HZ
+        scalars = {"f_lo": LO_HZ, "vdd_ref": self.vdd, "vbb_ref": self.vbb, "c_par": c_par, "i_leak_0": i_leak_0,
+                   "v_leak_bb": v_leak_bb, "v_leak_dd": v_leak_dd} | network
+        if decoder_mw is not None:
+            scalars["p_decoder"] = 1e-3 * decoder_mw
+        if "lo_buffer_j" in measured[0]:
+            static_j = M * self.vdd * i_leak_0 / LO_HZ
+            scalars |= {
+                "e_slice_0": (measured[0]["slice_array_j"] / periods - static_j) / M,
+                "e_slice_ref": (measured[FBB_REF]["slice_array_j"] / periods - static_j) / M,
+                "e_lo": measured[FBB_REF]["lo_buffer_j"] / periods,
+                "p_bias_off": measured[0]["bias_j"] / (window[1] - window[0]),
+                "p_bias_on": measured[FBB_REF]["bias_j"] / (window[1] - window[0]),
+            }
+        slices = {"amp_0": phasors[0][0], "amp_ref": phasors[FBB_REF][0], "delay_0": phasors[0][1],
+                  "delay_ref": phasors[FBB_REF][1], "c_unit": c_unit}
+        return scalars, slices, switch
+
+    def solve_switch(self, scalars, slices, switch):
+        """Fit the switches at the full-code current that the model itself gives, by fixed count."""
+        vdd_low = self.vdd - LOW_SUPPLY_STEP
+        points = {(state, condition): chord_resistance(switch, state, condition,
+                                                       self.test_current * (vdd_low / self.vdd if condition == "low" else 1))
+                  for state in SWITCH_STATES for condition in SWITCH_CONDITIONS}
+        currents = {0: 0.5 * self.test_current, FBB_REF: 0.5 * self.test_current}
+        params = self.folder / "model_params.txt"
+        for _ in range(CURRENT_ITERATIONS):
+            fitted = {}
+            for state, device in (("up", "p"), ("down", "n")):
+                r_nominal = resistance_at(points[(state, "nom")], currents[0])
+                r_low = resistance_at(points[(state, "low")], currents[0] * vdd_low / self.vdd)
+                r_biased = resistance_at(points[(state, "fbb")], currents[FBB_REF])
+                k, vt, gamma = fit_on_resistance(r_nominal, r_low, r_biased, self.vdd, vdd_low, self.vbb)
+                fitted |= {f"k_{device}": k, f"vt_{device}": vt, f"gamma_{device}": gamma,
+                           f"r_{device}_0": r_nominal, f"r_{device}_ref": r_biased}
+            write_params(params, scalars | {name: value for name, value in fitted.items() if not name.startswith("r_")},
+                         slices)
+            rows = {fbb: run_model(self.folder, params, self.vdd, vbb) for fbb, vbb in ((0, 0.0), (FBB_REF, self.vbb))}
+            currents = {fbb: rows[fbb][FULL_CODE]["switch_current"] for fbb in rows}
+        return rows, fitted, currents
+
+    def write_codes(self, rows):
+        """The model against code; at code 0 the array gives no output and the power reads -inf dBm."""
+        with open(self.folder / "codes.csv", "w", newline="") as handle:
+            table = csv.writer(handle, lineterminator="\n")
+            table.writerow(["code", "pout_dbm", "supply_mw", "se_pct", "load_phase_deg"])
+            for code in range(32):
+                row = rows[code]
+                pout_mw = 10 ** (row["pout_dbm"] / 10)
+                table.writerow([code, f"{row['pout_dbm']:.3f}", f"{row['supply_mw']:.4f}",
+                                f"{100 * pout_mw / row['supply_mw']:.3f}", f"{row['load_phase_deg']:.3f}"])
+
+    def agreement(self):
+        switch, units, plates, window = self.block_runs("core")
+        decoder = self.start("decoder", "decoder.spice", trim.DECODER_MEASURES, trim.DECODER_WINDOW,
+                             templates=trim.TEMPLATES)
+        reference = {fbb: self.start(f"transistor_fbb{fbb:02d}", "macro.spice", trim.MACRO_MEASURES, trim.MACRO_WINDOW,
+                                     fbb=fbb, templates=trim.TEMPLATES) for fbb in (0, FBB_REF)}
+        decoder_mw = trim.decoder_mw(decoder.result(), self.vdd)
+        scalars, slices, switch = self.parameters(switch, units, plates, window, decoder_mw)
+        rows, fitted, currents = self.solve_switch(scalars, slices, switch)
+        self.write_codes(rows[FBB_REF])
+
+        figures = {}
+        errors = []
+        for fbb in (0, FBB_REF):
+            measures = reference[fbb].result()
+            duration = trim.MACRO_WINDOW[1] - trim.MACRO_WINDOW[0]
+            transistor = trim.dbm(trim.fundamental_mw(measures["fund_i"], measures["fund_q"], duration))
+            model = rows[fbb][FULL_CODE]["pout_dbm"]
+            figures[f"transistor_pout_fbb{fbb:02d}_dbm"] = transistor
+            figures[f"model_pout_fbb{fbb:02d}_dbm"] = model
+            errors.append(model - transistor)
+        figures["pout_error_db"] = max(abs(error) for error in errors)
+        figures["model_supply_mw"] = rows[FBB_REF][FULL_CODE]["supply_mw"]
+        figures["model_ampm_deg"] = ampm_deg({code: rows[FBB_REF][code]["load_phase_deg"] for code in range(1, 32)})
+        figures |= {"r_p_ohm": fitted["r_p_ref"], "r_n_ohm": fitted["r_n_ref"],
+                    "r_p_code0_ohm": fitted["r_p_0"], "r_n_code0_ohm": fitted["r_n_0"],
+                    "switch_current_ma": 1e3 * currents[FBB_REF], "c_par_ff": 1e15 * scalars["c_par"],
+                    "c_unit_ff": 1e15 * sum(slices["c_unit"]) / M}
+        return figures
+
+    def ampm(self):
+        switch, units, plates, window = self.block_runs("line")
+        # Supply terms need the core run and do not bear on the phase, so the model keeps its own.
+        scalars, slices, switch = self.parameters(switch, units, plates, window)
+        rows, fitted, currents = self.solve_switch(scalars, slices, switch)
+        phases = {code: rows[FBB_REF][code]["load_phase_deg"] for code in range(1, 32)}
+        with open(self.folder / "ampm.csv", "w", newline="") as handle:
+            table = csv.writer(handle, lineterminator="\n")
+            table.writerow(["code", "phase_deg"])
+            for code in range(1, 32):
+                table.writerow([code, f"{(phases[code] - phases[FULL_CODE] + 180) % 360 - 180:.4f}"])
+        delays = slices["delay_ref"]
+        return {"ampm_deg": ampm_deg(phases), "delay_spread_ps": 1e12 * (max(delays) - min(delays)),
+                "c_unit_spread_ff": 1e15 * (max(slices["c_unit"]) - min(slices["c_unit"]))}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("agreement", "ampm"):
+        print("usage: model.py agreement|ampm", file=sys.stderr)
+        return 2
+    try:
+        bench = ModelBench(os.environ)
+        try:
+            figures = bench.agreement() if sys.argv[1] == "agreement" else bench.ampm()
+        finally:
+            bench.pool.shutdown(cancel_futures=True)
+    except (ModelError, trim.TrimError, OSError, subprocess.CalledProcessError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

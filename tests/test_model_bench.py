@@ -1,0 +1,192 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+
+OMEGA = 2 * math.pi * model.LO_HZ
+
+
+# NETLIST UNDER TEST
+NETLIST = """* test netlist
+.subckt other rf_out b1 vss
+C1 rf_out vss 1p
+.ends other
+.subckt slice_array lo rf_out vss b0 b3
+Cw1 b3 rf_out 0.7f
+Cw2 rf_out
++ vss 50f
+C3 rf_out lo 2e-15
+C4 b0 vss 1f
+X1 rf_out b3 sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+.ends slice_array
+"""
+
+
+def test_rf_out_capacitance_splits_ground_and_plates():
+    to_ground, to_plate = model.rf_out_capacitance(NETLIST)
+    assert to_ground == pytest.approx(52e-15)
+    assert to_plate[3] == pytest.approx(0.7e-15)
+    assert sum(to_plate) == pytest.approx(0.7e-15)
+
+
+def test_rf_out_capacitance_fails_without_the_cell():
+    with pytest.raises(model.ModelError):
+        model.rf_out_capacitance(NETLIST.replace("slice_array", "slice_row"))
+
+
+def test_rf_out_capacitance_fails_on_a_garbled_value():
+    with pytest.raises(model.ModelError):
+        model.rf_out_capacitance(NETLIST.replace("0.7f", "seven"))
+
+
+def test_spice_numbers():
+    assert model.spice_number("7.1545e-16") == pytest.approx(7.1545e-16)
+    assert model.spice_number("60f") == pytest.approx(60e-15)
+    assert model.spice_number("12.48n") == pytest.approx(12.48e-9)
+    assert model.spice_number("1meg") == pytest.approx(1e6)
+    assert model.spice_number("2m") == pytest.approx(2e-3)
+    with pytest.raises(model.ModelError):
+        model.spice_number("n12")
+
+
+def test_network_values_of_the_fixture():
+    values = model.network_values((ROOT / "benches" / "output_network.spice").read_text())
+    assert values["l_series"] == pytest.approx(12.48e-9)
+    assert values["c_match"] == pytest.approx(0.61e-12)
+    assert values["q_network"] == pytest.approx(15)
+    assert values["r_load"] == pytest.approx(50)
+
+
+def test_network_values_fail_without_a_default():
+    text = (ROOT / "benches" / "output_network.spice").read_text().replace(" q=15", "")
+    with pytest.raises(model.ModelError):
+        model.network_values(text)
+
+
+# BOTTOM PLATES
+def plate_measures(amplitudes, delays, duration):
+    measures = {}
+    for slice in range(model.M):
+        phase = OMEGA * delays[slice]
+        measures[f"plate{slice}_i"] = amplitudes[slice] / 2 * math.cos(phase) * duration
+        measures[f"plate{slice}_q"] = amplitudes[slice] / 2 * math.sin(phase) * duration
+    return measures
+
+
+def test_plate_phasors_known_answer():
+    window = (0.0, 8 / model.LO_HZ)
+    amplitudes = [1.1 + 0.01 * slice for slice in range(model.M)]
+    delays = [30e-12 + 0.1e-12 * slice for slice in range(model.M)]
+    found, found_delays = model.plate_phasors(plate_measures(amplitudes, delays, window[1]), window)
+    assert found == pytest.approx(amplitudes, rel=1e-9)
+    assert found_delays == pytest.approx(delays, rel=1e-6)
+
+
+def test_plate_phasors_unwrap_about_the_centre():
+    window = (0.0, 8 / model.LO_HZ)
+    half_period = 0.5 / model.LO_HZ
+    delays = [half_period + (1e-12 if slice % 2 else -1e-12) for slice in range(model.M)]
+    _, found = model.plate_phasors(plate_measures([1.0] * model.M, delays, window[1]), window)
+    assert max(found) - min(found) == pytest.approx(2e-12, rel=1e-6)
+
+
+def test_plate_phasors_fail_on_a_dead_plate():
+    window = (0.0, 8 / model.LO_HZ)
+    amplitudes = [1.0] * model.M
+    amplitudes[7] = 0.0
+    with pytest.raises(model.ModelError):
+        model.plate_phasors(plate_measures(amplitudes, [0.0] * model.M, window[1]), window)
+
+
+# SWITCH
+def switch_measures(state, ohms, test_current, idle):
+    measures = {f"v_{state}_idle_nom": idle}
+    for index, share in enumerate(model.LOAD_SHARES):
+        drop = ohms(share * test_current) * share * test_current
+        measures[f"v_{state}_load{index + 1}_nom"] = idle - drop if state == "up" else idle + drop
+    return measures
+
+
+@pytest.mark.parametrize("state, idle", [("up", 1.8), ("down", 0.0)])
+def test_chord_resistance_known_answer(state, idle):
+    points = model.chord_resistance(switch_measures(state, lambda current: 900 + 1e6 * current, 4e-4, idle),
+                                    state, "nom", 4e-4)
+    assert [current for current, _ in points] == pytest.approx([1e-4, 2e-4, 3e-4, 4e-4])
+    assert model.resistance_at(points, 2.5e-4) == pytest.approx(1150)
+    assert model.resistance_at(list(reversed(points)), 2.5e-4) == pytest.approx(1150)
+
+
+def test_resistance_outside_the_tested_currents_fails():
+    points = [(1e-4, 1000.0), (4e-4, 1300.0)]
+    with pytest.raises(model.ModelError):
+        model.resistance_at(points, 5e-4)
+
+
+def test_fit_on_resistance_known_answer():
+    k, vt, gamma = 6e-4, 0.55, 0.3
+
+    def ohms(vdd, vbb):
+        return 1 / (k * (vdd - vt + gamma * vbb))
+
+    found = model.fit_on_resistance(ohms(1.8, 0), ohms(1.6, 0), ohms(1.8, 0.4), 1.8, 1.6, 0.4)
+    assert found == pytest.approx((k, vt, gamma), rel=1e-9)
+    doubled = model.fit_on_resistance(ohms(1.8, 0) / 2, ohms(1.6, 0) / 2, ohms(1.8, 0.4) / 2, 1.8, 1.6, 0.4)
+    assert doubled[0] == pytest.approx(2 * k)
+
+
+def test_fit_on_resistance_fails_when_supply_does_not_help():
+    with pytest.raises(model.ModelError):
+        model.fit_on_resistance(1000, 900, 800, 1.8, 1.6, 0.4)
+
+
+def test_fit_leakage_known_answer():
+    nominal = 2e-9
+    biased = nominal * math.exp(0.4 / 0.1)
+    low = nominal * math.exp(-0.2 / 0.3)
+    assert model.fit_leakage(nominal, low, biased, 1.8, 1.6, 0.4) == pytest.approx((nominal, 0.1, 0.3))
+    with pytest.raises(model.ModelError):
+        model.fit_leakage(nominal, 0.0, biased, 1.8, 1.6, 0.4)
+
+
+# MODEL OUTPUT
+def model_rows(phases):
+    lines = []
+    for code in range(32):
+        lines.append(f"row {code} {code} {code / 10:.6e} 1.000000e+01 {phases.get(code, 0.0):.6e} 1.0e+00 2.0e-04")
+    return "\n".join(lines)
+
+
+def test_read_model_rows():
+    rows = model.read_model_rows(model_rows({31: -141.0}))
+    assert rows[31]["load_phase_deg"] == pytest.approx(-141.0)
+    assert rows[20]["pout_dbm"] == pytest.approx(2.0)
+    assert rows[5]["enabled"] == 5
+
+
+def test_read_model_rows_fails_on_a_missing_code_or_nan():
+    text = model_rows({})
+    with pytest.raises(model.ModelError):
+        model.read_model_rows(text.replace("row 17 ", "rwo 17 "))
+    with pytest.raises(model.ModelError):
+        model.read_model_rows(text.replace("row 3 3 3.000000e-01", "row 3 3 nan"))
+
+
+def test_ampm_is_the_spread_about_code_31():
+    phases = {code: -141.0 for code in range(1, 32)}
+    phases[4] = -138.0
+    phases[9] = -143.5
+    assert model.ampm_deg(phases) == pytest.approx(5.5)
+    swapped = dict(phases)
+    swapped[4], swapped[9] = -143.5, -138.0
+    assert model.ampm_deg(swapped) == pytest.approx(5.5)
+
+
+def test_ampm_unwraps_across_180_degrees():
+    phases = {code: 179.0 for code in range(1, 32)}
+    phases[2] = -179.0
+    assert model.ampm_deg(phases) == pytest.approx(2.0)

@@ -9,4 +9,4 @@
 | slow_passives_low | ss | 1.4 V | -40 C | low |
 | fast_passives_high | ff | 1.8 V | 85 C | high |
 
-One row misses and stands on the pending list: the n-well's forward bias during the slow supply ramp at slow_passives_low (0.52 V).
+Every row holds at every crossing. The n-well's forward bias during the supply ramps at slow_passives_low, which read 0.52 V before the n-well buffer's network got its changeover feed, reads 0.398 V (design notes, Body-bias path).
