@@ -95,7 +95,7 @@ Model, logic and flow
 
 - Icarus 13 refuses unpacked structs ("sorry: Unpacked structs not supported"), so the model's phasors are pairs of reals. Case items on strings compiled but failed at run time with an operand width error, and an unknown parameter name then fell through without an error, so the parameter reader compares names in an if chain and stops on a name that it does not know.
 - The switch run first loaded one slice with the ideal full-code current into the network's 100 ohms, (2/pi) vdd / (31 x 100 ohm), 0.37 mA at tt. The NMOS switch saturates there, with 0.56 V across it at 1.8 V, and at 1.6 V it could not carry the current at all (the plate went to 2.1 V), so the chord resistance was meaningless. The model's own full-code current is 0.24 mA at tt and 0.16 mA at slow, so the run now loads copies at a quarter to all of the ideal current, and the bench fits eq. (8) at the current that the model gives, over six fixed passes (plain ngspice runs of the switch deck at tt, and signoff sim of the model bench).
-- The model agrees with the transistor run of the whole circuit within 0.02, 0.26 and 0.03 dB at tt, slow and fast (signoff sim of the model bench at each corner, extracted array). Its supply power at tt reads 16.99 mW against the trim bench's 16.27 mW, since it counts each slice's energy from a run without the load.
+- The model agrees with the transistor run of the whole circuit within 0.02, 0.27 and 0.03 dB at tt, slow and fast (signoff run of the macro, 2026-12-21, extracted array). Its supply power at tt reads 16.99 mW against the trim bench's 16.27 mW, since it counts each slice's energy from a run without the load.
 - The stock flow buffered the decoder's ports with delay cells at the slow corner, whose Liberty allows 10 ns edges, and the one on rst_n drove the 31 reset pins with a 4 ns edge. A maximum transition of 1.5 ns in the constraints made the flow repair it with buf_2 to buf_8. Comments at the end of lines in flow/config.mk left spaces in the Liberty paths, which the script's file check refused; they moved onto lines of their own.
 - The reset test first counted the model's output power at code 0, minus infinity, as unknown, which gave the correct design one unknown. A NaN or an unknown bit counts, an infinity does not.
 - The planted slip single_finger_switch drops the switch PMOS's multiplier. It takes the array alone to -2.72 dBm and 27.7% plate duty at slow (signoff sim of the array bench on a patched copy), and the model's switch resistance at slow from 1.79 to 6.33 kohm, its output to -2.18 dBm and its AM-PM over the codes to 25.5 degrees (signoff sim of the model bench on the patched copy). The model then misses the transistors by 1.03 dB, since the switch works far into saturation.

@@ -31,7 +31,7 @@ Findings on the plan
      - Model agreement missed by about 0.9 dB at the slow corner on the extracted array, from the rf_out parasitic, slow bottom-plate edges and the on-resistance taken at the wrong current.
      - serious
      - The model reads the rf_out capacitance from the netlist under test and takes the bottom-plate fundamental and the full-code on-resistance from block runs. Dummy top plates go to vss (done in the capacitor array).
-     - Row model_agreement: 0.02, 0.26 and 0.03 dB at tt, slow and fast (signoff run of the macro, 2026-12-21, extracted array).
+     - Row model_agreement: 0.02, 0.27 and 0.03 dB at tt, slow and fast (signoff run of the macro, 2026-12-21, extracted array).
    * - 4
      - The n-well buffer cannot source its network current at code 1 and 1.8 V, where vnw sits 27 mV below vdd and its class-A PMOS load is in triode.
      - serious
