@@ -183,7 +183,7 @@ The project needs these tools on PATH: ngspice 45, Yosys with read_slang, Icarus
 | synth/ | Yosys script and the netlist-to-SPICE converter for the decoder |
 | layout/ | Magic script of the slice array and the script of its picture |
 | benches/ | ngspice decks, their measures, the output network, the trim and model command benches and the logic testbench |
-| signoff/ | The configurations, the project's copies of the locked limits, and the pending list |
+| signoff/ | The configurations, the drawn array's cell that both include (signoff/cells/), the project's copies of the locked limits, and the pending list |
 | crossings/ | The configuration of the crossings, kept out of CI |
 | runs/ | Recorded trim sweeps, model curves, AM-PM samples and crossings |
 | doc/ | Datasheet with its curves and their script, design review table, design notes and the layout picture |
