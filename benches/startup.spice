@@ -51,10 +51,6 @@ meas tran pwell_peak_fast max v(vpw) from=0 to=9u
 let nwell_forward = v(vdd) - v(vnw)
 meas tran nwell_peak_fast max nwell_forward from=0 to=9u
 meas tran enter_fast when distance=0.05 cross=last
-let bias_fast_ramp_us = 1e6*(enter_fast - 1u)
-if bias_fast_ramp_us < 0
-  let bias_fast_ramp_us = 0
-end
 
 * SLOW RAMP
 alterparam ramp=100u
@@ -67,37 +63,20 @@ meas tran pwell_peak_slow max v(vpw) from=0 to=108u
 let nwell_forward = v(vdd) - v(vnw)
 meas tran nwell_peak_slow max nwell_forward from=0 to=108u
 meas tran enter_slow when distance=0.05 cross=last
-let bias_slow_ramp_us = 1e6*(enter_slow - 100u)
-if bias_slow_ramp_us < 0
-  let bias_slow_ramp_us = 0
-end
 
-* FINAL CURRENT
-* The lower of the two is reported, so a ramp that leaves the bias unstarted shows.
-let bias_final_fast = tran1.bias_final_fast
-let bias_ua = 1e6*bias_final_fast
-if bias_final_slow < bias_final_fast
-  let bias_ua = 1e6*bias_final_slow
-end
-print bias_ua
-
-* WORST START-UP TIME
-let bias_fast_ramp_us = tran1.bias_fast_ramp_us
-let bias_us = bias_fast_ramp_us
-if bias_slow_ramp_us > bias_us
-  let bias_us = bias_slow_ramp_us
-end
-print bias_fast_ramp_us bias_slow_ramp_us bias_us
-
-* PEAK FORWARD BIAS OF THE WELLS
-let pwell_peak_v = tran1.pwell_peak_fast
-if pwell_peak_slow > pwell_peak_v
-  let pwell_peak_v = pwell_peak_slow
-end
-let nwell_peak_v = tran1.nwell_peak_fast
-if nwell_peak_slow > nwell_peak_v
-  let nwell_peak_v = nwell_peak_slow
-end
-print pwell_peak_v nwell_peak_v
+* BOTH RAMPS
+let ramp_us = vector(2)
+let ramp_us[0] = 1e6*(tran1.enter_fast - 1u)
+let ramp_us[1] = 1e6*(enter_slow - 100u)
+let bias_final = vector(2)
+let bias_final[0] = tran1.bias_final_fast
+let bias_final[1] = bias_final_slow
+let pwell_peak = vector(2)
+let pwell_peak[0] = tran1.pwell_peak_fast
+let pwell_peak[1] = pwell_peak_slow
+let nwell_peak = vector(2)
+let nwell_peak[0] = tran1.nwell_peak_fast
+let nwell_peak[1] = nwell_peak_slow
+.include startup_worst.inc
 .endc
 .end

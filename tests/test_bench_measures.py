@@ -144,3 +144,41 @@ def test_lo_missing_vector_fails(tmp_path):
     log, figures = lo_case(tmp_path, square(2.44e9, 0.5, 50e-9), saved="v(lo)")
     assert re.search(r"(?im)^error", log)
     assert "lo_duty_pct" not in figures or "ready_ns" not in figures
+
+
+# STARTUP WORST OF TWO RAMPS
+def pair_lines(name, first, second):
+    return f"let {name} = vector(2)\nlet {name}[0] = {first}\nlet {name}[1] = {second}"
+
+
+def startup_case(tmp_path, ramp_us, bias_final, pwell_peak, nwell_peak, skip=None):
+    pairs = {"ramp_us": ramp_us, "bias_final": bias_final, "pwell_peak": pwell_peak, "nwell_peak": nwell_peak}
+    vectors = "\n".join(pair_lines(name, *pair) for name, pair in pairs.items() if name != skip)
+    return run_case(tmp_path, "startup_pairs.spice", {"VECTORS": vectors})
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_startup_picks_the_worst_ramp_in_either_order(tmp_path, order):
+    def arrange(fast, slow):
+        return (fast, slow) if order == 0 else (slow, fast)
+
+    _, figures = startup_case(tmp_path, arrange(0.31, 1.56), arrange(4.2e-6, 2.1e-6), arrange(0.39, 0.43),
+                              arrange(0.40, 0.44))
+    assert figures["bias_us"] == pytest.approx(1.56)
+    assert figures["bias_ua"] == pytest.approx(2.1)
+    assert figures["pwell_peak_v"] == pytest.approx(0.43)
+    assert figures["nwell_peak_v"] == pytest.approx(0.44)
+    assert figures["bias_fast_ramp_us"] == pytest.approx(0.31 if order == 0 else 1.56)
+
+
+def test_startup_counts_a_bias_up_before_the_ramp_ends_as_zero(tmp_path):
+    _, figures = startup_case(tmp_path, (0.2, -30.0), (4e-6, 4e-6), (0.3, 0.3), (0.3, 0.3))
+    assert figures["bias_slow_ramp_us"] == 0 and figures["bias_us"] == pytest.approx(0.2)
+    _, figures = startup_case(tmp_path, (-0.5, -30.0), (4e-6, 4e-6), (0.3, 0.3), (0.3, 0.3))
+    assert figures["bias_us"] == 0
+
+
+def test_startup_fails_without_a_figure(tmp_path):
+    log, figures = startup_case(tmp_path, (0.2, 1.0), (4e-6, 4e-6), (0.3, 0.3), (0.3, 0.3), skip="pwell_peak")
+    assert "pwell_peak_v" not in figures
+    assert "pwell_peak" in log and "error" in log.lower()

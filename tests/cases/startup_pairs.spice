@@ -1,0 +1,9 @@
+* startup_worst.inc on pairs of known figures
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+@VECTORS@
+.include $ROOT/benches/startup_worst.inc
+.endc
+.end
