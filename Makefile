@@ -70,16 +70,17 @@ model: build
 	  cp $$run/codes.csv runs/model/$$corner.csv && cp $$run/command.log runs/model/$$corner.log || exit 1; \
 	done
 
-# One column of phases for each of the five mismatch samples.
+# One column of phases for each of the five mismatch samples. A missed row is recorded too, and
+# the target still ends with signoff's status.
 ampm: build
 	@mkdir -p runs/ampm
-	set -o pipefail; for corner in $(CORNERS); do \
-	  signoff sim signoff/scpa.toml ampm --corner $$corner || exit 1; \
+	@status=0; for corner in $(CORNERS); do \
+	  signoff sim signoff/scpa.toml ampm --corner $$corner || status=1; \
 	  run=build/signoff/scpa.sim.ampm/spec/ampm/$${corner}_sample_; \
 	  paste -d, $${run}{1,2,3,4,5}/ampm.csv | cut -d, -f1,2,4,6,8,10 \
 	    | sed '1s/.*/code,phase_s1,phase_s2,phase_s3,phase_s4,phase_s5/' > runs/ampm/$$corner.csv || exit 1; \
 	  for sample in 1 2 3 4 5; do echo "# sample $$sample"; cat $$run$$sample/command.log; done > runs/ampm/$$corner.log || exit 1; \
-	done
+	done; exit $$status
 
 # CROSSINGS OF THE RANGES, RECORDED
 # Kept out of CI. A failed row is recorded too, and the target still ends with signoff's status.

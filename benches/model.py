@@ -27,14 +27,12 @@ LOAD_SHARES = (0.25, 0.5, 0.75, 1.0)
 LOW_SUPPLY_STEP = 0.2
 CURRENT_ITERATIONS = 6
 
-# WINDOWS
-# The core run keeps the trim's window. The line run has no LO buffer to settle: 8 periods, then 8.
+# WINDOW
+# The core run keeps the trim's window, where the LO buffer and the slices have settled.
 CORE_WINDOW = trim.MACRO_WINDOW
-LINE_WINDOW = (8 / LO_HZ, 16 / LO_HZ)
 
 PLATE_MEASURES = [f"plate{slice}_{part}" for slice in range(M) for part in "iq"]
 CORE_MEASURES = {name: CORE_WINDOW for name in PLATE_MEASURES + ["lo_buffer_j", "slice_array_j", "bias_j"]}
-LINE_MEASURES = {name: LINE_WINDOW for name in PLATE_MEASURES}
 UNIT_MEASURES = {f"cu{slice}": None for slice in range(M)}
 SWITCH_CONDITIONS = ("nom", "low", "fbb")
 SWITCH_STATES = ("up", "down")
@@ -242,23 +240,13 @@ class ModelBench:
         deck = trim.write_deck(self.folder, name, template, fields, templates)
         return self.pool.submit(trim.simulate, deck, measures)
 
-    def block_runs(self, drive):
+    def block_runs(self):
         """Switch, unit capacitors and bottom plates at body-bias codes 0 and 15, as model parameters."""
         switch = self.start("switch", "switch.spice", SWITCH_MEASURES)
         units = self.start("units", "units.spice", UNIT_MEASURES)
-        if drive == "core":
-            plates = {fbb: self.start(f"core_fbb{fbb:02d}", "core.spice", CORE_MEASURES, CORE_WINDOW, fbb=fbb)
-                      for fbb in (0, FBB_REF)}
-            window = CORE_WINDOW
-        else:
-            common = self.common
-            plates = {}
-            for fbb, vbb in ((0, 0.0), (FBB_REF, self.vbb)):
-                self.common = dict(common, VBB=vbb)
-                plates[fbb] = self.start(f"line_fbb{fbb:02d}", "line.spice", LINE_MEASURES, LINE_WINDOW)
-            self.common = common
-            window = LINE_WINDOW
-        return switch, units, plates, window
+        plates = {fbb: self.start(f"core_fbb{fbb:02d}", "core.spice", CORE_MEASURES, CORE_WINDOW, fbb=fbb)
+                  for fbb in (0, FBB_REF)}
+        return switch, units, plates, CORE_WINDOW
 
     def parameters(self, switch, units, plates, window, decoder_mw=None):
         c_par, coupling = rf_out_capacitance(Path(self.netlist).read_text())
@@ -327,7 +315,7 @@ class ModelBench:
                                 f"{100 * pout_mw / row['supply_mw']:.3f}", f"{row['load_phase_deg']:.3f}"])
 
     def agreement(self):
-        switch, units, plates, window = self.block_runs("core")
+        switch, units, plates, window = self.block_runs()
         decoder = self.start("decoder", "decoder.spice", trim.DECODER_MEASURES, trim.DECODER_WINDOW,
                              templates=trim.TEMPLATES)
         reference = {fbb: self.start(f"transistor_fbb{fbb:02d}", "macro.spice", trim.MACRO_MEASURES, trim.MACRO_WINDOW,
@@ -357,8 +345,8 @@ class ModelBench:
         return figures
 
     def ampm(self):
-        switch, units, plates, window = self.block_runs("line")
-        # Supply terms need the core run and do not bear on the phase, so the model keeps its own.
+        switch, units, plates, window = self.block_runs()
+        # The decoder's power does not bear on the phase, so the model keeps its own.
         scalars, slices, switch = self.parameters(switch, units, plates, window)
         rows, fitted, currents = self.solve_switch(scalars, slices, switch)
         phases = {code: rows[FBB_REF][code]["load_phase_deg"] for code in range(1, 32)}

@@ -76,7 +76,7 @@ Operating conditions
    * - Load
      - 50 ohms after the output network below
    * - Reference
-     - vref at 0.4 V. The benches feed it through 100 ohms, and the DAC string draws about 13 uA from it.
+     - vref at 0.4 V. The benches feed it through 100 ohms. It loads only the DAC string, 15 segments of res_high_po, 1 um wide and 5 um long.
    * - Clock and code
      - clk at 20 MHz. The benches drive every digital input through a sky130_fd_sc_hd__buf_2 cell.
    * - Corners
@@ -154,7 +154,7 @@ Every row of the specification and every row of the project's own is listed belo
 - A is `signoff run signoff/scpa.toml` of 2026-12-21, the macro with the slice array's capacitance-only extraction and the schematic netlists of the other blocks.
 - B is `signoff run signoff/slice_array.toml` of 2026-12-21, the drawn array alone on its extraction.
 
-In the netlist column, extracted means the slice array's extraction with the other blocks as schematic netlists. signoff's table says "on the schematic" for the rows of run A, since its configuration takes the extraction as a netlist. Buffer rows give the worst of 1.4 and 1.8 V at each corner, and the bias current gives both. The AM-PM rows give the worst of five mismatch samples. The logic and flow rows run once, and the flow's slack at the slow and fast Liberty corners stands in the column of that corner. Rows marked missed stand on the pending list after three recorded attempts (design notes, Drawn array).
+In the netlist column, extracted means the slice array's extraction with the other blocks as schematic netlists. signoff's table says "on the schematic" for the rows of run A, since its configuration takes the extraction as a netlist. Buffer rows give the worst of 1.4 and 1.8 V at each corner, and the bias current gives both. The AM-PM rows give the worst of five mismatch samples. The logic and flow rows run once, and the flow's slack at the slow and fast Liberty corners stands in the column of that corner. Rows marked missed stand on the pending list: supply_power and se_peak after three recorded attempts (design notes, Drawn array), and ampm at the slow corner with no attempt yet (design notes, Open).
 
 .. list-table::
    :header-rows: 1
@@ -282,22 +282,22 @@ In the netlist column, extracted means the slice array's extraction with the oth
    * - model_agreement, model less transistors, peak power (dB)
      - within 0.5
      - 0.02
-     - 0.27
+     - 0.26
      - 0.03
      - model, extracted
      - model, A
    * - ampm, AM-PM over all codes, 5 samples (deg)
      - <= 8
      - 2.11
-     - 3.95
-     - 1.81
+     - 70.1 (missed)
+     - 1.89
      - model
      - ampm, A
    * - ampm_stretch (deg)
      - 4, stretch
      - 2.11
-     - 3.95
-     - 1.81
+     - 70.1 (not met)
+     - 1.89
      - model
      - ampm, A
    * - logic_bench, testbench failures
@@ -448,7 +448,7 @@ Curves
 
 .. figure:: code_power_efficiency.png
 
-   Output power and system efficiency against amplitude code at each corner, at body-bias code 15 (runs/model/, real-number model with its parameters from the model bench's block runs at each corner, extracted array). At full code the model is within 0.02, 0.27 and 0.03 dB of the transistors at tt, slow and fast. Its supply power at full code runs about 4% above the transistors' (16.99 against 16.27 mW at tt, model and trim benches), since it counts each slice's energy from a run without the load, so its efficiency reads lower.
+   Output power and system efficiency against amplitude code at each corner, at body-bias code 15 (runs/model/, real-number model with its parameters from the model bench's block runs at each corner, extracted array). At full code the model is within 0.02, 0.26 and 0.03 dB of the transistors at tt, slow and fast. Its supply power at full code runs about 4% above the transistors' (16.99 against 16.27 mW at tt, model and trim benches), since it counts each slice's energy from a run without the load, so its efficiency reads lower.
 
 .. figure:: trim_efficiency.png
 
@@ -456,7 +456,7 @@ Curves
 
 .. figure:: code_ampm.png
 
-   AM-PM against amplitude code, the load's phase less that of code 31, for the five mismatch samples at each corner (runs/ampm/, real-number model with each slice's delay and each unit capacitor from the sample's block runs). The worst spread is 3.95 degrees, at the slow corner.
+   AM-PM against amplitude code, the load's phase less that of code 31, for the five mismatch samples at each corner (runs/ampm/, real-number model with each slice's delay and each unit capacitor from the sample's block runs). At tt and fast the worst spread is 2.11 and 1.89 degrees. At the slow corner three of the five samples miss the 8 degree row (70.1 degrees at worst), since some slices nearly stop switching under mismatch there (design notes, Open).
 
 .. figure:: well_settling.png
 

@@ -95,7 +95,9 @@ Model, logic and flow
 
 - Icarus 13 refuses unpacked structs ("sorry: Unpacked structs not supported"), so the model's phasors are pairs of reals. Case items on strings compiled but failed at run time with an operand width error, and an unknown parameter name then fell through without an error, so the parameter reader compares names in an if chain and stops on a name that it does not know.
 - The switch run first loaded one slice with the ideal full-code current into the network's 100 ohms, (2/pi) vdd / (31 x 100 ohm), 0.37 mA at tt. The NMOS switch saturates there, with 0.56 V across it at 1.8 V, and at 1.6 V it could not carry the current at all (the plate went to 2.1 V), so the chord resistance was meaningless. The model's own full-code current is 0.24 mA at tt and 0.16 mA at slow, so the run now loads copies at a quarter to all of the ideal current, and the bench fits eq. (8) at the current that the model gives, over six fixed passes (plain ngspice runs of the switch deck at tt, and signoff sim of the model bench).
-- The model agrees with the transistor run of the whole circuit within 0.02, 0.27 and 0.03 dB at tt, slow and fast (signoff run of the macro, 2026-12-21, extracted array). Its supply power at tt reads 16.99 mW against the trim bench's 16.27 mW, since it counts each slice's energy from a run without the load.
+- The model agrees with the transistor run of the whole circuit within 0.02, 0.26 and 0.03 dB at tt, slow and fast (signoff run of the macro, 2026-12-21, extracted array). Its supply power at tt reads 16.99 mW against the trim bench's 16.27 mW, since it counts each slice's energy from a run without the load.
+- The AM-PM bench first took each slice's delay from the array alone, fed by a 50 ps pulse on the LO line, in LO periods 8 to 16. At the slow corner that window was not steady: against periods 92 to 100 the plates' fundamentals moved by -1.9 to +0.7 dB and their delays by -9.9 to +7.7 ps, slice by slice (plain ngspice runs of the bench's deck at slow, first mismatch sample). The core run of the model bench, with the LO buffer and the trim's window, moves by -0.06 dB and -0.38 ps between periods 45 to 53 and 292 to 300, the same for every slice within 0.01 ps (plain ngspice run of its deck at slow, body-bias code 15), so the AM-PM bench now takes its delays from that run. With it the row misses at the slow corner (see Open).
+- The model's tables were first written with CRLF line ends, and the five samples' phases, pasted into one table, carried a carriage return into each field, which the plot script refused. The tables now end their lines with LF.
 - The stock flow buffered the decoder's ports with delay cells at the slow corner, whose Liberty allows 10 ns edges, and the one on rst_n drove the 31 reset pins with a 4 ns edge. A maximum transition of 1.5 ns in the constraints made the flow repair it with buf_2 to buf_8. Comments at the end of lines in flow/config.mk left spaces in the Liberty paths, which the script's file check refused; they moved onto lines of their own.
 - The reset test first counted the model's output power at code 0, minus infinity, as unknown, which gave the correct design one unknown. A NaN or an unknown bit counts, an infinity does not.
 - The planted slip single_finger_switch drops the switch PMOS's multiplier. It takes the array alone to -2.72 dBm and 27.7% plate duty at slow (signoff sim of the array bench on a patched copy), and the model's switch resistance at slow from 1.79 to 6.33 kohm, its output to -2.18 dBm and its AM-PM over the codes to 25.5 degrees (signoff sim of the model bench on the patched copy). The model then misses the transistors by 1.03 dB, since the switch works far into saturation.
@@ -116,3 +118,4 @@ These are not fixed yet.
 - Magic's resistance extraction puts about 8 kohm on each slice's nout, and with it the array stalls at the slow corner. The sign-off extracts capacitance only.
 - Each well buffer draws about 22 uA against its budget of 20 uA. The one-unit n-well pair doubles its offset, so by estimate three sigma of vnw is near 1.3 DAC steps, and the trim absorbs only the common part.
 - On the 100 us supply ramp at ss, -40 C and 1.4 V with low resistors and capacitors the bias's ``ready`` rises for 1.8 us while vdd passes 1.06 to 1.09 V, falls back, and rises for good at 93 us; before about 43 us it rests near 0.6 of vdd (plain ngspice run of the startup deck at that crossing). No row breaks with it, but it is not understood yet.
+- Under mismatch at ss, -40 C and 1.4 V some slices nearly stop switching. In the model bench's core run at body-bias code 15 the weakest plate's fundamental falls to 0.035, 0.08, 0.13 and 0.18 V in four of the five samples, against about 0.8 V for the others, and the plates' delays spread by 24 to 104 ps, so AM-PM reads 4.9 to 70.1 degrees against 8 (make ampm). At tt and fast the spread is 5 to 7 ps and AM-PM at most 2.11 and 1.89 degrees. No mismatch row covers the carrier, so the slow corner's output power under mismatch is not judged either. The slices were sized without mismatch, at the edge of settling within the half period, and the plate duty follows the line duty with a gain of 3 to 4 there (Drawn array); a slice with more margin at ss and 1.4 V costs power at tt, where supply_power already misses.

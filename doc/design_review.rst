@@ -31,7 +31,7 @@ Findings on the plan
      - Model agreement missed by about 0.9 dB at the slow corner on the extracted array, from the rf_out parasitic, slow bottom-plate edges and the on-resistance taken at the wrong current.
      - serious
      - The model reads the rf_out capacitance from the netlist under test and takes the bottom-plate fundamental and the full-code on-resistance from block runs. Dummy top plates go to vss (done in the capacitor array).
-     - Row model_agreement: 0.02, 0.27 and 0.03 dB at tt, slow and fast (signoff run of the macro, 2026-12-21, extracted array).
+     - Row model_agreement: 0.02, 0.26 and 0.03 dB at tt, slow and fast (signoff run of the macro, 2026-12-21, extracted array).
    * - 4
      - The n-well buffer cannot source its network current at code 1 and 1.8 V, where vnw sits 27 mV below vdd and its class-A PMOS load is in triode.
      - serious
@@ -66,7 +66,7 @@ Findings on the plan
      - The claim that the centre-out order cancels LO skew was wrong. A centre-fed line gives a symmetric skew and about 1 degree of AM-PM.
      - minor
      - The plan states the effect, and the model carries each slice's delay.
-     - Row ampm: the line's own skew gives 0.3 degrees at tt without mismatch (signoff sim of the ampm bench with no samples), and the five samples give at most 2.11, 3.95 and 1.81 degrees at tt, slow and fast (signoff run of the macro, 2026-12-21).
+     - Row ampm: 2.11 and 1.89 degrees at worst over five samples at tt and fast, and 70.1 degrees at slow, where some slices nearly stop switching under mismatch (make ampm, 2026-12-21). Open at slow.
    * - 11
      - LO buffer over budget at the slow corner with slice LO inputs the size of a nand2_1.
      - minor

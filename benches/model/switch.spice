@@ -12,11 +12,16 @@
 * Each slice has its own supply. up: LO high, so the PMOS holds the bottom plate at vdd.
 * down: LO low, so the NMOS holds it at ground. The loaded copies carry a quarter to all of the test
 * current, and the idle ones give the static current.
-Vdd_nom vdd_nom 0 {vdd} $ wells at their rails
-Vdd_low vdd_low 0 {vdd_low} $ wells at their rails
-Vdd_fbb vdd_fbb 0 {vdd}
-Vpw_fbb vpw_fbb 0 {vbb}
-Vnw_fbb vnw_fbb 0 {vdd-vbb}
+Vdd_nom sup_nom 0 {vdd} $ wells at their rails
+Rdd_nom sup_nom vdd_nom 0.2
+Vdd_low sup_low 0 {vdd_low} $ wells at their rails
+Rdd_low sup_low vdd_low 0.2
+Vdd_fbb sup_fbb 0 {vdd}
+Rdd_fbb sup_fbb vdd_fbb 0.2
+Vpw_fbb pw_fbb 0 {vbb}
+Rpw_fbb pw_fbb vpw_fbb 100
+Vnw_fbb nw_fbb 0 {vdd-vbb}
+Rnw_fbb nw_fbb vnw_fbb 100
 
 * SLICES
 Vs_up_idle_nom vdd_nom s_up_idle_nom 0

@@ -5,37 +5,70 @@
 .option num_threads=1
 
 * BOTTOM PLATES
-Vu0 b0 0 dc 0 ac 1
-Vu1 b1 0 dc 0 ac 1
-Vu2 b2 0 dc 0 ac 1
-Vu3 b3 0 dc 0 ac 1
-Vu4 b4 0 dc 0 ac 1
-Vu5 b5 0 dc 0 ac 1
-Vu6 b6 0 dc 0 ac 1
-Vu7 b7 0 dc 0 ac 1
-Vu8 b8 0 dc 0 ac 1
-Vu9 b9 0 dc 0 ac 1
-Vu10 b10 0 dc 0 ac 1
-Vu11 b11 0 dc 0 ac 1
-Vu12 b12 0 dc 0 ac 1
-Vu13 b13 0 dc 0 ac 1
-Vu14 b14 0 dc 0 ac 1
-Vu15 b15 0 dc 0 ac 1
-Vu16 b16 0 dc 0 ac 1
-Vu17 b17 0 dc 0 ac 1
-Vu18 b18 0 dc 0 ac 1
-Vu19 b19 0 dc 0 ac 1
-Vu20 b20 0 dc 0 ac 1
-Vu21 b21 0 dc 0 ac 1
-Vu22 b22 0 dc 0 ac 1
-Vu23 b23 0 dc 0 ac 1
-Vu24 b24 0 dc 0 ac 1
-Vu25 b25 0 dc 0 ac 1
-Vu26 b26 0 dc 0 ac 1
-Vu27 b27 0 dc 0 ac 1
-Vu28 b28 0 dc 0 ac 1
-Vu29 b29 0 dc 0 ac 1
-Vu30 b30 0 dc 0 ac 1
+* Each source drives its plate through 50 ohms. The capacitance comes from the imaginary part
+* of the impedance that the source sees, to which the resistor adds nothing.
+Vu0 s0 0 dc 0 ac 1
+Ru0 s0 b0 50
+Vu1 s1 0 dc 0 ac 1
+Ru1 s1 b1 50
+Vu2 s2 0 dc 0 ac 1
+Ru2 s2 b2 50
+Vu3 s3 0 dc 0 ac 1
+Ru3 s3 b3 50
+Vu4 s4 0 dc 0 ac 1
+Ru4 s4 b4 50
+Vu5 s5 0 dc 0 ac 1
+Ru5 s5 b5 50
+Vu6 s6 0 dc 0 ac 1
+Ru6 s6 b6 50
+Vu7 s7 0 dc 0 ac 1
+Ru7 s7 b7 50
+Vu8 s8 0 dc 0 ac 1
+Ru8 s8 b8 50
+Vu9 s9 0 dc 0 ac 1
+Ru9 s9 b9 50
+Vu10 s10 0 dc 0 ac 1
+Ru10 s10 b10 50
+Vu11 s11 0 dc 0 ac 1
+Ru11 s11 b11 50
+Vu12 s12 0 dc 0 ac 1
+Ru12 s12 b12 50
+Vu13 s13 0 dc 0 ac 1
+Ru13 s13 b13 50
+Vu14 s14 0 dc 0 ac 1
+Ru14 s14 b14 50
+Vu15 s15 0 dc 0 ac 1
+Ru15 s15 b15 50
+Vu16 s16 0 dc 0 ac 1
+Ru16 s16 b16 50
+Vu17 s17 0 dc 0 ac 1
+Ru17 s17 b17 50
+Vu18 s18 0 dc 0 ac 1
+Ru18 s18 b18 50
+Vu19 s19 0 dc 0 ac 1
+Ru19 s19 b19 50
+Vu20 s20 0 dc 0 ac 1
+Ru20 s20 b20 50
+Vu21 s21 0 dc 0 ac 1
+Ru21 s21 b21 50
+Vu22 s22 0 dc 0 ac 1
+Ru22 s22 b22 50
+Vu23 s23 0 dc 0 ac 1
+Ru23 s23 b23 50
+Vu24 s24 0 dc 0 ac 1
+Ru24 s24 b24 50
+Vu25 s25 0 dc 0 ac 1
+Ru25 s25 b25 50
+Vu26 s26 0 dc 0 ac 1
+Ru26 s26 b26 50
+Vu27 s27 0 dc 0 ac 1
+Ru27 s27 b27 50
+Vu28 s28 0 dc 0 ac 1
+Ru28 s28 b28 50
+Vu29 s29 0 dc 0 ac 1
+Ru29 s29 b29 50
+Vu30 s30 0 dc 0 ac 1
+Ru30 s30 b30 50
 
 * ARRAY, TOP PLATE AT GROUND
 Xcaps b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 0 0 cap_array
@@ -46,68 +79,68 @@ Xcaps b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 
 set num_threads=1
 run
 
-* CAPACITANCE FROM EACH SOURCE CURRENT, -imag(i)/omega
-let cu0 = -imag(i(vu0))/(2*pi*2.44e9)
+* CAPACITANCE FROM EACH SOURCE, 1/(omega imag(1/i))
+let cu0 = 1/(2*pi*2.44e9*imag(1/i(vu0)))
 print cu0
-let cu1 = -imag(i(vu1))/(2*pi*2.44e9)
+let cu1 = 1/(2*pi*2.44e9*imag(1/i(vu1)))
 print cu1
-let cu2 = -imag(i(vu2))/(2*pi*2.44e9)
+let cu2 = 1/(2*pi*2.44e9*imag(1/i(vu2)))
 print cu2
-let cu3 = -imag(i(vu3))/(2*pi*2.44e9)
+let cu3 = 1/(2*pi*2.44e9*imag(1/i(vu3)))
 print cu3
-let cu4 = -imag(i(vu4))/(2*pi*2.44e9)
+let cu4 = 1/(2*pi*2.44e9*imag(1/i(vu4)))
 print cu4
-let cu5 = -imag(i(vu5))/(2*pi*2.44e9)
+let cu5 = 1/(2*pi*2.44e9*imag(1/i(vu5)))
 print cu5
-let cu6 = -imag(i(vu6))/(2*pi*2.44e9)
+let cu6 = 1/(2*pi*2.44e9*imag(1/i(vu6)))
 print cu6
-let cu7 = -imag(i(vu7))/(2*pi*2.44e9)
+let cu7 = 1/(2*pi*2.44e9*imag(1/i(vu7)))
 print cu7
-let cu8 = -imag(i(vu8))/(2*pi*2.44e9)
+let cu8 = 1/(2*pi*2.44e9*imag(1/i(vu8)))
 print cu8
-let cu9 = -imag(i(vu9))/(2*pi*2.44e9)
+let cu9 = 1/(2*pi*2.44e9*imag(1/i(vu9)))
 print cu9
-let cu10 = -imag(i(vu10))/(2*pi*2.44e9)
+let cu10 = 1/(2*pi*2.44e9*imag(1/i(vu10)))
 print cu10
-let cu11 = -imag(i(vu11))/(2*pi*2.44e9)
+let cu11 = 1/(2*pi*2.44e9*imag(1/i(vu11)))
 print cu11
-let cu12 = -imag(i(vu12))/(2*pi*2.44e9)
+let cu12 = 1/(2*pi*2.44e9*imag(1/i(vu12)))
 print cu12
-let cu13 = -imag(i(vu13))/(2*pi*2.44e9)
+let cu13 = 1/(2*pi*2.44e9*imag(1/i(vu13)))
 print cu13
-let cu14 = -imag(i(vu14))/(2*pi*2.44e9)
+let cu14 = 1/(2*pi*2.44e9*imag(1/i(vu14)))
 print cu14
-let cu15 = -imag(i(vu15))/(2*pi*2.44e9)
+let cu15 = 1/(2*pi*2.44e9*imag(1/i(vu15)))
 print cu15
-let cu16 = -imag(i(vu16))/(2*pi*2.44e9)
+let cu16 = 1/(2*pi*2.44e9*imag(1/i(vu16)))
 print cu16
-let cu17 = -imag(i(vu17))/(2*pi*2.44e9)
+let cu17 = 1/(2*pi*2.44e9*imag(1/i(vu17)))
 print cu17
-let cu18 = -imag(i(vu18))/(2*pi*2.44e9)
+let cu18 = 1/(2*pi*2.44e9*imag(1/i(vu18)))
 print cu18
-let cu19 = -imag(i(vu19))/(2*pi*2.44e9)
+let cu19 = 1/(2*pi*2.44e9*imag(1/i(vu19)))
 print cu19
-let cu20 = -imag(i(vu20))/(2*pi*2.44e9)
+let cu20 = 1/(2*pi*2.44e9*imag(1/i(vu20)))
 print cu20
-let cu21 = -imag(i(vu21))/(2*pi*2.44e9)
+let cu21 = 1/(2*pi*2.44e9*imag(1/i(vu21)))
 print cu21
-let cu22 = -imag(i(vu22))/(2*pi*2.44e9)
+let cu22 = 1/(2*pi*2.44e9*imag(1/i(vu22)))
 print cu22
-let cu23 = -imag(i(vu23))/(2*pi*2.44e9)
+let cu23 = 1/(2*pi*2.44e9*imag(1/i(vu23)))
 print cu23
-let cu24 = -imag(i(vu24))/(2*pi*2.44e9)
+let cu24 = 1/(2*pi*2.44e9*imag(1/i(vu24)))
 print cu24
-let cu25 = -imag(i(vu25))/(2*pi*2.44e9)
+let cu25 = 1/(2*pi*2.44e9*imag(1/i(vu25)))
 print cu25
-let cu26 = -imag(i(vu26))/(2*pi*2.44e9)
+let cu26 = 1/(2*pi*2.44e9*imag(1/i(vu26)))
 print cu26
-let cu27 = -imag(i(vu27))/(2*pi*2.44e9)
+let cu27 = 1/(2*pi*2.44e9*imag(1/i(vu27)))
 print cu27
-let cu28 = -imag(i(vu28))/(2*pi*2.44e9)
+let cu28 = 1/(2*pi*2.44e9*imag(1/i(vu28)))
 print cu28
-let cu29 = -imag(i(vu29))/(2*pi*2.44e9)
+let cu29 = 1/(2*pi*2.44e9*imag(1/i(vu29)))
 print cu29
-let cu30 = -imag(i(vu30))/(2*pi*2.44e9)
+let cu30 = 1/(2*pi*2.44e9*imag(1/i(vu30)))
 print cu30
 .endc
 .end

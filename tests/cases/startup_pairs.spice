@@ -2,6 +2,7 @@
 V1 a 0 1
 R1 a 0 1k
 .control
+set num_threads=1
 op
 @VECTORS@
 .include $ROOT/benches/startup_worst.inc

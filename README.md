@@ -12,11 +12,11 @@ The datasheet, doc/datasheet.rst, gives the ports, the operating conditions, eve
 | System efficiency at code 16 (%) | >= 6 | 7.3 | 6.6 | 6.4 | extracted |
 | Supply power at full code (mW) | <= 15 at tt | 16.27 (missed) | 7.61 | 16.92 | extracted |
 | Well buffer phase margin, worst well (deg) | >= 55 | 81.1 | 82.7 | 76.6 | schematic buffers, extracted load |
-| AM-PM over all codes, worst of 5 samples (deg) | <= 8 | 2.11 | 3.95 | 1.81 | model |
-| Model less transistors, peak output power (dB) | within 0.5 | 0.02 | 0.27 | 0.03 | model, extracted |
+| AM-PM over all codes, worst of 5 samples (deg) | <= 8 | 2.11 | 70.1 (missed) | 1.89 | model |
+| Model less transistors, peak output power (dB) | within 0.5 | 0.02 | 0.26 | 0.03 | model, extracted |
 | Decoder setup and hold slack at 20 MHz (ns) | >= 0 | | 20.88, 0.36 | 23.81, 0.14 | OpenROAD flow |
 
-The two missed rows stand on the pending list after three recorded attempts (design notes, Drawn array).
+Supply power and peak efficiency stand on the pending list after three recorded attempts (design notes, Drawn array). AM-PM misses at the slow corner, where some slices nearly stop switching under mismatch, and stands on the pending list with no attempt yet (design notes, Open).
 
 ```
  vref 0.4 V   fbb[3:0]
@@ -127,18 +127,20 @@ On the extraction each slice's inner nodes carry 1.7 fF (nout), 1.7 fF (d1), 2.6
 
 ### Real-number model (model and ampm benches)
 
-model/scpa_model.sv gives the fundamental at rf_out and at the load against the slice enables, supply and body bias, after the forward-body-bias SCPA paper (Impact of Forward Body-Biasing on Ultra-Low Voltage Switched-Capacitor RF Power Amplifier in 28 nm FD-SOI, Sections II to IV) with the output network added. Its parameters come from block runs that its bench makes at each corner: the switches' on-resistance per eq. (8) at the full-code current and at body-bias codes 0 and 15, each slice's bottom-plate fundamental from the core without its load, the unit capacitors, the rf_out capacitance of the extracted netlist, and the energies, static currents and bias power. The model bench compares its peak output power with a transistor run of the whole circuit, and the AM-PM bench takes each slice's delay and each unit capacitor from a mismatch sample (five fixed seeds). Figures are from the sign-off run of 2026-12-21.
+model/scpa_model.sv gives the fundamental at rf_out and at the load against the slice enables, supply and body bias, after the forward-body-bias SCPA paper (Impact of Forward Body-Biasing on Ultra-Low Voltage Switched-Capacitor RF Power Amplifier in 28 nm FD-SOI, Sections II to IV) with the output network added. Its parameters come from block runs that its bench makes at each corner: the switches' on-resistance per eq. (8) at the full-code current and at body-bias codes 0 and 15, each slice's bottom-plate fundamental from the core without its load, the unit capacitors, the rf_out capacitance of the extracted netlist, and the energies, static currents and bias power. The model bench compares its peak output power with a transistor run of the whole circuit, and the AM-PM bench takes each slice's delay and each unit capacitor from a mismatch sample (five fixed seeds). Figures are from the model and ampm benches of the sign-off run of 2026-12-21: the model, with its parameters from block runs on the extracted array.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Model less transistors, peak output power (dB) | within 0.5 | 0.02 | 0.27 | 0.03 |
-| AM-PM over all codes, 5 mismatch samples, worst (deg) | <= 8 (stretch 4) | 2.11 | 3.95 | 1.81 |
+| Model less transistors, peak output power (dB) | within 0.5 | 0.02 | 0.26 | 0.03 |
+| AM-PM over all codes, 5 mismatch samples, worst (deg) | <= 8 (stretch 4) | 2.11 | 70.1 (missed) | 1.89 |
+
+At the slow corner three of the five samples miss (4.9, 70.1, 4.9, 34.6 and 8.5 degrees). Under mismatch at ss, -40 C and 1.4 V some slices nearly stop switching, and their plates' delays spread by up to 104 ps (design notes, Open).
 
 `make model` and `make ampm` record the model's curves against code in runs/model/ and runs/ampm/.
 
 ### Logic
 
-The decoder's self-checking testbench (benches/logic/) drives the real-number model through the decoder and its retiming register in Icarus. It checks every code, every ordered pair of codes, the retiming to the rising edge and the model's amplitude against references written apart from the RTL, and a reset test counts unknown outputs after reset. flow/ takes the decoder through the stock OpenROAD flow for sky130hd at 20 MHz and times it with a 5% derate, one Liberty corner at a time: ss at -40 C and 1.40 V for setup and hold at slow, and the kit's fastest view, ff at -40 C and 1.95 V, for fast.
+The decoder's self-checking testbench (benches/logic/) drives the real-number model through the decoder and its retiming register in Icarus. It checks every code, every ordered pair of codes, the retiming to the rising edge and the model's amplitude against references written apart from the RTL, and a reset test counts unknown outputs after reset. flow/ takes the decoder through the stock OpenROAD flow for sky130hd at 20 MHz and times it with a 5% derate, one Liberty corner at a time: ss at -40 C and 1.40 V for setup and hold at slow, and the kit's fastest view, ff at -40 C and 1.95 V, for fast. Figures are from the logic and flow benches of the sign-off run of 2026-12-21: the RTL in Icarus, and the decoder's routed layout.
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -150,7 +152,7 @@ The decoder's self-checking testbench (benches/logic/) drives the real-number mo
 
 ### Planted faults
 
-`signoff run` plants four faults in a copy of the project and requires each to be caught. short_degeneration draws the degeneration resistor of the well bias at half its length (row bias_current), falling_edge_register clocks the retiming register on the falling edge (row logic_bench), no_pwell_taps leaves out the p-well taps of the drawn array (LVS), and single_finger_switch drops the multiplier of the switch PMOS, which takes the model's switch resistance at slow from 1.79 to 6.33 kohm and fails the array's row array_pout.
+`signoff run` plants four faults in a copy of the project and requires each to be caught. short_degeneration draws the degeneration resistor of the well bias at half its length (row bias_current), falling_edge_register clocks the retiming register on the falling edge (row logic_bench), no_pwell_taps leaves out the p-well taps of the drawn array (LVS), and single_finger_switch drops the multiplier of the switch PMOS, which takes the model's switch resistance at slow from 1.79 to 6.33 kohm (signoff sim of the model bench at slow on a patched copy, model on the extracted array) and fails the array's row array_pout (-2.72 dBm at slow, extracted, the planted run of `signoff run signoff/slice_array.toml`).
 
 ### Departures from the plan
 
