@@ -32,7 +32,24 @@ CURRENT_ITERATIONS = 6
 CORE_WINDOW = trim.MACRO_WINDOW
 
 PLATE_MEASURES = [f"plate{slice}_{part}" for slice in range(M) for part in "iq"]
-CORE_MEASURES = {name: CORE_WINDOW for name in PLATE_MEASURES + ["lo_buffer_j", "slice_array_j", "bias_j"]}
+CORE_MEASURES = {name: CORE_WINDOW for name in PLATE_MEASURES + ["lo_buffer_j", "slice_array_j", "bias_j", "lo_high_s"]}
+LOADED_MEASURES = CORE_MEASURES | {name: CORE_WINDOW for name in ("fund_i", "fund_q", "network_j")}
+
+# RF_OUT OF THE CORE RUN
+# Open for the plates' own fundamentals, which the model puts behind its switch resistance, and
+# loaded by the output network for the transistor reference.
+OPEN_OUTPUT = {"OUTPUT": "Rdc rf_out 0 1meg", "SAVE_OUTPUT": "", "OUTPUT_MEASURES": ""}
+LOADED_OUTPUT = {
+    "OUTPUT": "Vprobe rf_out network_in 0\nXnet network_in load 0 output_network",
+    "SAVE_OUTPUT": "v(load) v(rf_out) i(vprobe)",
+    "OUTPUT_MEASURES": "\n".join([
+        "let load_i = v(load)*lo_cos",
+        "let load_q = v(load)*lo_sin",
+        "meas tran fund_i integ load_i from=@START@ to=@STOP@",
+        "meas tran fund_q integ load_q from=@START@ to=@STOP@",
+        "let p_network = v(rf_out)*i(vprobe)",
+        "meas tran network_j integ p_network from=@START@ to=@STOP@"]),
+}
 UNIT_MEASURES = {f"cu{slice}": None for slice in range(M)}
 SWITCH_CONDITIONS = ("nom", "low", "fbb")
 SWITCH_STATES = ("up", "down")
@@ -40,7 +57,7 @@ SWITCH_MEASURES = {f"v_{state}_{load}_{condition}": None for condition in SWITCH
                    for load in ["idle"] + [f"load{index + 1}" for index in range(len(LOAD_SHARES))]}
 SWITCH_MEASURES |= {f"i_{state}_{condition}": None for condition in SWITCH_CONDITIONS for state in SWITCH_STATES}
 
-MODEL_ROW = re.compile(r"^row (\d+) (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)$")
+MODEL_ROW = re.compile(r"^row (\d+) (\d+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$")
 
 
 class ModelError(Exception):
@@ -125,6 +142,31 @@ def plate_phasors(measures, window):
     return amplitudes, delays
 
 
+def weakest_ratio(amplitudes):
+    """The smallest plate fundamental over the median of the slices."""
+    ordered = sorted(amplitudes)
+    return ordered[0] / ordered[len(ordered) // 2]
+
+
+def weak_slices(amplitudes, share=0.5):
+    """Slices whose plate fundamental is below a share of the median."""
+    median = sorted(amplitudes)[len(amplitudes) // 2]
+    return [slice for slice, amplitude in enumerate(amplitudes) if amplitude < share * median]
+
+
+def duty_pct(high_s, window):
+    return 100 * high_s / (window[1] - window[0])
+
+
+def slice_energy(array_j, network_j, switch_loss_w, static_w, periods):
+    """Energy per LO period of one slice's NAND and drivers, from the loaded array: its supply less
+    the power into the network, the switch loss and the leakage."""
+    energy = ((array_j - network_j) / periods - (switch_loss_w + static_w) / LO_HZ) / M
+    if energy <= 0:
+        raise ModelError(f"slice energy reads {energy:.3g} J after the network's and the switches' share")
+    return energy
+
+
 # SWITCH
 def chord_resistance(measures, state, condition, test_current):
     """Points (current, chord resistance) of one switch from the loaded copies."""
@@ -186,7 +228,8 @@ def read_model_rows(text):
             values = [float(word) for word in match.groups()[2:]]
             if any(math.isnan(value) for value in values):
                 raise ModelError(f"model gives NaN at code {code}")
-            rows[code] = dict(zip(("pout_dbm", "supply_mw", "load_phase_deg", "rf_amp", "switch_current"), values),
+            rows[code] = dict(zip(("pout_dbm", "supply_mw", "load_phase_deg", "rf_amp", "switch_current",
+                                   "switch_loss_w"), values),
                               enabled=enabled)
     missing = sorted(set(range(32)) - set(rows))
     if missing:
@@ -232,23 +275,28 @@ class ModelBench:
                        "CONDITIONS": "", "ITEST": f"{self.test_current:.6e}", "VBB": self.vbb}
         self.pool = ThreadPoolExecutor(PROCESSES)
 
-    def start(self, name, template, measures, window=None, fbb=0, code=FULL_CODE, templates=TEMPLATES):
-        fields = dict(self.common, SETTINGS=trim.settings(code, fbb, self.lo_dbm))
+    def start(self, name, template, measures, window=None, fbb=0, code=FULL_CODE, templates=TEMPLATES,
+              output=OPEN_OUTPUT):
+        # The output's measures carry the window's marks, so they go in before the window.
+        fields = dict(self.common, SETTINGS=trim.settings(code, fbb, self.lo_dbm)) | output
         if window:
             fields |= {"START": f"{window[0]:.6e}", "STOP": f"{window[1]:.6e}",
                        "END": f"{window[1] + 0.02 * (window[1] - window[0]):.6e}"}
         deck = trim.write_deck(self.folder, name, template, fields, templates)
         return self.pool.submit(trim.simulate, deck, measures)
 
-    def block_runs(self):
-        """Switch, unit capacitors and bottom plates at body-bias codes 0 and 15, as model parameters."""
+    def block_runs(self, codes=(0, FBB_REF)):
+        """Switch, unit capacitors, and the core open and loaded at each body-bias code."""
         switch = self.start("switch", "switch.spice", SWITCH_MEASURES)
         units = self.start("units", "units.spice", UNIT_MEASURES)
         plates = {fbb: self.start(f"core_fbb{fbb:02d}", "core.spice", CORE_MEASURES, CORE_WINDOW, fbb=fbb)
-                  for fbb in (0, FBB_REF)}
-        return switch, units, plates, CORE_WINDOW
+                  for fbb in codes}
+        loaded = {fbb: self.start(f"loaded_fbb{fbb:02d}", "core.spice", LOADED_MEASURES, CORE_WINDOW, fbb=fbb,
+                                  output=LOADED_OUTPUT) for fbb in codes}
+        return switch, units, plates, loaded
 
-    def parameters(self, switch, units, plates, window, decoder_mw=None):
+    def parameters(self, switch, units, plates, loaded, decoder_mw=None):
+        """Model parameters; a run at body-bias code 0 that was not made takes the values of code 15."""
         c_par, coupling = rf_out_capacitance(Path(self.netlist).read_text())
         network = network_values((ROOT / "benches" / "output_network.spice").read_text())
         units = units.result()
@@ -260,47 +308,61 @@ class ModelBench:
         leak = [sum(switch[f"i_{state}_{condition}"] for state in SWITCH_STATES) / 2 for condition in SWITCH_CONDITIONS]
         i_leak_0, v_leak_bb, v_leak_dd = fit_leakage(leak[0], leak[1], leak[2], self.vdd, vdd_low, self.vbb)
 
-        measured = {fbb: job.result() for fbb, job in plates.items()}
-        phasors = {fbb: plate_phasors(values, window) for fbb, values in measured.items()}
-        periods = (window[1] - window[0]) * LO_HZ
+        phasors = {fbb: plate_phasors(job.result(), CORE_WINDOW) for fbb, job in plates.items()}
+        self.loaded = {fbb: job.result() for fbb, job in loaded.items()}
+        phasors.setdefault(0, phasors[FBB_REF])
+        duration = CORE_WINDOW[1] - CORE_WINDOW[0]
         scalars = {"f_lo": LO_HZ, "vdd_ref": self.vdd, "vbb_ref": self.vbb, "c_par": c_par, "i_leak_0": i_leak_0,
                    "v_leak_bb": v_leak_bb, "v_leak_dd": v_leak_dd} | network
+        scalars["e_lo"] = self.loaded[FBB_REF]["lo_buffer_j"] / (duration * LO_HZ)
+        scalars["p_bias_on"] = self.loaded[FBB_REF]["bias_j"] / duration
+        if 0 in self.loaded:
+            scalars["p_bias_off"] = self.loaded[0]["bias_j"] / duration
         if decoder_mw is not None:
             scalars["p_decoder"] = 1e-3 * decoder_mw
-        if "lo_buffer_j" in measured[0]:
-            static_j = M * self.vdd * i_leak_0 / LO_HZ
-            scalars |= {
-                "e_slice_0": (measured[0]["slice_array_j"] / periods - static_j) / M,
-                "e_slice_ref": (measured[FBB_REF]["slice_array_j"] / periods - static_j) / M,
-                "e_lo": measured[FBB_REF]["lo_buffer_j"] / periods,
-                "p_bias_off": measured[0]["bias_j"] / (window[1] - window[0]),
-                "p_bias_on": measured[FBB_REF]["bias_j"] / (window[1] - window[0]),
-            }
         slices = {"amp_0": phasors[0][0], "amp_ref": phasors[FBB_REF][0], "delay_0": phasors[0][1],
                   "delay_ref": phasors[FBB_REF][1], "c_unit": c_unit}
         return scalars, slices, switch
 
+    def slice_energies(self, scalars, rows):
+        """e_slice_0 and e_slice_ref from the loaded runs, less the switch loss that the model gives."""
+        periods = (CORE_WINDOW[1] - CORE_WINDOW[0]) * LO_HZ
+        static_w = M * self.vdd * scalars["i_leak_0"]
+        energies = {fbb: slice_energy(run["slice_array_j"], run["network_j"], rows[fbb][FULL_CODE]["switch_loss_w"],
+                                      static_w, periods) for fbb, run in self.loaded.items()}
+        return {"e_slice_0": energies.get(0, energies[FBB_REF]), "e_slice_ref": energies[FBB_REF]}
+
     def solve_switch(self, scalars, slices, switch):
-        """Fit the switches at the full-code current that the model itself gives, by fixed count."""
+        """Fit the switches at the full-code current that the model itself gives, by fixed count, then
+        take the slices' energy at the switch loss of that fit."""
         vdd_low = self.vdd - LOW_SUPPLY_STEP
         points = {(state, condition): chord_resistance(switch, state, condition,
                                                        self.test_current * (vdd_low / self.vdd if condition == "low" else 1))
                   for state in SWITCH_STATES for condition in SWITCH_CONDITIONS}
         currents = {0: 0.5 * self.test_current, FBB_REF: 0.5 * self.test_current}
         params = self.folder / "model_params.txt"
-        for _ in range(CURRENT_ITERATIONS):
-            fitted = {}
-            for state, device in (("up", "p"), ("down", "n")):
-                r_nominal = resistance_at(points[(state, "nom")], currents[0])
-                r_low = resistance_at(points[(state, "low")], currents[0] * vdd_low / self.vdd)
-                r_biased = resistance_at(points[(state, "fbb")], currents[FBB_REF])
-                k, vt, gamma = fit_on_resistance(r_nominal, r_low, r_biased, self.vdd, vdd_low, self.vbb)
-                fitted |= {f"k_{device}": k, f"vt_{device}": vt, f"gamma_{device}": gamma,
-                           f"r_{device}_0": r_nominal, f"r_{device}_ref": r_biased}
-            write_params(params, scalars | {name: value for name, value in fitted.items() if not name.startswith("r_")},
-                         slices)
-            rows = {fbb: run_model(self.folder, params, self.vdd, vbb) for fbb, vbb in ((0, 0.0), (FBB_REF, self.vbb))}
-            currents = {fbb: rows[fbb][FULL_CODE]["switch_current"] for fbb in rows}
+        try:
+            for _ in range(CURRENT_ITERATIONS):
+                fitted = {}
+                for state, device in (("up", "p"), ("down", "n")):
+                    r_nominal = resistance_at(points[(state, "nom")], currents[0])
+                    r_low = resistance_at(points[(state, "low")], currents[0] * vdd_low / self.vdd)
+                    r_biased = resistance_at(points[(state, "fbb")], currents[FBB_REF])
+                    k, vt, gamma = fit_on_resistance(r_nominal, r_low, r_biased, self.vdd, vdd_low, self.vbb)
+                    fitted |= {f"k_{device}": k, f"vt_{device}": vt, f"gamma_{device}": gamma,
+                               f"r_{device}_0": r_nominal, f"r_{device}_ref": r_biased}
+                model_scalars = scalars | {name: value for name, value in fitted.items() if not name.startswith("r_")}
+                write_params(params, model_scalars, slices)
+                rows = {fbb: run_model(self.folder, params, self.vdd, vbb) for fbb, vbb in ((0, 0.0), (FBB_REF, self.vbb))}
+                currents = {fbb: rows[fbb][FULL_CODE]["switch_current"] for fbb in rows}
+        except ModelError as error:
+            weak = weak_slices(slices["amp_ref"])
+            if weak:
+                raise ModelError(f"{error}; the plates of slices {', '.join(map(str, weak))} switch at less than "
+                                 f"half the median") from None
+            raise
+        write_params(params, model_scalars | self.slice_energies(model_scalars, rows), slices)
+        rows = {fbb: run_model(self.folder, params, self.vdd, vbb) for fbb, vbb in ((0, 0.0), (FBB_REF, self.vbb))}
         return rows, fitted, currents
 
     def write_codes(self, rows):
@@ -314,28 +376,31 @@ class ModelBench:
                 table.writerow([code, f"{row['pout_dbm']:.3f}", f"{row['supply_mw']:.4f}",
                                 f"{100 * pout_mw / row['supply_mw']:.3f}", f"{row['load_phase_deg']:.3f}"])
 
+    def transistor_pout_dbm(self, fbb):
+        run = self.loaded[fbb]
+        return trim.dbm(trim.fundamental_mw(run["fund_i"], run["fund_q"], CORE_WINDOW[1] - CORE_WINDOW[0]))
+
     def agreement(self):
-        switch, units, plates, window = self.block_runs()
+        switch, units, plates, loaded = self.block_runs()
         decoder = self.start("decoder", "decoder.spice", trim.DECODER_MEASURES, trim.DECODER_WINDOW,
                              templates=trim.TEMPLATES)
-        reference = {fbb: self.start(f"transistor_fbb{fbb:02d}", "macro.spice", trim.MACRO_MEASURES, trim.MACRO_WINDOW,
-                                     fbb=fbb, templates=trim.TEMPLATES) for fbb in (0, FBB_REF)}
         decoder_mw = trim.decoder_mw(decoder.result(), self.vdd)
-        scalars, slices, switch = self.parameters(switch, units, plates, window, decoder_mw)
+        scalars, slices, switch = self.parameters(switch, units, plates, loaded, decoder_mw)
         rows, fitted, currents = self.solve_switch(scalars, slices, switch)
         self.write_codes(rows[FBB_REF])
 
         figures = {}
         errors = []
         for fbb in (0, FBB_REF):
-            measures = reference[fbb].result()
-            duration = trim.MACRO_WINDOW[1] - trim.MACRO_WINDOW[0]
-            transistor = trim.dbm(trim.fundamental_mw(measures["fund_i"], measures["fund_q"], duration))
+            transistor = self.transistor_pout_dbm(fbb)
             model = rows[fbb][FULL_CODE]["pout_dbm"]
             figures[f"transistor_pout_fbb{fbb:02d}_dbm"] = transistor
             figures[f"model_pout_fbb{fbb:02d}_dbm"] = model
             errors.append(model - transistor)
         figures["pout_error_db"] = max(abs(error) for error in errors)
+        run = self.loaded[FBB_REF]
+        supply_j = run["lo_buffer_j"] + run["slice_array_j"] + run["bias_j"]
+        figures["transistor_supply_mw"] = trim.mean_mw(supply_j, CORE_WINDOW) + decoder_mw
         figures["model_supply_mw"] = rows[FBB_REF][FULL_CODE]["supply_mw"]
         figures["model_ampm_deg"] = ampm_deg({code: rows[FBB_REF][code]["load_phase_deg"] for code in range(1, 32)})
         figures |= {"r_p_ohm": fitted["r_p_ref"], "r_n_ohm": fitted["r_n_ref"],
@@ -345,9 +410,14 @@ class ModelBench:
         return figures
 
     def ampm(self):
-        switch, units, plates, window = self.block_runs()
-        # The decoder's power does not bear on the phase, so the model keeps its own.
-        scalars, slices, switch = self.parameters(switch, units, plates, window)
+        # Only code 15 bears on the phase, and the model keeps its own decoder power.
+        switch, units, plates, loaded = self.block_runs(codes=(FBB_REF,))
+        scalars, slices, switch = self.parameters(switch, units, plates, loaded)
+        run = self.loaded[FBB_REF]
+        loaded_plates = plate_phasors(run, CORE_WINDOW)[0]
+        figures = {"core_pout_dbm": self.transistor_pout_dbm(FBB_REF),
+                   "weakest_plate_ratio": weakest_ratio(loaded_plates),
+                   "lo_duty_pct": duty_pct(run["lo_high_s"], CORE_WINDOW)}
         rows, fitted, currents = self.solve_switch(scalars, slices, switch)
         phases = {code: rows[FBB_REF][code]["load_phase_deg"] for code in range(1, 32)}
         with open(self.folder / "ampm.csv", "w", newline="") as handle:
@@ -356,8 +426,8 @@ class ModelBench:
             for code in range(1, 32):
                 table.writerow([code, f"{(phases[code] - phases[FULL_CODE] + 180) % 360 - 180:.4f}"])
         delays = slices["delay_ref"]
-        return {"ampm_deg": ampm_deg(phases), "delay_spread_ps": 1e12 * (max(delays) - min(delays)),
-                "c_unit_spread_ff": 1e15 * (max(slices["c_unit"]) - min(slices["c_unit"]))}
+        return figures | {"ampm_deg": ampm_deg(phases), "delay_spread_ps": 1e12 * (max(delays) - min(delays)),
+                          "c_unit_spread_ff": 1e15 * (max(slices["c_unit"]) - min(slices["c_unit"]))}
 
 
 def main():

@@ -85,7 +85,7 @@ module scpa_model (
 
     // EVALUATION
     real p_sc, p_rf, p_diss, p_slices, p_lo, p_leak, p_bias, c_array;
-    real switch_current;             // largest fundamental current of an enabled switch, A peak
+    real switch_current;             // mean fundamental current of the enabled switches, A peak
     int  enabled;
 
     task automatic evaluate();
@@ -159,7 +159,7 @@ module scpa_model (
             multiply(vr - v_rf_r, vi - v_rf_i, yr, yi, ir, ii);
             p_diss += 0.5 * (en[s] ? r_enabled : r_disabled) * (ir * ir + ii * ii);
             if (en[s])
-                switch_current = $max(switch_current, $sqrt(ir * ir + ii * ii));
+                switch_current += $sqrt(ir * ir + ii * ii) / enabled;
         end
         p_slices = enabled * f_lo * vdd_scale * vdd_scale * (e_slice_0 + bias_weight * (e_slice_ref - e_slice_0));
         p_lo = f_lo * e_lo * vdd_scale * vdd_scale;

@@ -157,7 +157,8 @@ def test_fit_leakage_known_answer():
 def model_rows(phases):
     lines = []
     for code in range(32):
-        lines.append(f"row {code} {code} {code / 10:.6e} 1.000000e+01 {phases.get(code, 0.0):.6e} 1.0e+00 2.0e-04")
+        lines.append(f"row {code} {code} {code / 10:.6e} 1.000000e+01 {phases.get(code, 0.0):.6e} 1.0e+00 2.0e-04 "
+                     f"{code * 1e-5:.6e}")
     return "\n".join(lines)
 
 
@@ -166,6 +167,7 @@ def test_read_model_rows():
     assert rows[31]["load_phase_deg"] == pytest.approx(-141.0)
     assert rows[20]["pout_dbm"] == pytest.approx(2.0)
     assert rows[5]["enabled"] == 5
+    assert rows[20]["switch_loss_w"] == pytest.approx(2e-4)
 
 
 def test_read_model_rows_fails_on_a_missing_code_or_nan():
@@ -190,3 +192,30 @@ def test_ampm_unwraps_across_180_degrees():
     phases = {code: 179.0 for code in range(1, 32)}
     phases[2] = -179.0
     assert model.ampm_deg(phases) == pytest.approx(2.0)
+
+
+# CORE RUN FIGURES
+def test_weakest_plate_ratio_in_either_order():
+    amplitudes = [0.8] * 31
+    amplitudes[3] = 0.2
+    amplitudes[29] = 0.4
+    assert model.weakest_ratio(amplitudes) == pytest.approx(0.25)
+    assert model.weakest_ratio(list(reversed(amplitudes))) == pytest.approx(0.25)
+    assert model.weak_slices(amplitudes) == [3]
+    assert model.weak_slices(amplitudes, share=0.6) == [3, 29]
+
+
+def test_duty_of_a_known_high_time():
+    window = (0.0, 8 / model.LO_HZ)
+    assert model.duty_pct(4.4 / model.LO_HZ, window) == pytest.approx(55.0)
+    assert model.duty_pct(3.6 / model.LO_HZ, window) == pytest.approx(45.0)
+
+
+def test_slice_energy_takes_off_the_network_switch_and_leakage():
+    periods = 8.0
+    # 31 slices of 100 fJ, 2 mW into the network and 1 mW of switch loss, no leakage
+    array_j = periods * (31 * 100e-15 + 3e-3 / model.LO_HZ)
+    network_j = periods * 2e-3 / model.LO_HZ
+    assert model.slice_energy(array_j, network_j, 1e-3, 0.0, periods) == pytest.approx(100e-15)
+    with pytest.raises(model.ModelError):
+        model.slice_energy(network_j, array_j, 1e-3, 0.0, periods)

@@ -1,4 +1,4 @@
-* model: core without its load, full code, each block on a supply of its own
+* model: core at full code, each block on a supply of its own, rf_out open or loaded
 .include "@HEADER@"
 @CONDITIONS@
 .include "@NETLIST@"
@@ -7,6 +7,7 @@
 .include "@ROOT@/spice/well_buffer_n.spice"
 .include "@ROOT@/spice/body_bias.spice"
 .include "@SPLIT_CORE@"
+.include "@ROOT@/benches/output_network.spice"
 .option num_threads=1 klu
 @SETTINGS@
 .param lo_amp={sqrt(0.4*pwr(10, lo_dbm/10))}
@@ -39,16 +40,20 @@ Xbf1 f1_src 0 0 vbench vbench fbb1 sky130_fd_sc_hd__buf_2
 Xbf2 f2_src 0 0 vbench vbench fbb2 sky130_fd_sc_hd__buf_2
 Xbf3 f3_src 0 0 vbench vbench fbb3 sky130_fd_sc_hd__buf_2
 
-* CORE, RF_OUT UNLOADED
-* The resistor only gives rf_out a DC path. With every slice on, the top plate follows the
-* bottom plates and each switch carries almost no current, so the bottom plates show their own edges.
+* CORE
 Xcore vdd_lo vdd_array vdd_bias 0 lo_in rf_out en en en en en en en en en en en en en en
 + en en en en en en en en en en en en en en en en en fbb0 fbb1 fbb2 fbb3 vref
 + scpa_core_split
-Rdc rf_out 0 1meg
+
+* RF_OUT
+* Open, a resistor only gives rf_out a DC path. With every slice on, the top plate then follows
+* the bottom plates and each switch carries almost no current, so the plates show their own edges.
+* Loaded, the probe reads the power into the output network.
+@OUTPUT@
 
 .tran 5p @END@
 .save v(vdd_lo) i(vsup_lo) v(vdd_array) i(vsup_array) v(vdd_bias) i(vsup_bias) v(vref) i(vref)
+.save v(xcore.lo) @SAVE_OUTPUT@
 
 .save v(xcore.xarr.xarray.b0) v(xcore.xarr.xarray.b1) v(xcore.xarr.xarray.b2) v(xcore.xarr.xarray.b3) v(xcore.xarr.xarray.b4) v(xcore.xarr.xarray.b5) v(xcore.xarr.xarray.b6) v(xcore.xarr.xarray.b7) v(xcore.xarr.xarray.b8) v(xcore.xarr.xarray.b9) v(xcore.xarr.xarray.b10) v(xcore.xarr.xarray.b11) v(xcore.xarr.xarray.b12) v(xcore.xarr.xarray.b13) v(xcore.xarr.xarray.b14) v(xcore.xarr.xarray.b15) v(xcore.xarr.xarray.b16) v(xcore.xarr.xarray.b17) v(xcore.xarr.xarray.b18) v(xcore.xarr.xarray.b19) v(xcore.xarr.xarray.b20) v(xcore.xarr.xarray.b21) v(xcore.xarr.xarray.b22) v(xcore.xarr.xarray.b23) v(xcore.xarr.xarray.b24) v(xcore.xarr.xarray.b25) v(xcore.xarr.xarray.b26) v(xcore.xarr.xarray.b27) v(xcore.xarr.xarray.b28) v(xcore.xarr.xarray.b29) v(xcore.xarr.xarray.b30)
 
@@ -192,5 +197,10 @@ let p_bias = -v(vdd_bias)*i(vsup_bias) - v(vref)*i(vref)
 meas tran lo_buffer_j integ p_lo from=@START@ to=@STOP@
 meas tran slice_array_j integ p_array from=@START@ to=@STOP@
 meas tran bias_j integ p_bias from=@START@ to=@STOP@
+
+* LO LINE DUTY CYCLE
+let lo_high = v(xcore.lo) gt 0.5*v(vdd_lo)
+meas tran lo_high_s integ lo_high from=@START@ to=@STOP@
+@OUTPUT_MEASURES@
 .endc
 .end

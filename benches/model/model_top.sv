@@ -24,8 +24,8 @@ module model_top;
         for (int value = 0; value < 32; value++) begin
             @(negedge clk) code = value[4:0];
             @(negedge clk);
-            $display("row %0d %0d %.6e %.6e %.6e %.6e %.6e", value, $countones(en), pout_dbm, supply_mw,
-                     load_phase, rf_amp, model.switch_current);
+            $display("row %0d %0d %.6e %.6e %.6e %.6e %.6e %.6e", value, $countones(en), pout_dbm, supply_mw,
+                     load_phase, rf_amp, model.switch_current, model.p_diss);
         end
         $finish;
     end
