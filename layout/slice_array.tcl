@@ -35,19 +35,25 @@ foreach device {nand_pa nand_pb nand_na nand_nb drv1_p drv1_n drv2_p drv2_n sw_p
 
 # FLOORPLAN
 set slices 31
-set min_pitch 8.0
 set unit_cap 2.0                 ;# unit MIM side
+set min_pitch [expr {$unit_cap + 3.0}]  ;# each unit MIM 1.34 um from its neighbour's metal3 (capm.11)
 set decap_side 25.0              ;# well decoupling MIM side
 set decap_per_row 8
 set decap_rows {{vpw vss 25.0} {vnw vdd 24.4} {vnw vdd 24.4}}  ;# top plate, bottom plate, side
 set centre_gap 8.0               ;# between the decap halves, where rf_out leaves
-set well_space 1.27              ;# between n-wells on different nets
 
 set logic_l 0.15
 foreach device {nand_pa nand_pb nand_na nand_nb drv1_p drv1_n drv2_p drv2_n} {
     set logic_l [expr {max($logic_l, $size($device,l))}]
 }
-set column_pitch [expr {max(1.0, $logic_l + 0.85)}]
+
+# Centre distance of two single-finger devices side by side in one row: the diffusion reaches
+# l/2 + 0.29 um from the gate's centre and keeps 0.27 um from the next, and the gate strips and
+# drain links between columns need 1 um.
+proc column_step {l1 l2} {
+    return [expr {max(1.0, ($l1 + $l2) / 2.0 + 0.85)}]
+}
+set column_pitch [column_step $logic_l $logic_l]
 
 # Stages from left to right: gate net, NMOS, PMOS, NMOS drain, PMOS drain, NMOS source
 set stages {
@@ -217,21 +223,21 @@ set nmos_top [expr {[lindex $vss_rail 1] + 0.2 + $wn}]
 set track_lo [expr {$nmos_top + 0.75}]
 set track_drain [expr {$nmos_top + 1.3}]
 
-# PMOS row, logic in the vdd n-well and the switch PMOS in an n-well island on vnw
-# Both wells keep 4.5 um from the deep n-well. The generator's n-well reaches 0.55 um below
-# the PMOS diffusion, past the gate contacts.
+# PMOS row, logic and switch PMOS alike in one n-well strip on vnw across the array
+# The strip keeps 4.5 um from the deep n-well. The generator's n-well reaches 0.55 um below
+# the PMOS diffusion, past the gate contacts. The sources go up to the vdd rail, which has no
+# taps, and every n-tap of the strip lies under the vnw rail above it.
 set pmos_bottom [expr {max($nmos_top + 2.0, $dnw_top + 4.5 + 0.55)}]
 set pmos_top [expr {$pmos_bottom + max($wp, $size(sw_p,w))}]
 set well_bottom [expr {$pmos_bottom - 0.55}]
 set switch_p_gate [expr {$pmos_bottom - 0.32}]
 set vdd_rail [list [expr {$pmos_top + 0.3}] [expr {$pmos_top + 1.2}]]
 set vnw_rail [list [expr {[lindex $vdd_rail 1] + 0.3}] [expr {[lindex $vdd_rail 1] + 1.1}]]
-set vdd_well_top [expr {[lindex $vdd_rail 1] + 0.1}]
-set vnw_well_top [expr {[lindex $vnw_rail 1] + 0.2}]
+set well_top [expr {[lindex $vnw_rail 1] + 0.2}]
 
 # unit capacitors and the rf_out bus
 # The bus keeps 1.5 um above the unit MIMs, which cuts its fringe to their bottom plates.
-set cap_centre [expr {$vnw_well_top + 0.8 + $unit_cap / 2.0 + 0.2}]
+set cap_centre [expr {$well_top + 0.8 + $unit_cap / 2.0 + 0.2}]
 set cap_via [expr {$cap_centre - $unit_cap / 2.0 - 0.6}]
 set rf_bus [list [expr {$cap_centre + $unit_cap / 2.0 + 1.5}] [expr {$cap_centre + $unit_cap / 2.0 + 3.5}]]
 
@@ -248,18 +254,23 @@ foreach stage $stages {
     set x_last [expr {$x + ($fingers - 1) * 2.0 * [contact_offset $logic_l]}]
 }
 set x_d2 [expr {[lindex $stage_x end] + [contact_offset $size(drv2_p,l)]}]
-set well_reach [expr {$logic_l / 2.0 + 0.47}]
-set vdd_well_x [list [expr {$x_first - $well_reach}] [expr {$x_last + $well_reach}]]
 
-# The switches stand one well spacing right of the drivers, the PMOS in its island and the NMOS
-# below it, so that the bottom plate runs straight up from one drain to the other.
-set switch_reach [expr {$size(sw_p,l) / 2.0 + 0.47}]
-set x_switch_p [expr {[lindex $vdd_well_x 1] + $well_space + $switch_reach}]
+# The switches stand one diffusion spacing right of the drivers, the PMOS in the same well and
+# the NMOS below it, so that the bottom plate runs straight up from one drain to the other.
+set x_switch_p [expr {$x_last + [column_step $logic_l $size(sw_p,l)]}]
 set x_out [expr {$x_switch_p + [contact_offset $size(sw_p,l)]}]
 set x_switch_n [expr {$x_out - [contact_offset $size(sw_n,l)]}]
 set x_switch_end [expr {$x_switch_p + ($size(sw_p,m) - 1) * 2.0 * [contact_offset $size(sw_p,l)]}]
-set island_x [list [expr {$x_switch_p - $switch_reach}] [expr {$x_switch_end + $switch_reach}]]
-set pitch [grid [expr {max($min_pitch, [lindex $island_x 1] + $well_space - [lindex $vdd_well_x 0])}]]
+set x_switch_n_end [expr {$x_switch_n + ($size(sw_n,m) - 1) * 2.0 * [contact_offset $size(sw_n,l)]}]
+
+# The next slice follows one diffusion spacing right of the switch PMOS. In the p-well hole the
+# switch NMOS keep their own diffusion spacing, and their last drain's metal2 pad keeps clear of
+# the next slice's en line.
+set x_drain_n_last [expr {$x_switch_n_end + ($size(sw_n,m) % 2 ? 1 : -1) * [contact_offset $size(sw_n,l)]}]
+set pitch [grid [expr {max($min_pitch, \
+    $x_switch_end + [column_step $size(sw_p,l) $logic_l] - $x_first, \
+    $x_switch_n_end - $x_switch_n + [column_step $size(sw_n,l) $size(sw_n,l)], \
+    $x_drain_n_last + 0.2 + 0.14 + 0.1 - $x_en)}]]
 # The unit MIM sits at the middle of the slice, which keeps every MIM 1.34 um from unrelated metal3.
 set x_cap [expr {$pitch / 2.0 - [dict get [mim_plate $unit_cap] capm_centre]}]
 set array_width [expr {$slices * $pitch}]
@@ -424,12 +435,6 @@ set x_anchor [expr {min(max($x_out, $x_cap + [dict get $plate left] + 0.2), $x_c
 rect metal3 [expr {min($x_out, $x_anchor) - 0.2}] [expr {$cap_via - 0.2}] [expr {max($x_out, $x_anchor) + 0.2}] [expr {$cap_via + 0.2}]
 rect metal3 [expr {$x_anchor - 0.2}] $cap_via [expr {$x_anchor + 0.2}] [expr {$cap_centre + [dict get $plate bottom]}]
 
-# WELLS AND TAPS OF THE PMOS ROW
-rect nwell [lindex $vdd_well_x 0] $well_bottom [lindex $vdd_well_x 1] $vdd_well_top
-rect nwell [lindex $island_x 0] $well_bottom [lindex $island_x 1] $vnw_well_top
-tap_row nsd nsc [expr {[lindex $vdd_well_x 0] + 0.25}] [expr {[lindex $vdd_well_x 1] - 0.25}] $vdd_rail
-tap_row nsd nsc [expr {[lindex $island_x 0] + 0.25}] [expr {[lindex $island_x 1] - 0.25}] $vnw_rail
-
 # UNIT CAPACITOR
 set unit [mim_cap_cell $unit_cap]
 getcell $unit child 0 0 parent [grid $x_cap]um [grid $cap_centre]um
@@ -444,31 +449,42 @@ for {set k 0} {$k < $slices} {incr k} {
 }
 
 # WELLS
+# The p-well hole reaches 0.34 um past the last switch NMOS's diffusion.
+set hole_right [expr {max($array_width, $array_width - $pitch + $x_switch_n_end + $size(sw_n,l) / 2.0 + 0.63)}]
 set ring_left -1.43
-set ring_right [expr {$array_width + 1.43}]
+set ring_right [expr {$hole_right + 1.43}]
 rect dnwell [expr {$ring_left + 0.4}] $dnw_bottom [expr {$ring_right - 0.4}] $dnw_top
 rect nwell $ring_left $ring_bottom $ring_right $ring_top
-box [grid 0]um [grid $hole_bottom]um [grid $array_width]um [grid $hole_top]um
+box [grid 0]um [grid $hole_bottom]um [grid $hole_right]um [grid $hole_top]um
 erase nwell
 
+# The n-well strip of the PMOS row, on vnw from end to end, covers the last switch PMOS's own well.
+set strip_x [list [expr {min(0.0, $x_first - $logic_l / 2.0 - 0.47)}] \
+    [expr {max($array_width, $array_width - $pitch + $x_switch_end + $size(sw_p,l) / 2.0 + 0.47)}]]
+rect nwell [lindex $strip_x 0] $well_bottom [lindex $strip_x 1] $well_top
+
 # TAP ROWS AND RAILS
-# Rails run past the slices to the end straps. Only vss taps the substrate.
+# Rails run past the slices to the end straps. Only vss taps the substrate. The well decoupling
+# rows may reach past the slices, and the straps then stand beyond the rows' ends.
 set strap_x {vss 1.0 vdd 2.0 vpw 3.0 vnw 4.0}
+set mid [expr {$array_width / 2.0}]
+set decap_reach [expr {$centre_gap / 2.0 + $decap_per_row / 2 * ($decap_side + 1.86) + 1.0}]
+set end_x [list [expr {min(0.0, $mid - $decap_reach)}] [expr {max($array_width, $mid + $decap_reach)}]]
 set ring_rail [list [expr {$ring_bottom + 0.4}] [expr {$ring_bottom + 1.0}]]
 tap_row nsd nsc [expr {$ring_left + 0.5}] [expr {$ring_right - 0.5}] $ring_rail
 tap_row psd psc 0.3 [expr {$array_width - 0.3}] $vpw_rail
 tap_row psd psc 0.3 [expr {$array_width - 0.3}] $vss_rail
+tap_row nsd nsc [expr {[lindex $strip_x 0] + 0.3}] [expr {[lindex $strip_x 1] - 0.3}] $vnw_rail
 
 set rails [list vdd $ring_rail vpw $vpw_rail vss $vss_rail vdd $vdd_rail vnw $vnw_rail]
 foreach {net rail} $rails {
-    rect metal1 -4.5 [lindex $rail 0] [expr {$array_width + 4.5}] [lindex $rail 1]
+    rect metal1 [expr {[lindex $end_x 0] - 4.5}] [lindex $rail 0] [expr {[lindex $end_x 1] + 4.5}] [lindex $rail 1]
 }
 
 # WELL DECOUPLING
 # Three rows of eight above the unit capacitors, split at the centre so that rf_out leaves
 # between the halves. Bottom plates abut, and a metal4 bar above each row joins the top plates.
 # The n-well rows are 24.4 um, since the rows' own wiring adds about 1 pF on vnw.
-set mid [expr {$array_width / 2.0}]
 set decap_plate [mim_plate $decap_side]
 set decap_half_height [expr {[dict get $decap_plate top]}]
 set decap_base [expr {[lindex $rf_bus 1] + 2.5}]
@@ -489,12 +505,12 @@ foreach nets $decap_rows {
                 [expr {$x + [dict get $row_plate top_right]}] [lindex $bar 0]
         }
     }
-    rect metal3 [expr {-[dict get $strap_x $bottom_net] - 0.3}] [expr {$y - 1.0}] \
-        [expr {$array_width + [dict get $strap_x $bottom_net] + 0.3}] [expr {$y + 1.0}]
-    rect metal4 [expr {-[dict get $strap_x $top_net] - 0.3}] [lindex $bar 0] \
-        [expr {$array_width + [dict get $strap_x $top_net] + 0.3}] [lindex $bar 1]
+    rect metal3 [expr {[lindex $end_x 0] - [dict get $strap_x $bottom_net] - 0.3}] [expr {$y - 1.0}] \
+        [expr {[lindex $end_x 1] + [dict get $strap_x $bottom_net] + 0.3}] [expr {$y + 1.0}]
+    rect metal4 [expr {[lindex $end_x 0] - [dict get $strap_x $top_net] - 0.3}] [lindex $bar 0] \
+        [expr {[lindex $end_x 1] + [dict get $strap_x $top_net] + 0.3}] [lindex $bar 1]
     foreach side {-1 1} {
-        set base [expr {$side < 0 ? 0.0 : $array_width}]
+        set base [lindex $end_x [expr {$side > 0}]]
         via2_at [expr {$base + $side * [dict get $strap_x $bottom_net]}] $y
         set x_top [expr {$base + $side * [dict get $strap_x $top_net]}]
         set y_bar [expr {([lindex $bar 0] + [lindex $bar 1]) / 2.0}]
@@ -511,7 +527,7 @@ foreach x [list [expr {$x_cap - $pitch}] [expr {$array_width + $x_cap}]] side {-
     getcell $unit child 0 0 parent [grid $x]um [grid $cap_centre]um
     rect metal4 [expr {$x + [dict get $plate top_right] - 0.2}] [expr {$cap_centre - 0.3}] \
         [expr {$x + [dict get $plate tab_left] + 0.2}] [expr {$cap_centre + 0.3}]
-    set base [expr {$side < 0 ? 0.0 : $array_width}]
+    set base [lindex $end_x [expr {$side > 0}]]
     set x_strap [expr {$base + $side * [dict get $strap_x vss]}]
     set x_edge [expr {$side < 0 ? $x + [dict get $plate right] : $x + [dict get $plate left]}]
     set y_via [expr {$cap_centre + [dict get $plate top] + 0.45}]
@@ -522,7 +538,7 @@ foreach x [list [expr {$x_cap - $pitch}] [expr {$array_width + $x_cap}]] side {-
 # END STRAPS
 # One metal2 strap a net at each end ties the rails to the decoupling and the dummies.
 foreach side {-1 1} {
-    set base [expr {$side < 0 ? 0.0 : $array_width}]
+    set base [lindex $end_x [expr {$side > 0}]]
     foreach net {vss vdd vpw vnw} {
         set x [expr {$base + $side * [dict get $strap_x $net]}]
         rect metal2 [expr {$x - 0.3}] [lindex $ring_rail 0] [expr {$x + 0.3}] $top_edge
@@ -533,9 +549,9 @@ foreach side {-1 1} {
 }
 
 # LO LINE AND RF_OUT BUS
-# The LO enters at the centre, so the skew to the two ends is the same. Its feed comes up in the
-# middle slice's gap between the wells, clear of that slice's d2 and bottom plate.
-set x_feed [expr {($slices / 2) * $pitch + ([lindex $vdd_well_x 1] + [lindex $island_x 0]) / 2.0}]
+# The LO enters at the centre, so the skew to the two ends is the same. Its feed comes straight
+# up to the middle slice's LO contact, clear of that slice's d2 and bottom plate.
+set x_feed [expr {($slices / 2) * $pitch + $x_lo}]
 rect metal4 [expr {$x_lo - 0.2}] [expr {$track_lo - 0.15}] [expr {$array_width - $pitch + $x_lo + 0.2}] [expr {$track_lo + 0.15}]
 rect metal4 [expr {$x_feed - 0.3}] 0 [expr {$x_feed + 0.3}] $track_lo
 rect metal4 [expr {$x_cap + [dict get $plate top_left]}] [lindex $rf_bus 0] \
@@ -552,10 +568,10 @@ for {set k 0} {$k < $slices} {incr k} {
 }
 label_at rf_out metal5 [expr {$mid - 0.8}] [expr {$top_edge - 1.6}] [expr {$mid + 0.8}] $top_edge
 foreach net {vdd vss vpw vnw} {
-    set x [expr {-[dict get $strap_x $net]}]
+    set x [expr {[lindex $end_x 0] - [dict get $strap_x $net]}]
     label_at $net metal2 [expr {$x - 0.3}] [lindex $ring_rail 0] [expr {$x + 0.3}] [expr {[lindex $ring_rail 0] + 0.6}]
 }
 
-puts "slice pitch [format %.3f $pitch] um, array [format "%.1f x %.1f" [expr {$array_width + 9.0}] $top_edge] um"
+puts "slice pitch [format %.3f $pitch] um, array [format "%.1f x %.1f" [expr {[lindex $end_x 1] - [lindex $end_x 0] + 9.0}] $top_edge] um"
 gds write slice_array.gds
 quit -noprompt
