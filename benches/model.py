@@ -39,17 +39,8 @@ LOADED_MEASURES = CORE_MEASURES | {name: CORE_WINDOW for name in ("fund_i", "fun
 # Open for the plates' own fundamentals, which the model puts behind its switch resistance, and
 # loaded by the output network for the transistor reference.
 OPEN_OUTPUT = {"OUTPUT": "Rdc rf_out 0 1meg", "SAVE_OUTPUT": "", "OUTPUT_MEASURES": ""}
-LOADED_OUTPUT = {
-    "OUTPUT": "Vprobe rf_out network_in 0\nXnet network_in load 0 output_network",
-    "SAVE_OUTPUT": "v(load) v(rf_out) i(vprobe)",
-    "OUTPUT_MEASURES": "\n".join([
-        "let load_i = v(load)*lo_cos",
-        "let load_q = v(load)*lo_sin",
-        "meas tran fund_i integ load_i from=@START@ to=@STOP@",
-        "meas tran fund_q integ load_q from=@START@ to=@STOP@",
-        "let p_network = v(rf_out)*i(vprobe)",
-        "meas tran network_j integ p_network from=@START@ to=@STOP@"]),
-}
+LOADED_OUTPUT = trim.LOADED_OUTPUT
+
 UNIT_MEASURES = {f"cu{slice}": None for slice in range(M)}
 SWITCH_CONDITIONS = ("nom", "low", "fbb")
 SWITCH_STATES = ("up", "down")

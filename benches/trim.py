@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "benches" / "trim"
+CORE_TEMPLATES = ROOT / "benches" / "model"
 
 LO_HZ = 2.44e9
 LO_PERIOD = 1 / LO_HZ
@@ -32,9 +33,10 @@ MEASURE_PERIODS = 8
 START_PERIOD = math.ceil((LOAD_EDGE + ENABLE_DELAY) / LO_PERIOD) + SETTLE_PERIODS
 MACRO_WINDOW = (START_PERIOD * LO_PERIOD, (START_PERIOD + MEASURE_PERIODS) * LO_PERIOD)
 
-# The decoder's clock rises at 25 ns every 50 ns, and its window holds the three whole periods after the first.
+# The decoder's clock rises at 25 ns every 50 ns, and its window holds the whole period after the
+# first. The code stays at 31, so every later period is the same.
 CLOCK_PERIOD = 50e-9
-DECODER_WINDOW = (CLOCK_PERIOD, 4 * CLOCK_PERIOD)
+DECODER_WINDOW = (CLOCK_PERIOD, 2 * CLOCK_PERIOD)
 
 MEASURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)(.*)$")
 WINDOW_WORDS = re.compile(r"from=\s*(\S+)\s+to=\s*(\S+)")
@@ -120,9 +122,14 @@ def mean_mw(joules, window):
 
 
 def macro_figures(measures, decoder_mw):
+    """Output and supply power of a run of the whole macro, or of the core on split supplies."""
     duration = MACRO_WINDOW[1] - MACRO_WINDOW[0]
     pout_mw = fundamental_mw(measures["fund_i"], measures["fund_q"], duration)
-    supply_mw = mean_mw(measures["vdd_j"] + measures["vref_j"], MACRO_WINDOW) + decoder_mw
+    if "vdd_j" in measures:
+        supply_j = measures["vdd_j"] + measures["vref_j"]
+    else:
+        supply_j = measures["lo_buffer_j"] + measures["slice_array_j"] + measures["bias_j"]
+    supply_mw = mean_mw(supply_j, MACRO_WINDOW) + decoder_mw
     return {"pout_mw": pout_mw, "pout_dbm": dbm(pout_mw), "supply_mw": supply_mw,
             "se_pct": efficiency_pct(pout_mw, supply_mw)}
 
@@ -177,8 +184,23 @@ def split_core(text):
 
 
 # DECKS
+# Full-code runs take the core with every enable high from a buffer, on split supplies, loaded by the
+# output network. The decoder holds its outputs in the window and draws only leakage there, so it
+# is left out and its power comes from its own run. Code 16 runs the whole macro, whose decoder
+# picks the slices.
 MACRO_MEASURES = {name: MACRO_WINDOW for name in ("fund_i", "fund_q", "vdd_j", "vref_j")}
-BREAKDOWN_MEASURES = {name: MACRO_WINDOW for name in ("lo_buffer_j", "slice_array_j", "bias_j", "decoder_window_j")}
+CORE_MEASURES = {name: MACRO_WINDOW for name in ("fund_i", "fund_q", "lo_buffer_j", "slice_array_j", "bias_j")}
+LOADED_OUTPUT = {
+    "OUTPUT": "Vprobe rf_out network_in 0\nXnet network_in load 0 output_network",
+    "SAVE_OUTPUT": "v(load) v(rf_out) i(vprobe)",
+    "OUTPUT_MEASURES": "\n".join([
+        "let load_i = v(load)*lo_cos",
+        "let load_q = v(load)*lo_sin",
+        "meas tran fund_i integ load_i from=@START@ to=@STOP@",
+        "meas tran fund_q integ load_q from=@START@ to=@STOP@",
+        "let p_network = v(rf_out)*i(vprobe)",
+        "meas tran network_j integ p_network from=@START@ to=@STOP@"]),
+}
 DECODER_MEASURES = {"decoder_j": DECODER_WINDOW, "en0_v": None, "en15_v": None, "en30_v": None}
 
 
@@ -230,33 +252,36 @@ class Bench:
 
     def start(self, name, template, windows, conditions="", code=FULL_CODE, fbb=0):
         start, stop = next(window for window in windows.values() if window)
-        fields = dict(self.common, CONDITIONS=conditions, SETTINGS=settings(code, fbb, self.lo_dbm),
-                      START=f"{start:.6e}", STOP=f"{stop:.6e}", END=f"{stop + 0.02 * (stop - start):.6e}")
-        deck = write_deck(self.folder, name, template, fields)
+        fields = dict(self.common, CONDITIONS=conditions, SETTINGS=settings(code, fbb, self.lo_dbm))
+        templates = TEMPLATES
+        if template == "core.spice":
+            fields |= LOADED_OUTPUT
+            templates = CORE_TEMPLATES
+        fields |= {"START": f"{start:.6e}", "STOP": f"{stop:.6e}", "END": f"{stop + 0.02 * (stop - start):.6e}"}
+        deck = write_deck(self.folder, name, template, fields, templates)
         return self.pool.submit(simulate, deck, windows)
 
     def run(self):
         # SWEEP AT 27 C AND 1.4 V, AND RUNS NEEDING NO TRIM
         sweep_decoder = self.start("sweep_decoder", "decoder.spice", DECODER_MEASURES, SWEEP_CONDITIONS)
         corner_decoder = self.start("decoder", "decoder.spice", DECODER_MEASURES)
-        sweep = {fbb: self.start(f"sweep_fbb{fbb:02d}", "macro.spice", MACRO_MEASURES, SWEEP_CONDITIONS, fbb=fbb)
+        sweep = {fbb: self.start(f"sweep_fbb{fbb:02d}", "core.spice", CORE_MEASURES, SWEEP_CONDITIONS, fbb=fbb)
                  for fbb in FBB_CODES}
-        untrimmed = self.start("code0_full", "macro.spice", MACRO_MEASURES, fbb=0)
+        untrimmed = self.start("code0_full", "core.spice", CORE_MEASURES, fbb=0)
 
         sweep_decoder_mw = decoder_mw(sweep_decoder.result(), SWEEP_VDD)
         swept = {fbb: macro_figures(job.result(), sweep_decoder_mw) for fbb, job in sweep.items()}
         trim = best_code({fbb: result["se_pct"] for fbb, result in swept.items()})
 
         # TRIMMED CODE AT THE CORNER
-        peak = self.start("trimmed_full", "macro.spice", MACRO_MEASURES, fbb=trim)
+        peak = self.start("trimmed_full", "core.spice", CORE_MEASURES, fbb=trim)
         half = self.start("trimmed_code16", "macro.spice", MACRO_MEASURES, code=HALF_CODE, fbb=trim)
-        blocks = self.start("breakdown", "breakdown.spice", BREAKDOWN_MEASURES, fbb=trim)
 
         corner_decoder_mw = decoder_mw(corner_decoder.result(), self.vdd)
-        peak = macro_figures(peak.result(), corner_decoder_mw)
+        blocks = peak.result()
+        peak = macro_figures(blocks, corner_decoder_mw)
         untrimmed = macro_figures(untrimmed.result(), corner_decoder_mw)
         half = macro_figures(half.result(), corner_decoder_mw)
-        blocks = blocks.result()
         self.pool.shutdown()
 
         self.write_table(swept, trim)
@@ -274,7 +299,6 @@ class Bench:
             "lo_buffer_mw": mean_mw(blocks["lo_buffer_j"], MACRO_WINDOW),
             "slice_array_mw": mean_mw(blocks["slice_array_j"], MACRO_WINDOW),
             "bias_mw": mean_mw(blocks["bias_j"], MACRO_WINDOW),
-            "decoder_window_mw": mean_mw(blocks["decoder_window_j"], MACRO_WINDOW),
         }
         figures |= {f"se_fbb{fbb:02d}_pct": result["se_pct"] for fbb, result in swept.items()}
         return figures

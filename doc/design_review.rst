@@ -140,3 +140,48 @@ The first build was read again with its netlists, benches and figures, and its c
      - minor
      - Ls is 12.48 nH, which centres the reactance between cap high (408 fF with the 60 fF that the extraction gives rf_out) and cap low (293 fF). It was 13.71 nH on the schematic's 30 fF estimate.
      - The crossings of slow transistors with low passives and fast transistors with high passives (make crossings, on the extraction).
+
+Findings on the body bias of the drivers
+----------------------------------------
+
+The change that puts the PMOS of the NAND and both drivers on vnw was read by one reviewer who had no part in it, from the requirement and the changed plan alone, by hand calculation. Three of its four serious findings changed the plan and one was rejected. The plan's lever table was measured again after the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - With the NAND and driver NMOS also in the deep n-well, each stage's NMOS sits about 6 um from its PMOS (4.5 um from the deep n-well to the vnw well, 1.03 um of ring). lo, nout and d1 each gain a crossing of 1 to 2.4 fF, about 0.45 to 1.0 mW at tt with the LO buffer, against the 0.79 mW that a slice a quarter narrower saves.
+     - serious
+     - Only the NAND and driver PMOS join vnw, in the PMOS row that held the switch PMOS islands, so no new spacing is needed. The NMOS stay in the substrate.
+     - Row supply_power on the extraction, the lvs check of the drawn array, and the design notes' record of each lever.
+   * - 2
+     - A deep n-well merged with vnw closes p+ (vdd), n-well and deep n-well (vnw), p-well (vpw), n+ (vss) with both emitter junctions forward biased by design. The vertical NPN's collector current would load the class-A n-well buffer, which sources 10 to 15 uA (latch-up at ff and 85 C).
+     - serious
+     - The deep n-well and its ring stay on vdd, so the NPN collectors return to vdd.
+     - The lvs check of the drawn array (the ring's net) and the vertical bipolar estimates in the design notes.
+   * - 3
+     - The trim chooses its code at 27 C and 1.4 V, where the thresholds sit 72 mV (NMOS) and 101 mV (PMOS) lower than at -40 C. With the drivers biased the bias costs power, so the sweep could choose a code below 15 while the model and AM-PM benches take 15, and a narrower slice by itself widens the threshold spread more than the bias raises the overdrive.
+     - serious
+     - The trim bench prints its code and a row holds it at 15 at every process. The slice is sized for margin under mismatch at the slow corner at code 15.
+     - The project's rows trim_code (every corner), core_pout_mismatch, weakest_plate and core_lo_duty (AM-PM bench's loaded core run, five mismatch samples at the slow corner), and row ampm.
+   * - 4
+     - The model would carry body bias through the on-resistance alone, with the plate fundamental, the delays and the slice energy taken once.
+     - serious, rejected
+     - The model takes each of them from its block runs at codes 0 and 15 at the same corner and interpolates between them (amp_0 and amp_ref, delay_0 and delay_ref, e_slice_0 and e_slice_ref).
+     - Row model_agreement, whose figure is the larger error of codes 0 and 15.
+   * - 5
+     - With the array at 12.61 mW for 3.79 dBm at the fast corner, peak system efficiency is 15.7% with a 2.5 mW LO buffer and below 15% with the 3.51 mW buffer of the first build.
+     - minor
+     - The LO buffer's budget of 2.5 mW holds at fast as well as at tt.
+     - Row se_peak at the fast corner.
+   * - 6
+     - The lever was measured with ideal wells and an ideal LO pulse, while at the slow corner the plate duty follows the real line's duty with a gain of 3 to 4.
+     - minor
+     - Sizes are confirmed on the whole circuit with the LO buffer and the well buffers in place, at the slow corner and at ss, 27 C and 1.4 V.
+     - The carrier bench's rows carrier_steady_sweep, bottom_duty_end and bottom_duty_centre, and core_lo_duty.

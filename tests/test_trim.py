@@ -44,7 +44,7 @@ def test_power_of_wrong_sign_fails():
 
 
 def test_decoder_power():
-    measures = {"decoder_j": 1.2e-5 * 150e-9, "en0_v": 1.79, "en15_v": 1.8, "en30_v": 1.8}
+    measures = {"decoder_j": 1.2e-5 * 50e-9, "en0_v": 1.79, "en15_v": 1.8, "en30_v": 1.8}
     assert trim.decoder_mw(measures, 1.8) == pytest.approx(0.012)
     with pytest.raises(trim.TrimError):
         trim.decoder_mw(dict(measures, en15_v=0.02), 1.8)
@@ -125,8 +125,8 @@ def test_bench_known_answer(tmp_path):
     assert figures["se_code16_pct"] == pytest.approx(7.649, abs=1e-3)
     assert figures["pout_code16_dbm"] == pytest.approx(0.881, abs=1e-3)
     assert figures["decoder_mw"] == pytest.approx(0.01, abs=1e-4)
-    assert figures["slice_array_mw"] == pytest.approx(9.5, abs=1e-3)
-    assert figures["decoder_window_mw"] == pytest.approx(4e-4, rel=1e-3)
+    assert figures["slice_array_mw"] == pytest.approx(14.65, abs=1e-3)
+    assert figures["lo_buffer_mw"] == pytest.approx(1.2, abs=1e-3)
     assert figures["se_fbb11_pct"] > figures["se_fbb10_pct"] > figures["se_fbb00_pct"]
     with open(work / "trim_sweep.csv") as handle:
         rows = list(csv.DictReader(handle))
@@ -134,7 +134,7 @@ def test_bench_known_answer(tmp_path):
     assert [row["fbb_code"] for row in rows if row["trimmed"] == "1"] == ["11"]
 
 
-@pytest.mark.parametrize("fault", [{"FAKE_FAIL": "sweep_fbb07"}, {"FAKE_FAIL": "breakdown"},
+@pytest.mark.parametrize("fault", [{"FAKE_FAIL": "sweep_fbb07"}, {"FAKE_FAIL": "trimmed_full"},
                                    {"FAKE_GARBLE": "trimmed_code16"}])
 def test_bench_fails_on_a_failed_run(tmp_path, fault):
     done, figures, _ = run_bench(tmp_path, **fault)

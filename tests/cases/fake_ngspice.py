@@ -22,20 +22,24 @@ fbb = sum(int(bits.get(f"fbb{i}", 0)) << i for i in range(4))
 code = sum(int(bits.get(f"code{i}", 0)) << i for i in range(5))
 window = 8 / 2.44e9
 amplitude = 0.7 if code == 31 else 0.35
+# The core on split supplies and the whole macro draw the same 16.005 mW at code 11.
 values = {
     "fund_i": amplitude / 2 * window,
     "fund_q": 0.0,
     "vdd_j": 0.016 + 0.0002 * abs(fbb - 11),
     "vref_j": 5e-6,
     "lo_buffer_j": 1.2e-3,
-    "slice_array_j": 9.5e-3,
-    "bias_j": 1.5e-4,
+    "slice_array_j": 0.01465 + 0.0002 * abs(fbb - 11),
+    "bias_j": 1.55e-4,
+    "network_j": 2e-3,
+    "lo_high_s": 0.5,
     "decoder_j": 1e-5,
-    "decoder_window_j": 4e-7,
     "en0_v": 1.8,
     "en15_v": 1.8,
     "en30_v": 1.8,
 }
+values |= {f"plate{slice}_i": 0.35 * window for slice in range(31)}
+values |= {f"plate{slice}_q": 0.0 for slice in range(31)}
 if os.environ.get("FAKE_GARBLE") and os.environ["FAKE_GARBLE"] in deck_path:
     values["fund_i"] = float("nan")
 
@@ -48,5 +52,5 @@ for name, rest in re.findall(r"^meas tran (\w+) \w+ \S+ (.*)$", deck, re.M):
     if span:
         start, stop = float(span[1]), float(span[2])
         text = f" from=  {start:.6e} to=  {stop:.6e}"
-        value *= (stop - start) if name.endswith("_j") else 1
+        value *= (stop - start) if name.endswith(("_j", "_s")) else 1
     print(f"{name:<20}=  {value:.6e}{text}")
