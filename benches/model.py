@@ -269,7 +269,8 @@ class ModelBench:
     def start(self, name, template, measures, window=None, fbb=0, code=FULL_CODE, templates=TEMPLATES,
               output=OPEN_OUTPUT):
         # The output's measures carry the window's marks, so they go in before the window.
-        fields = dict(self.common, SETTINGS=trim.settings(code, fbb, self.lo_dbm)) | output
+        fields = dict(self.common, SETTINGS=trim.settings(code, fbb, self.lo_dbm),
+                      ENABLES=trim.enable_nodes(code)) | output
         if window:
             fields |= {"START": f"{window[0]:.6e}", "STOP": f"{window[1]:.6e}",
                        "END": f"{window[1] + 0.02 * (window[1] - window[0]):.6e}"}

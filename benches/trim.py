@@ -122,13 +122,10 @@ def mean_mw(joules, window):
 
 
 def macro_figures(measures, decoder_mw):
-    """Output and supply power of a run of the whole macro, or of the core on split supplies."""
+    """Output and supply power of a core run, with the decoder's power from its own run."""
     duration = MACRO_WINDOW[1] - MACRO_WINDOW[0]
     pout_mw = fundamental_mw(measures["fund_i"], measures["fund_q"], duration)
-    if "vdd_j" in measures:
-        supply_j = measures["vdd_j"] + measures["vref_j"]
-    else:
-        supply_j = measures["lo_buffer_j"] + measures["slice_array_j"] + measures["bias_j"]
+    supply_j = measures["lo_buffer_j"] + measures["slice_array_j"] + measures["bias_j"]
     supply_mw = mean_mw(supply_j, MACRO_WINDOW) + decoder_mw
     return {"pout_mw": pout_mw, "pout_dbm": dbm(pout_mw), "supply_mw": supply_mw,
             "se_pct": efficiency_pct(pout_mw, supply_mw)}
@@ -184,11 +181,9 @@ def split_core(text):
 
 
 # DECKS
-# Full-code runs take the core with every enable high from a buffer, on split supplies, loaded by the
-# output network. The decoder holds its outputs in the window and draws only leakage there, so it
-# is left out and its power comes from its own run. Code 16 runs the whole macro, whose decoder
-# picks the slices.
-MACRO_MEASURES = {name: MACRO_WINDOW for name in ("fund_i", "fund_q", "vdd_j", "vref_j")}
+# The runs take the core on split supplies, loaded by the output network, with each enable held by
+# a buffer as the decoder leaves it. The decoder holds its outputs in the window and draws only
+# leakage there, so it is left out and its power comes from its own run.
 CORE_MEASURES = {name: MACRO_WINDOW for name in ("fund_i", "fund_q", "lo_buffer_j", "slice_array_j", "bias_j")}
 LOADED_OUTPUT = {
     "OUTPUT": "Vprobe rf_out network_in 0\nXnet network_in load 0 output_network",
@@ -202,6 +197,18 @@ LOADED_OUTPUT = {
         "meas tran network_j integ p_network from=@START@ to=@STOP@"]),
 }
 DECODER_MEASURES = {"decoder_j": DECODER_WINDOW, "en0_v": None, "en15_v": None, "en30_v": None}
+
+
+def thermometer(code):
+    """Slices that the decoder enables at a code, from the centre out, alternately to each side."""
+    if not 0 <= code <= FULL_CODE:
+        raise TrimError(f"amplitude code {code} out of range")
+    return {15 + (bit + 1) // 2 if bit % 2 else 15 - bit // 2 for bit in range(code)}
+
+
+def enable_nodes(code):
+    on = thermometer(code)
+    return " ".join("en" if slice in on else "off" for slice in range(FULL_CODE))
 
 
 def settings(code, fbb, lo_dbm):
@@ -255,7 +262,7 @@ class Bench:
         fields = dict(self.common, CONDITIONS=conditions, SETTINGS=settings(code, fbb, self.lo_dbm))
         templates = TEMPLATES
         if template == "core.spice":
-            fields |= LOADED_OUTPUT
+            fields |= LOADED_OUTPUT | {"ENABLES": enable_nodes(code)}
             templates = CORE_TEMPLATES
         fields |= {"START": f"{start:.6e}", "STOP": f"{stop:.6e}", "END": f"{stop + 0.02 * (stop - start):.6e}"}
         deck = write_deck(self.folder, name, template, fields, templates)
@@ -275,7 +282,7 @@ class Bench:
 
         # TRIMMED CODE AT THE CORNER
         peak = self.start("trimmed_full", "core.spice", CORE_MEASURES, fbb=trim)
-        half = self.start("trimmed_code16", "macro.spice", MACRO_MEASURES, code=HALF_CODE, fbb=trim)
+        half = self.start("trimmed_code16", "core.spice", CORE_MEASURES, code=HALF_CODE, fbb=trim)
 
         corner_decoder_mw = decoder_mw(corner_decoder.result(), self.vdd)
         blocks = peak.result()

@@ -88,6 +88,7 @@ Body-bias path
   3. A PMOS at the top of Rf, open until release: 0.391 V, but the bias start-up at that crossing went from 0.82 to 1.46 us, since fb sat at ground and the input pair overrode the parking.
   4. Kept: a changeover feed. Until release a 1 um PMOS feeds the network from vdd, so fb waits near ref and nothing pulls on the well, and at release a 40 um PMOS joins Rf to the well (about 1.3 kohm, 1.3 mV on vnw at code 15). The n-well peaks at 0.398 V there (0.392 V on the 100 us ramp), 0.043 V before release on the 100 us ramp and 0.037 V on a 1 ms ramp. The n-well phase margin falls by up to 0.8 degrees (86.3 at that crossing) and its error moves by 0.1 to 0.2 mV, and the carrier at slow is unchanged (signoff sim of the startup, settle, stability and carrier benches).
 
+- On the 100 us supply ramp at ss, -40 C and 1.4 V with low resistors and capacitors, ``ready`` rose for 1.7 us while vdd passed 1.065 to 1.089 V, fell, and rose for good at 93.4 us (vdd at 1.307 V). The supply check causes it. Before the bias starts vbn sits near ground, so the check's sink, a tenth of a branch mirrored from vbn, is off while its mirror already sources a little, and supply_good charges to 0.6 to 0.9 V from about 70 us on. When the kick starts the bias near 1.05 V, pending falls at once and ``ready`` rises, until the sink, now biased, pulls supply_good below the hold PMOS's threshold 1.7 us later and pending returns high. The buffers run for those 1.7 us at about 1.07 V of supply, and the wells reach 0.19 V (p-well) and 0.16 V (n-well) of forward bias, against 0.385 and 0.386 V at the final release. Below about 0.6 V of supply ``ready`` sits near half of vdd, because every device of its NOR is in weak inversion, and the buffers' own devices cannot conduct there either (plain ngspice run of the startup deck's slow ramp at that crossing, extracted array). Holding supply_good low while the kick is on would remove the glitch, but it would also discharge supply_good at every step from code 0, so its 0.2 pF would have to charge again before each release, where the n-well settling row has about 0.15 us of margin at the slow corner. That was not tried. The glitch is left, and the peak rows at that crossing (make crossings) cover it.
 - The first stability bench rebuilt both loops from the op-amp with copies of the networks, since no probe could be placed inside a buffer. A planted fault in a buffer would not have moved its phase margin. Each buffer now senses its well through a port of its own (vpw_sense, vnw_sense), joined to the well at the array's port in the core, and the bench breaks the loop there by Tian's method on the real cells. The figures agree with the old bench within 0.1 degree.
 
 Model, logic and flow
@@ -117,5 +118,4 @@ These are not fixed yet.
 - Without an LO the line rests near mid-rail and the buffer and array draw about 0.5 mW at tt and 2.4 mW at slow (schematic, before the extraction).
 - Magic's resistance extraction puts about 8 kohm on each slice's nout, and with it the array stalls at the slow corner. The sign-off extracts capacitance only.
 - Each well buffer draws about 22 uA against its budget of 20 uA. The one-unit n-well pair doubles its offset, so by estimate three sigma of vnw is near 1.3 DAC steps, and the trim absorbs only the common part.
-- On the 100 us supply ramp at ss, -40 C and 1.4 V with low resistors and capacitors the bias's ``ready`` rises for 1.8 us while vdd passes 1.06 to 1.09 V, falls back, and rises for good at 93 us; before about 43 us it rests near 0.6 of vdd (plain ngspice run of the startup deck at that crossing). No row breaks with it, but it is not understood yet.
 - Under mismatch at ss, -40 C and 1.4 V some slices nearly stop switching. In the model bench's core run at body-bias code 15 the weakest plate's fundamental falls to 0.035, 0.08, 0.13 and 0.18 V in four of the five samples, against about 0.8 V for the others, and the plates' delays spread by 24 to 104 ps, so AM-PM reads 4.9 to 70.1 degrees against 8 (make ampm). At tt and fast the spread is 5 to 7 ps and AM-PM at most 2.11 and 1.89 degrees. No mismatch row covers the carrier, so the slow corner's output power under mismatch is not judged either. The slices were sized without mismatch, at the edge of settling within the half period, and the plate duty follows the line duty with a gain of 3 to 4 there (Drawn array); a slice with more margin at ss and 1.4 V costs power at tt, where supply_power already misses.

@@ -13,7 +13,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 import trim  # noqa: E402
 
-MACRO_LOG = (CASES / "trim_macro.log").read_text()
+CORE_LOG = (CASES / "trim_core.log").read_text()
 
 
 # FUNDAMENTAL AND EFFICIENCY
@@ -27,8 +27,8 @@ def test_fundamental_of_one_volt_is_ten_dbm():
     assert trim.dbm(milliwatts) == pytest.approx(10.0, abs=1e-9)
 
 
-def test_macro_log_known_answer():
-    measures = trim.parse_measures(MACRO_LOG, trim.MACRO_MEASURES)
+def test_core_log_known_answer():
+    measures = trim.parse_measures(CORE_LOG, trim.CORE_MEASURES)
     figures = trim.macro_figures(measures, decoder_mw=0.05)
     assert figures["pout_mw"] == pytest.approx(4.9, rel=1e-4)
     assert figures["pout_dbm"] == pytest.approx(6.9020, abs=1e-3)
@@ -72,26 +72,26 @@ def test_best_code_of_nothing_fails():
 
 # BROKEN LOGS
 BROKEN = {
-    "missing measure": ("vref_j              =  1.639344e-14 from=  1.844262e-08 to=  2.172131e-08\n", ""),
-    "not a number": ("=  5.245902e-11", "=  failed"),
-    "nan": ("=  5.245902e-11", "=  nan"),
-    "twice": ("vref_j ", "vdd_j               =  5.2e-11 from=  1.844262e-08 to=  2.172131e-08\nvref_j "),
-    "window past the run": ("vdd_j               =  5.245902e-11 from=  1.844262e-08 to=  2.172131e-08",
-                            "vdd_j               =  0.000000e+00 from=  1.844262e-08 to=  1.530000e-08"),
+    "missing measure": ("bias_j              =  4.754130e-13 from=  1.844262e-08 to=  2.172131e-08\n", ""),
+    "not a number": ("=  4.200000e-11", "=  failed"),
+    "nan": ("=  4.200000e-11", "=  nan"),
+    "twice": ("bias_j ", "slice_array_j       =  4.2e-11 from=  1.844262e-08 to=  2.172131e-08\nbias_j "),
+    "window past the run": ("slice_array_j       =  4.200000e-11 from=  1.844262e-08 to=  2.172131e-08",
+                            "slice_array_j       =  0.000000e+00 from=  1.844262e-08 to=  1.530000e-08"),
     "no window": ("=  5.737705e-10 from=  1.844262e-08 to=  2.172131e-08", "=  5.737705e-10"),
     "error line": ("No. of Data Rows", "Error: no such vector load_q\nNo. of Data Rows"),
     "aborted": ("No. of Data Rows", "doAnalyses: TRAN:  Timestep too small\nNo. of Data Rows"),
     "undefined parameter": ("No. of Data Rows", "Undefined parameter [lo_dbm]\nNo. of Data Rows"),
-    "empty": (MACRO_LOG, ""),
+    "empty": (CORE_LOG, ""),
 }
 
 
 @pytest.mark.parametrize("case", sorted(BROKEN))
 def test_broken_log_fails(case):
     old, new = BROKEN[case]
-    assert old in MACRO_LOG
+    assert old in CORE_LOG
     with pytest.raises(trim.TrimError):
-        trim.parse_measures(MACRO_LOG.replace(old, new), trim.MACRO_MEASURES)
+        trim.parse_measures(CORE_LOG.replace(old, new), trim.CORE_MEASURES)
 
 
 # WHOLE BENCH WITH A STAND-IN SIMULATOR
@@ -177,3 +177,24 @@ def test_split_core_refuses_what_it_cannot_place(old, new):
     assert old in CORE
     with pytest.raises(trim.TrimError):
         trim.split_core(CORE.replace(old, new))
+
+
+# ENABLES OF A CODE
+def test_thermometer_matches_the_decoder(tmp_path):
+    image = tmp_path / "map.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(CASES / "decoder_map_tb.sv"),
+                    str(ROOT / "rtl" / "scpa_decoder.sv")], check=True)
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
+    rows = re.findall(r"^code (\d+) en ([01]{31})$", done.stdout, re.M)
+    assert len(rows) == 32
+    for code, bits in rows:
+        enabled = {30 - index for index, bit in enumerate(bits) if bit == "1"}
+        assert trim.thermometer(int(code)) == enabled
+
+
+def test_enable_nodes_of_code_two():
+    nodes = trim.enable_nodes(2).split()
+    assert len(nodes) == 31
+    assert [slice for slice, node in enumerate(nodes) if node == "en"] == [15, 16]
+    with pytest.raises(trim.TrimError):
+        trim.enable_nodes(32)

@@ -28,9 +28,10 @@ Vlo lo_src 0 sin(0 {lo_amp} 2.44e9)
 Rlo lo_src lo_in 50
 
 * ENABLES AND BODY-BIAS CODE
-* Every enable is high from the start, as after the decoder has loaded code 31.
+* Each enable sits on en or off from the start, as after the decoder has loaded the code.
 Vone one_src 0 {vdd}
 Xben one_src 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
+Xboff 0 0 0 vbench vbench off sky130_fd_sc_hd__buf_2
 Vf0 f0_src 0 {fbb0*vdd}
 Vf1 f1_src 0 {fbb1*vdd}
 Vf2 f2_src 0 {fbb2*vdd}
@@ -41,8 +42,9 @@ Xbf2 f2_src 0 0 vbench vbench fbb2 sky130_fd_sc_hd__buf_2
 Xbf3 f3_src 0 0 vbench vbench fbb3 sky130_fd_sc_hd__buf_2
 
 * CORE
-Xcore vdd_lo vdd_array vdd_bias 0 lo_in rf_out en en en en en en en en en en en en en en
-+ en en en en en en en en en en en en en en en en en fbb0 fbb1 fbb2 fbb3 vref
+Xcore vdd_lo vdd_array vdd_bias 0 lo_in rf_out
++ @ENABLES@
++ fbb0 fbb1 fbb2 fbb3 vref
 + scpa_core_split
 
 * RF_OUT

@@ -22,12 +22,10 @@ fbb = sum(int(bits.get(f"fbb{i}", 0)) << i for i in range(4))
 code = sum(int(bits.get(f"code{i}", 0)) << i for i in range(5))
 window = 8 / 2.44e9
 amplitude = 0.7 if code == 31 else 0.35
-# The core on split supplies and the whole macro draw the same 16.005 mW at code 11.
+# The core draws 16.005 mW at code 11.
 values = {
     "fund_i": amplitude / 2 * window,
     "fund_q": 0.0,
-    "vdd_j": 0.016 + 0.0002 * abs(fbb - 11),
-    "vref_j": 5e-6,
     "lo_buffer_j": 1.2e-3,
     "slice_array_j": 0.01465 + 0.0002 * abs(fbb - 11),
     "bias_j": 1.55e-4,
