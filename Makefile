@@ -7,8 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt slow fast
 
 export TMPDIR := /tmp
+comma := ,
 
-.PHONY: all build decoder layout plots test check carrier trim model ampm crossings clean
+.PHONY: all build decoder layout plots test check carrier trim model ampm crossings extract sizing sizing-lines clean
 
 all: build carrier
 
@@ -91,6 +92,33 @@ crossings: build
 	tail -n 1 runs/crossings/signoff.log; \
 	cp build/signoff/scpa_crossings/spec/table.md build/signoff/scpa_crossings/spec/values.csv runs/crossings/ || exit 1; \
 	exit $$status
+
+# ONE-SLICE SIZING ON THE EXTRACTION, RECORDED
+# Kept out of CI. The slice bench replays the LO line that `make sizing-lines` records from the
+# whole macro at each corner, so record the lines again after a change to the NAND's LO input.
+SIZING := benches/slice/sizing.toml
+SIZING_CORNERS := tt slow slow_warm fast
+SIZING_SAMPLES ?= 31
+SIZING_RUN := build/signoff/slice_sizing.sim.slice/spec/slice
+
+extract: build/layout/slice_array.gds
+	signoff extract signoff/slice_array.toml slice_array > /dev/null
+
+sizing-lines: build extract
+	@mkdir -p runs/sizing build/sizing
+	set -o pipefail; for corner in $(SIZING_CORNERS); do \
+	  signoff sim $(SIZING) carrier --corner $$corner | tee runs/sizing/carrier_$$corner.log || exit 1; \
+	  awk '{ printf "%.6e %.5f\n", $$1, $$2 }' build/signoff/slice_sizing.sim.carrier/spec/carrier/$$corner/lo_line.txt \
+	    > build/sizing/lo_$$corner.txt || exit 1; \
+	done
+
+sizing: build extract
+	@mkdir -p runs/sizing
+	@set -o pipefail; status=0; signoff sim $(SIZING) slice -j 2 --corner $(subst $(eval) ,$(comma),$(SIZING_CORNERS)) --samples 0 \
+	  > runs/sizing/nominal.log || status=1; grep '^slice' runs/sizing/nominal.log; \
+	signoff sim $(SIZING) slice -j 2 --corner slow --samples $(SIZING_SAMPLES) > runs/sizing/slow_samples.log || status=1; \
+	$(PYTHON) benches/slice/weakest.py $(SIZING_RUN)/slow/command.log $(SIZING_RUN)/slow_sample_*/command.log \
+	  | tee runs/sizing/slow_weakest.log || exit 1; exit $$status
 
 clean:
 	rm -rf build

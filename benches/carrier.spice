@@ -60,6 +60,10 @@ let plate_end = v(xdut.xcore.xarr.xarray.b0)
 let plate_centre = v(xdut.xcore.xarr.xarray.b15)
 .include carrier_measure.inc
 
+* LO LINE
+* The one-slice sizing bench replays this waveform.
+wrdata lo_line.txt v(xdut.xcore.lo)
+
 * WELL RIPPLE
 meas tran vpw_max max v(xdut.xcore.vpw) from=$&steady_start to=$&steady_stop
 meas tran vpw_min min v(xdut.xcore.vpw) from=$&steady_start to=$&steady_stop

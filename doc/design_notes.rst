@@ -53,6 +53,22 @@ Drawn array
 - On the extraction the macro misses supply_power and se_peak. Three attempts are recorded above, each measured on the extraction: the floorplan rework (1.1 mW less in the array at tt with the same sizes), the slices sized with the extraction in the loop and Ls centred again, and the LO buffer's cut (0.3 to 0.37 mW). The sign-off run gives 16.27 mW at tt against 15 mW, and 16.35, 14.72 and 14.27% peak efficiency at tt, slow and fast against 15% (signoff run of the macro on the extraction, 2026-12-21). The drivers and the LO line set the power. With one extracted slice split by stage, most of the array's power charges the NAND and driver nodes, and with a trial slice of 3.74 um NAND input the LO line alone took 1.93 mW at tt, for 61 fF of wire and 31 NAND inputs (scratch run of the LO buffer driving the extracted array). A lower power at tt needs slower gates, and at ss and 1.4 V the gates are already at the edge of settling within the half period, so the two rows stand on the pending list with these figures.
 - With the macro on the extraction the n-well settled in 2.007 us at the slow corner and 1.8 V on the step from code 15 to 1 (signoff run of the macro). There vnw rises only as fast as the buffer's class-A load charges its decoupling, and the drawn decoupling rows add about 1.1 pF of their own wiring to the 20.2 pF of MIM. The n-well rows now hold MIMs of 24.4 um, 19.2 pF, abutting at their own pitch (with gaps between them at the 25 um pitch each MIM came within 1.34 um of its neighbour's metal3, capm.11), and the n-well settles in 1.72 us there and 1.86 us at worst (slow, 1.4 V; signoff run of the macro on the extraction).
 
+One-slice sizing
+----------------
+
+- The slices are now sized on a bench of one slice (``make sizing``). Slice 15 is cut from the flat extraction, each coupling to the same net of another slice is dropped (at full code it carries no current), another slice's enable counts as vdd, and rf_out keeps a 31st of its wiring. The slice drives the output network with every impedance scaled by 31, the wells sit at code 15 behind 1 kohm with a 31st of their decoupling, and the LO line is the waveform that the whole macro drove at that corner, recorded by the carrier bench (``make sizing-lines``) and replayed by an XSPICE filesource behind 10 ohm. A run takes about 4 s, so 31 mismatch samples of the slice stand for one draw of the array.
+- The bench tracks the whole macro. On the extraction with the NAND and driver PMOS on vnw, the present sizes and the line of that run, the one-slice bench gives 0.476 dBm and 39.0% plate duty at slow against 0.530 dBm and 39.5% from the carrier (extraction before the layout's vnw strip). With the final slice on the layout's vnw strip it gives 0.396 dBm and 51.2% against 0.404 dBm and 51.7% at slow, and 4.331 dBm and 52.4% against 4.338 dBm and 53.2% at tt.
+- With the PMOS bodies on vnw and the earlier sizes the plate duty at slow fell to 36.5% on the new layout (one-slice bench), and under mismatch some samples stopped (weakest plate 0.0015 V against 0.61 V nominal, 31 samples at slow). The PMOS of the NAND's LO input and of driver 2 went to 0.75 and 0.67 of their widths, driver 1's PMOS to 0.62, and the NMOS that set the slow edges (the NAND's series pair and driver 1) grew by 1.2 to 1.45 times. Attempts at slow, 31 samples, with the earlier LO line:
+
+  1. PMOS at 0.75 of width, NMOS as before: 53.6% duty, weakest plate 0.63 of nominal, sample duties 19 to 71%.
+  2. Also the NAND NMOS at 0.9 and 1.5 um and driver 1's NMOS at 0.8 um: weakest plate 0.91 of nominal, but 62.2% duty.
+  3. Driver 1 at 1.2 and 0.9 um: 39.0% duty, weakest 0.87. Kept: driver 1 at 1.26 and 0.8 um with driver 2 at 1.8 and 1.4 um.
+
+- With the final sizes and the line recorded again, the weakest of 31 samples at slow holds 0.93 of the nominal plate (0.548 against 0.588 V), and the sample duties spread from 35.8 to 66.9%, so the gain from device mismatch to duty is still large. The array takes 12.47 mW at tt on the one-slice bench, against 13.42 mW with the earlier sizes.
+- The whole macro with the final slice on the extraction (carrier bench of the sizing configuration, which records the lines) gives 0.404 dBm, 51.7 to 52.4% plate duty and 7.50 mW at slow, 4.338 dBm, 53.2 to 53.4% and 15.72 mW at tt, 3.831 dBm, 53.7% and 16.35 mW at fast, and 0.428 dBm and 56.1% at ss, 27 C and 1.4 V, where the duty misses its 55% aim. The supply still misses 14 mW at tt and the peak efficiency misses 16% (14.6% at slow, 14.8% at fast) while the LO buffer takes about 3 mW.
+- With the final slice the ampm bench at slow reads 1.81 to 4.37 degrees over its five samples, and each sample's plate delays spread by 6.1 to 9.2 ps, against 4.9 to 70.1 degrees and 24 to 104 ps before (signoff sim of the ampm bench, extracted array).
+- One stage fewer was weighed on the one-slice bench at slow: a NOR of the LO and a locally inverted enable (3.0 um series PMOS, 0.7 um LO NMOS) drives driver 2 directly, and the NAND and driver 1 wiring go with their devices. It gave 0.356 dBm at 39.3% duty and 0.156 mW a slice against 0.187 mW. With 2.5 and 0.8 um the duty was 20%, and with 3.6 and 0.5 um the switch gate never fell. It was not taken, since the layout script draws the NAND and two drivers only and the duty moves by tens of points with the NOR's sizes.
+
 Body-bias path
 --------------
 
@@ -119,3 +135,4 @@ These are not fixed yet.
 - Magic's resistance extraction puts about 8 kohm on each slice's nout, and with it the array stalls at the slow corner. The sign-off extracts capacitance only.
 - Each well buffer draws about 22 uA against its budget of 20 uA. The one-unit n-well pair doubles its offset, so by estimate three sigma of vnw is near 1.3 DAC steps, and the trim absorbs only the common part.
 - Under mismatch at ss, -40 C and 1.4 V some slices nearly stop switching. In the model bench's core run at body-bias code 15 the weakest plate's fundamental falls to 0.035, 0.08, 0.13 and 0.18 V in four of the five samples, against about 0.8 V for the others, and the plates' delays spread by 24 to 104 ps, so AM-PM reads 4.9 to 70.1 degrees against 8 (make ampm). At tt and fast the spread is 5 to 7 ps and AM-PM at most 2.11 and 1.89 degrees. No mismatch row covers the carrier, so the slow corner's output power under mismatch is not judged either. The slices were sized without mismatch, at the edge of settling within the half period, and the plate duty follows the line duty with a gain of 3 to 4 there (Drawn array); a slice with more margin at ss and 1.4 V costs power at tt, where supply_power already misses.
+- With the slice resized on the one-slice bench the plate duty reads 56.1% at ss, 27 C and 1.4 V, and the sample duties at slow spread from 35.8 to 66.9%. The unit capacitance against the loss of Ls has not been weighed. The ampm bench has not been run with ``--seed 11`` on the final slice.

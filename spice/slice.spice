@@ -2,12 +2,12 @@
 
 .subckt slice lo en out vdd vss vpw vnw
 * ENABLE GATE
-* Sized on the extracted array for ss and 1.4 V, where a PMOS gives a fifth of the NMOS current
-* per micron. Each inner node carries 1.7 to 2.6 fF of drawn wiring besides its gates.
-Xnand_pa nout lo vdd vnw sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 AD=0.754 AS=0.754 PD=5.78 PS=5.78 $ lifts nout in about 90 ps at ss and 1.4 V
+* Sized with the one-slice bench on the extraction at body-bias code 15, for the weakest of 31
+* mismatch samples at ss, 1.4 V and -40 C. Each inner node carries 1.6 to 2.7 fF of drawn wiring.
+Xnand_pa nout lo vdd vnw sky130_fd_pr__pfet_01v8 W=1.95 L=0.15 AD=0.5655 AS=0.5655 PD=4.48 PS=4.48 $ 0.75 of its width before vnw, which forward bias makes up at code 15
 Xnand_pb nout en vdd vnw sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ static input, minimum
-Xnand_na nout lo nmid vss sky130_fd_pr__nfet_01v8 W=0.62 L=0.15 AD=0.1798 AS=0.1798 PD=1.82 PS=1.82 $ weak on purpose, sets the bottom-plate duty at the 1.4 V corners
-Xnand_nb nmid en vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1 $ static input, trims the same duty
+Xnand_na nout lo nmid vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 AD=0.261 AS=0.261 PD=2.38 PS=2.38 $ wider against mismatch: at 0.62 um the slowest samples stopped at ss and -40 C
+Xnand_nb nmid en vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 AD=0.435 AS=0.435 PD=3.58 PS=3.58 $ static input, in series with the LO NMOS, widened with it
 
 * DRIVERS
 * Each stage drives at most about twice its own input with its wiring, the largest fanout that
@@ -15,10 +15,10 @@ Xnand_nb nmid en vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 AD=0.3654 AS=0.36
 * At 1.4 V the plate duty follows the LO line's duty with a gain of 3 to 4, since the slower
 * nodes do not quite settle within the half period. Change no size here without the LO line
 * waveforms of the slow corner and of ss at 27 C.
-Xdrv1_p d1 nout vdd vnw sky130_fd_pr__pfet_01v8 W=2.02 L=0.15 AD=0.5858 AS=0.5858 PD=4.62 PS=4.62 $ rise of d1 sets where the bottom plate goes high
-Xdrv1_n d1 nout vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 AD=0.174 AS=0.174 PD=1.78 PS=1.78 $ fall of d1, about a quarter of the PMOS at ss
-Xdrv2_p d2 d1 vdd vnw sky130_fd_pr__pfet_01v8 W=2.68 L=0.15 AD=0.7772 AS=0.7772 PD=5.94 PS=5.94 $ one finger, keeps the slice at an 8.16 um pitch
-Xdrv2_n d2 d1 vss vss sky130_fd_pr__nfet_01v8 W=1.55 L=0.15 AD=0.4495 AS=0.4495 PD=3.68 PS=3.68 $ fall of the switch gate, which starts the high phase
+Xdrv1_p d1 nout vdd vnw sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1 $ rise of d1 sets where the bottom plate goes high, so it centres the duty
+Xdrv1_n d1 nout vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 AD=0.232 AS=0.232 PD=2.18 PS=2.18 $ fall of d1, wider so that d1 settles within the half period under mismatch
+Xdrv2_p d2 d1 vdd vnw sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 AD=0.522 AS=0.522 PD=4.18 PS=4.18 $ 0.67 of its width before vnw, which saves power at tt
+Xdrv2_n d2 d1 vss vss sky130_fd_pr__nfet_01v8 W=1.4 L=0.15 AD=0.406 AS=0.406 PD=3.38 PS=3.38 $ fall of the switch gate, which starts the high phase, 0.9 of its width before
 
 * SWITCH INVERTER
 * At ss and 1.4 V the two thresholds add to about vdd, so the bottom plate floats while d2
