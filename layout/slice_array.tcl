@@ -31,6 +31,9 @@ foreach device {nand_pa nand_pb nand_na nand_nb drv1_p drv1_n drv2_p drv2_n sw_p
     foreach key {w l m} {
         set size($device,$key) [dict get $sizes $device $key]
     }
+    if {$size($device,w) < 0.42 || $size($device,l) < 0.15} {
+        error "X$device: the generator draws no device under W=0.42 or L=0.15"
+    }
 }
 
 # FLOORPLAN
@@ -218,8 +221,9 @@ set ring_top [expr {$dnw_top + 0.4}]
 
 # logic rows and their channel
 # A narrow substrate tap row hugs the ring, so the NMOS row and everything above it sit low.
+# A short NMOS takes its source contact 0.62 um below the row's top, 0.19 um clear of the taps'.
 set vss_rail [list [expr {$ring_top + 0.1}] [expr {$ring_top + 0.7}]]
-set nmos_top [expr {[lindex $vss_rail 1] + 0.2 + $wn}]
+set nmos_top [expr {[lindex $vss_rail 1] + max(0.2 + $wn, 0.68)}]
 set track_lo [expr {$nmos_top + 0.75}]
 set track_drain [expr {$nmos_top + 1.3}]
 
@@ -464,12 +468,15 @@ set strip_x [list [expr {min(0.0, $x_first - $logic_l / 2.0 - 0.47)}] \
 rect nwell [lindex $strip_x 0] $well_bottom [lindex $strip_x 1] $well_top
 
 # TAP ROWS AND RAILS
-# Rails run past the slices to the end straps. Only vss taps the substrate. The well decoupling
-# rows may reach past the slices, and the straps then stand beyond the rows' ends.
+# Rails run past the slices to the end straps. Only vss taps the substrate. The straps stand
+# beyond the dummy capacitors and the ends of the well decoupling rows, which may reach past the
+# slices.
 set strap_x {vss 1.0 vdd 2.0 vpw 3.0 vnw 4.0}
 set mid [expr {$array_width / 2.0}]
 set decap_reach [expr {$centre_gap / 2.0 + $decap_per_row / 2 * ($decap_side + 1.86) + 1.0}]
-set end_x [list [expr {min(0.0, $mid - $decap_reach)}] [expr {max($array_width, $mid + $decap_reach)}]]
+set dummy_x [list [expr {$x_cap - $pitch}] [expr {$array_width + $x_cap}]]
+set end_x [list [expr {min($mid - $decap_reach, [lindex $dummy_x 0] + [dict get $plate left] - 1.6)}] \
+    [expr {max($mid + $decap_reach, [lindex $dummy_x 1] + [dict get $plate right] + 1.6)}]]
 set ring_rail [list [expr {$ring_bottom + 0.4}] [expr {$ring_bottom + 1.0}]]
 tap_row nsd nsc [expr {$ring_left + 0.5}] [expr {$ring_right - 0.5}] $ring_rail
 tap_row psd psc 0.3 [expr {$array_width - 0.3}] $vpw_rail
@@ -522,17 +529,17 @@ foreach nets $decap_rows {
 }
 
 # DUMMY CAPACITORS
-# Both plates on vss, at the unit pitch beyond each end of the row
-foreach x [list [expr {$x_cap - $pitch}] [expr {$array_width + $x_cap}]] side {-1 1} {
+# Both plates on vss, at the unit pitch beyond each end of the row, each tied from its outer edge
+# to the vss strap beyond it
+foreach x $dummy_x side {-1 1} {
     getcell $unit child 0 0 parent [grid $x]um [grid $cap_centre]um
     rect metal4 [expr {$x + [dict get $plate top_right] - 0.2}] [expr {$cap_centre - 0.3}] \
         [expr {$x + [dict get $plate tab_left] + 0.2}] [expr {$cap_centre + 0.3}]
     set base [lindex $end_x [expr {$side > 0}]]
     set x_strap [expr {$base + $side * [dict get $strap_x vss]}]
-    set x_edge [expr {$side < 0 ? $x + [dict get $plate right] : $x + [dict get $plate left]}]
-    set y_via [expr {$cap_centre + [dict get $plate top] + 0.45}]
-    rect metal3 $x_edge [expr {$cap_centre - 0.5}] [expr {$x_strap - $side * 0.2}] [expr {$y_via + 0.2}]
-    via2_at $x_strap $y_via
+    set x_edge [expr {$x + [dict get $plate [expr {$side < 0 ? "left" : "right"}]]}]
+    rect metal3 $x_edge [expr {$cap_centre - 0.5}] $x_strap [expr {$cap_centre + 0.5}]
+    via2_at $x_strap $cap_centre
 }
 
 # END STRAPS
