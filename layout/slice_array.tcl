@@ -42,7 +42,7 @@ set unit_cap 2.0                 ;# unit MIM side
 set min_pitch [expr {$unit_cap + 3.0}]  ;# each unit MIM 1.34 um from its neighbour's metal3 (capm.11)
 set decap_side 25.0              ;# well decoupling MIM side
 set decap_per_row 8
-set decap_rows {{vpw vss 25.0} {vnw vdd 24.4} {vnw vdd 24.4}}  ;# top plate, bottom plate, side
+set decap_rows {{vpw vss 25.0} {vnw vdd 23.8} {vnw vdd 23.8}}  ;# top plate, bottom plate, side
 set centre_gap 8.0               ;# between the decap halves, where rf_out leaves
 
 set logic_l 0.15
@@ -491,7 +491,8 @@ foreach {net rail} $rails {
 # WELL DECOUPLING
 # Three rows of eight above the unit capacitors, split at the centre so that rf_out leaves
 # between the halves. Bottom plates abut, and a metal4 bar above each row joins the top plates.
-# The n-well rows are 24.4 um, since the rows' own wiring adds about 1 pF on vnw.
+# The n-well rows are 23.8 um, since the rows' own wiring adds about 1.2 pF on vnw and the slice
+# PMOS junctions and the n-well strip about 0.6 pF, which keeps about 20 pF in all.
 set decap_plate [mim_plate $decap_side]
 set decap_half_height [expr {[dict get $decap_plate top]}]
 set decap_base [expr {[lindex $rf_bus 1] + 2.5}]

@@ -44,5 +44,5 @@ Xcaps b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 
 * MIM, because each well sits within 0.4 V of its return rail, where a MOS capacitor is in
 * depletion and its value moves with the body-bias code.
 Xdecap_pw vpw vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=8 $ 10.1 pF
-Xdecap_nw vnw vdd sky130_fd_pr__cap_mim_m3_1 W=24.4 L=24.4 m=16 $ 19.2 pF, and the drawn rows add about 1 pF
+Xdecap_nw vnw vdd sky130_fd_pr__cap_mim_m3_1 W=23.8 L=23.8 m=16 $ 18.4 pF; the drawn rows add about 1.2 pF and the slice PMOS junctions and the well about 0.6 pF
 .ends slice_array
