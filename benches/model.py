@@ -316,6 +316,16 @@ class ModelBench:
                   "delay_ref": phasors[FBB_REF][1], "c_unit": c_unit}
         return scalars, slices, switch
 
+    def plate_summary(self, amplitudes):
+        """The open core run's plates and the loaded run's line duty, for a fit that fails."""
+        ordered = sorted(amplitudes)
+        words = [f"open core run's plates {ordered[0]:.3g} to {ordered[-1]:.3g} V, median {ordered[M // 2]:.3g} V"]
+        weak = weak_slices(amplitudes)
+        if weak:
+            words.append(f"slices {', '.join(map(str, weak))} below half the median")
+        words.append(f"LO line duty {duty_pct(self.loaded[FBB_REF]['lo_high_s'], CORE_WINDOW):.1f}%")
+        return ", ".join(words)
+
     def slice_energies(self, scalars, rows):
         """e_slice_0 and e_slice_ref from the loaded runs, less the switch loss that the model gives."""
         periods = (CORE_WINDOW[1] - CORE_WINDOW[0]) * LO_HZ
@@ -348,11 +358,7 @@ class ModelBench:
                 rows = {fbb: run_model(self.folder, params, self.vdd, vbb) for fbb, vbb in ((0, 0.0), (FBB_REF, self.vbb))}
                 currents = {fbb: rows[fbb][FULL_CODE]["switch_current"] for fbb in rows}
         except ModelError as error:
-            weak = weak_slices(slices["amp_ref"])
-            if weak:
-                raise ModelError(f"{error}; the plates of slices {', '.join(map(str, weak))} switch at less than "
-                                 f"half the median") from None
-            raise
+            raise ModelError(f"{error}; {self.plate_summary(slices['amp_ref'])}") from None
         write_params(params, model_scalars | self.slice_energies(model_scalars, rows), slices)
         rows = {fbb: run_model(self.folder, params, self.vdd, vbb) for fbb, vbb in ((0, 0.0), (FBB_REF, self.vbb))}
         return rows, fitted, currents

@@ -219,3 +219,15 @@ def test_slice_energy_takes_off_the_network_switch_and_leakage():
     assert model.slice_energy(array_j, network_j, 1e-3, 0.0, periods) == pytest.approx(100e-15)
     with pytest.raises(model.ModelError):
         model.slice_energy(network_j, array_j, 1e-3, 0.0, periods)
+
+
+def test_a_failed_fit_names_the_plates_and_the_line_duty():
+    bench = object.__new__(model.ModelBench)
+    window = model.CORE_WINDOW
+    bench.loaded = {model.FBB_REF: {"lo_high_s": 0.58 * (window[1] - window[0])}}
+    amplitudes = [0.8] * 31
+    amplitudes[30] = 0.1
+    summary = bench.plate_summary(amplitudes)
+    assert "0.1 to 0.8 V, median 0.8 V" in summary
+    assert "slices 30 below half the median" in summary
+    assert "LO line duty 58.0%" in summary
