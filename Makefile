@@ -9,7 +9,7 @@ CORNERS := tt slow fast
 export TMPDIR := /tmp
 comma := ,
 
-.PHONY: all build decoder layout plots test check carrier trim model ampm crossings extract sizing sizing-lines clean
+.PHONY: all build decoder layout plots test check carrier trim model ampm crossings extract sizing sizing-lines sizing-skew clean
 
 all: build carrier
 
@@ -119,6 +119,17 @@ sizing: build extract
 	signoff sim $(SIZING) slice -j 2 --corner slow --samples $(SIZING_SAMPLES) > runs/sizing/slow_samples.log || status=1; \
 	$(PYTHON) benches/slice/weakest.py $(SIZING_RUN)/slow/command.log $(SIZING_RUN)/slow_sample_*/command.log \
 	  | tee runs/sizing/slow_weakest.log || exit 1; exit $$status
+
+# The range of line duty over which the plate holds, at the 1.4 V conditions
+SKEW_CORNERS := slow slow_warm
+
+sizing-skew: build extract
+	@mkdir -p runs/sizing
+	@set -o pipefail; signoff sim $(SIZING) skew -j 2 --corner $(subst $(eval) ,$(comma),$(SKEW_CORNERS)) --samples 0 \
+	  > runs/sizing/skew.log; status=$$?; grep '^skew' runs/sizing/skew.log; \
+	for corner in $(SKEW_CORNERS); do \
+	  cp build/signoff/slice_sizing.sim.skew/spec/skew/$$corner/skew.csv runs/sizing/skew_$$corner.csv || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

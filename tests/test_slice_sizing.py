@@ -1,11 +1,13 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "slice"))
 import cut  # noqa: E402
+import skew  # noqa: E402
 import weakest  # noqa: E402
 
 ARRAY = (ROOT / "tests" / "cases" / "slice_cut_array.spice").read_text()
@@ -87,3 +89,68 @@ def test_weakest_refuses_a_log_without_its_plate(tmp_path):
     path.write_text("plate_v = nan(\nduty_pct = 50\nslice_mw = 0.4\n")
     with pytest.raises(weakest.SummaryError):
         weakest.figures(path)
+
+
+# LINE-DUTY SKEW
+
+PERIOD = 1 / 2.44e9
+
+
+def trapezoid(duty=0.5, edge=50e-12, periods=4, step=1e-12):
+    time = np.arange(0, periods * PERIOD, step)
+    phase = np.mod(time, PERIOD)
+    high = duty * PERIOD
+    volts = np.clip(np.minimum(phase / edge, (high + edge - phase) / edge), 0, 1) * 1.4
+    return np.column_stack((time, volts))
+
+
+def duty_of(points):
+    time, volts = points[:, 0], points[:, 1]
+    window = (time >= PERIOD) & (time < 3 * PERIOD)
+    high = np.trapezoid((volts[window] > 0.7).astype(float), time[window])
+    return high / (2 * PERIOD)
+
+
+def test_skew_moves_the_duty_by_the_shift_and_keeps_the_rails():
+    line = trapezoid()
+    longer = skew.skew_line(line, 41e-12)
+    shorter = skew.skew_line(line, -41e-12)
+    assert duty_of(line) == pytest.approx(0.5, abs=0.003)
+    assert duty_of(longer) == pytest.approx(0.5 + 41e-12 / PERIOD, abs=0.003)
+    assert duty_of(shorter) == pytest.approx(0.5 - 41e-12 / PERIOD, abs=0.003)
+    for shifted in (longer, shorter):
+        assert shifted[:, 1].max() == pytest.approx(1.4)
+        assert shifted[:, 1].min() == pytest.approx(0.0)
+
+
+def test_skew_reads_a_recorded_line_and_refuses_a_garbled_one(tmp_path):
+    path = tmp_path / "line.txt"
+    np.savetxt(path, trapezoid(periods=1), fmt="%.6e %.5f")
+    assert skew.read_line(path).shape[1] == 2
+    path.write_text("0 0\n1e-12 nan(\n")
+    with pytest.raises(skew.SkewError):
+        skew.read_line(path)
+    path.write_text("0 0\n")
+    with pytest.raises(skew.SkewError):
+        skew.read_line(path)
+
+
+def test_tolerance_walks_out_from_the_unshifted_line():
+    results = {0: (50.0, 0.60), 1: (51.5, 0.55), 2: (53.0, 0.47), 3: (54.5, 0.58),
+               -1: (48.5, 0.52), -2: (47.0, 0.49), -3: (45.5, 0.30)}
+    result = skew.tolerance(results, limit=3)
+    # the run at +3 holds again, but the plate already fell at +2
+    assert result["line_duty_low_pct"] == pytest.approx(47.0)
+    assert result["line_duty_high_pct"] == pytest.approx(51.5)
+    assert result["line_duty_pct"] == pytest.approx(50.0)
+    assert result["edge_reached"] == 0
+    assert skew.tolerance({0: (50.0, 0.6), 1: (52.0, 0.6), -1: (48.0, 0.6)}, limit=1)["edge_reached"] == 1
+
+
+def test_tolerance_refuses_swapped_or_missing_runs():
+    with pytest.raises(skew.SkewError):
+        skew.tolerance({0: (50.0, 0.6), 1: (48.0, 0.6), -1: (52.0, 0.6)}, limit=1)
+    with pytest.raises(skew.SkewError):
+        skew.tolerance({1: (52.0, 0.6), -1: (48.0, 0.6)})
+    with pytest.raises(skew.SkewError):
+        skew.tolerance({0: (50.0, 0.0), 1: (52.0, 0.0)})

@@ -32,48 +32,63 @@ def netlist_text(path, depth=0):
     return "\n".join(lines)
 
 
-def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ["SIGNOFF_CORNER"]
-    except KeyError as missing:
-        print(f"slice: signoff environment has no {missing}", file=sys.stderr)
-        return 1
-    line = ROOT / "build" / "sizing" / f"lo_{corner}.txt"
-    if not line.is_file():
-        print(f"slice: no recorded LO line for {corner} ({line}), see make sizing-lines", file=sys.stderr)
-        return 1
+class RunError(Exception):
+    pass
+
+
+def simulate(folder, header, netlist, line, name="slice"):
+    """Figures of one run of the slice deck on the LO line in the file `line`."""
     try:
         sliced = cut.cut(netlist_text(netlist), SLICE)
     except (cut.CutError, OSError) as error:
-        print(f"slice: {error}", file=sys.stderr)
-        return 1
+        raise RunError(str(error)) from None
     (folder / "slice_cut.spice").write_text(sliced)
 
     text = (ROOT / "benches" / "slice" / "slice.spice").read_text()
     for key, value in {"HEADER": header, "CUT": folder / "slice_cut.spice", "ROOT": ROOT, "LINE": line}.items():
         text = text.replace(f"@{key}@", str(value))
-    deck = folder / "slice.spice"
+    deck = folder / f"{name}.spice"
     deck.write_text(text)
-    log = folder / "slice.log"
+    log = folder / f"{name}.log"
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
                               env=dict(os.environ, OMP_NUM_THREADS="1"))
     output = log.read_text()
     if done.returncode != 0 or FAILURE.search(output):
-        print(f"slice: ngspice failed, see {log}", file=sys.stderr)
-        return 1
+        raise RunError(f"ngspice failed, see {log}")
 
     figures = {}
     for row in output.splitlines():
         match = FIGURE_LINE.match(row.strip())
         if match and match.group(1) in FIGURES:
             figures[match.group(1)] = match.group(2)
-    missing = [name for name in FIGURES if name not in figures]
+    missing = [figure for figure in FIGURES if figure not in figures]
     if missing:
-        print(f"slice: no {', '.join(missing)} in {log}", file=sys.stderr)
+        raise RunError(f"no {', '.join(missing)} in {log}")
+    return figures
+
+
+def signoff_environment():
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                os.environ["SIGNOFF_CORNER"])
+    except KeyError as missing:
+        raise RunError(f"signoff environment has no {missing}") from None
+
+
+def recorded_line(corner):
+    line = ROOT / "build" / "sizing" / f"lo_{corner}.txt"
+    if not line.is_file():
+        raise RunError(f"no recorded LO line for {corner} ({line}), see make sizing-lines")
+    return line
+
+
+def main():
+    try:
+        folder, header, netlist, corner = signoff_environment()
+        figures = simulate(folder, header, netlist, recorded_line(corner))
+    except RunError as error:
+        print(f"slice: {error}", file=sys.stderr)
         return 1
     for name in FIGURES:
         print(f"{name} = {figures[name]}")
