@@ -119,12 +119,17 @@ Model, logic and flow
 - The reset test first counted the model's output power at code 0, minus infinity, as unknown, which gave the correct design one unknown. A NaN or an unknown bit counts, an infinity does not.
 - The planted slip single_finger_switch drops the switch PMOS's multiplier. It takes the array alone to -2.72 dBm and 27.7% plate duty at slow (signoff sim of the array bench on a patched copy), and the model's switch resistance at slow from 1.79 to 6.33 kohm, its output to -2.18 dBm and its AM-PM over the codes to 25.5 degrees (signoff sim of the model bench on the patched copy). The model then misses the transistors by 1.03 dB, since the switch works far into saturation.
 
+- In a second draw of mismatch samples at the slow corner the AM-PM bench stopped in three of five samples with "switch current ... lies outside the tested range", so that draw gave no AM-PM. The switch fit took the largest fundamental current of the enabled switches, and a slice that nearly stops carries much of the network's current into its plate. The fit now takes the mean current of the enabled switches, and a fit that still fails names the open core run's plates and the loaded run's line duty. In the first draw after the slice's resize two of five samples still stop there, with every plate near 0.002 V and the line at 57.9 and 60.7% duty (signoff sim of the ampm bench at slow, extracted array), so the cause there is the line and not the fit.
+- The model's supply power at tt read 16.99 mW against the trim bench's 16.27 mW, since each slice's energy came from the core without its load. The slice's energy now comes from the core run loaded by the output network, less the power into the network and the model's own switch loss, and the same loaded run is the transistor reference for the output power. At tt the model gives 16.737 mW against 16.752 mW (signoff sim of the model bench at tt, extracted array with the vnw strip and the earlier slice sizes).
+
 Simulation set-up
 -----------------
 
 - The output network's series resistors did not evaluate, because ``pi`` is not a parameter in the compatibility mode that the kit's models select. The network writes 2 pi as a number.
 - A carrier run of the whole circuit took over ten minutes at a 1 ps step. About 70 s went into subcircuit and parameter expansion of the kit's device models, half of it for the decoder's standard cells, and each time point cost about 36 ms. The whole-circuit runs take a 5 ps maximum step with the KLU solver, which keeps the fundamental within 0.01 dB of a 1 ps run and brings a run to about 1.5 minutes.
 - The carrier's steady window (LO periods 106 to 114) was checked once on a run of 300 periods at the slow corner (plain ngspice run of the signoff deck, schematic). Periods 292 to 300 give 0.859 dBm, 51.5% bottom-plate duty and 17.9% efficiency of the macro, against 0.861 dBm, 51.2% and 17.9% in the bench's window. The array bench, fed by a pulse source, gives the same power in its early and late windows within 1e-6 dB. On the extraction with the final slices, the slow corner's carrier deck held for 300 periods gives 0.455 dBm, 14.60% and 52.4% duty at periods 292 to 300, against 0.458 dBm and 52.4% at periods 106 to 114, and at ss, 27 C and 1.4 V 0.596 dBm and 50.0% against 0.597 dBm and 50.0% (plain ngspice runs of the signoff decks of the macro on the extraction).
+
+- The trim bench spent 38 minutes a corner in the landed CI, most of it in 20 runs of the whole macro with the decoder's cells. The decoder holds its outputs through the window and draws only leakage there, while its cells cost about as much simulation time as the core. The full-code and code-16 runs now take the core alone on split supplies with each enable held by a buffer as the decoder leaves it, the code's slices from a copy of the decoder's map that a test checks against the RTL, and the decoder's power from one clock period of its own run. A sweep run at slow takes about 45 s against about 3 minutes before, and the trim bench at slow took 11 minutes on a shared machine (signoff sim of the trim bench at slow).
 
 Open
 ----
