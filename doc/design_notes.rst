@@ -129,7 +129,7 @@ Simulation set-up
 - A carrier run of the whole circuit took over ten minutes at a 1 ps step. About 70 s went into subcircuit and parameter expansion of the kit's device models, half of it for the decoder's standard cells, and each time point cost about 36 ms. The whole-circuit runs take a 5 ps maximum step with the KLU solver, which keeps the fundamental within 0.01 dB of a 1 ps run and brings a run to about 1.5 minutes.
 - The carrier's steady window (LO periods 106 to 114) was checked once on a run of 300 periods at the slow corner (plain ngspice run of the signoff deck, schematic). Periods 292 to 300 give 0.859 dBm, 51.5% bottom-plate duty and 17.9% efficiency of the macro, against 0.861 dBm, 51.2% and 17.9% in the bench's window. The array bench, fed by a pulse source, gives the same power in its early and late windows within 1e-6 dB. On the extraction with the final slices, the slow corner's carrier deck held for 300 periods gives 0.455 dBm, 14.60% and 52.4% duty at periods 292 to 300, against 0.458 dBm and 52.4% at periods 106 to 114, and at ss, 27 C and 1.4 V 0.596 dBm and 50.0% against 0.597 dBm and 50.0% (plain ngspice runs of the signoff decks of the macro on the extraction).
 
-- The trim bench spent 38 minutes a corner in the landed CI, most of it in 20 runs of the whole macro with the decoder's cells. The decoder holds its outputs through the window and draws only leakage there, while its cells cost about as much simulation time as the core. The full-code and code-16 runs now take the core alone on split supplies with each enable held by a buffer as the decoder leaves it, the code's slices from a copy of the decoder's map that a test checks against the RTL, and the decoder's power from one clock period of its own run. A sweep run at slow takes about 45 s against about 3 minutes before, and the trim bench at slow took 11 minutes on a shared machine (signoff sim of the trim bench at slow).
+- The trim bench spent 38 minutes a corner in the landed CI, most of it in 20 runs of the whole macro with the decoder's cells. The decoder holds its outputs through the window and draws only leakage there, while its cells cost about as much simulation time as the core. The full-code and code-16 runs now take the core alone on split supplies with each enable held by a buffer as the decoder leaves it, the code's slices from a copy of the decoder's map that a test checks against the RTL, and the decoder's power from one clock period of its own run. In one run of the trim bench at slow a core run took about 45 s and the one remaining run of the whole macro about 4.5 minutes, and the bench took 11 minutes on a shared machine (signoff sim of the trim bench at slow, before the code-16 run moved onto the core too).
 
 Open
 ----
