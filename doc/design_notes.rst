@@ -69,6 +69,8 @@ One-slice sizing
 - With the final slice the ampm bench at slow reads 1.81 to 4.37 degrees over its five samples, and each sample's plate delays spread by 6.1 to 9.2 ps, against 4.9 to 70.1 degrees and 24 to 104 ps before (signoff sim of the ampm bench, extracted array).
 - One stage fewer was weighed on the one-slice bench at slow: a NOR of the LO and a locally inverted enable (3.0 um series PMOS, 0.7 um LO NMOS) drives driver 2 directly, and the NAND and driver 1 wiring go with their devices. It gave 0.356 dBm at 39.3% duty and 0.156 mW a slice against 0.187 mW. With 2.5 and 0.8 um the duty was 20%, and with 3.6 and 0.5 um the switch gate never fell. It was not taken, since the layout script draws the NAND and two drivers only and the duty moves by tens of points with the NOR's sizes.
 
+- The resized slice missed the drawn array's row at the slow corner, -1.85 dBm against -1 dBm with 67.4% plate duty (signoff run of slice_array, extracted). That row runs the array alone with its wells at the rails, as at body-bias code 0, where the NAND and driver PMOS lose the forward bias that the resize counted on. On the one-slice bench with a pulse line the same slice gave 66.9% duty at code 0 and 44.3% at code 15, and with its duty centred at code 0 it still gave only -1.44 dBm, so the narrower drivers themselves lost the power there. Driver 2 went back to 2.2 and 1.55 um and driver 1's PMOS to 1.35 um, which puts the duty at 48.6% at code 0 and 48.8% at code 15 (one-slice bench, slow). The array alone now gives -0.71 dBm at slow (signoff sim of the array bench, extracted), and the one-slice bench gives 0.70 dBm and 48.8% at slow, 53.5% at ss, 27 C and 1.4 V, 52.4% at tt and fast, a weakest plate of 0.955 of nominal over 31 samples at slow, and 12.87 mW for the array at tt, 0.4 mW more than before (make sizing).
+
 Body-bias path
 --------------
 

@@ -18,7 +18,7 @@ Xnand_nb nmid en vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 AD=0.435 AS=0.435 
 * waveforms of the slow corner and of ss at 27 C.
 Xdrv1_p d1 nout vdd vnw sky130_fd_pr__pfet_01v8 W=1.35 L=0.15 AD=0.3915 AS=0.3915 PD=3.28 PS=3.28 $ centres the duty, and the same at codes 0 and 15; 1.26 um gave 51% at code 15 but 67% at code 0
 Xdrv1_n d1 nout vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 AD=0.232 AS=0.232 PD=2.18 PS=2.18 $ fall of d1, wider so that d1 settles within the half period under mismatch
-Xdrv2_p d2 d1 vdd vnw sky130_fd_pr__pfet_01v8 W=2.2 L=0.15 AD=0.638 AS=0.638 PD=4.98 PS=4.98 $ 0.82 of its width before vnw; at 1.8 um the array alone gave -2.1 dBm at code 0 at slow
+Xdrv2_p d2 d1 vdd vnw sky130_fd_pr__pfet_01v8 W=2.2 L=0.15 AD=0.638 AS=0.638 PD=4.98 PS=4.98 $ 0.82 of its width before vnw; at 1.8 um the array alone gave -1.85 dBm at code 0 at slow
 Xdrv2_n d2 d1 vss vss sky130_fd_pr__nfet_01v8 W=1.55 L=0.15 AD=0.4495 AS=0.4495 PD=3.68 PS=3.68 $ fall of the switch gate, which starts the high phase
 
 * SWITCH INVERTER
