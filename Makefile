@@ -9,7 +9,7 @@ CORNERS := tt slow fast
 export TMPDIR := /tmp
 comma := ,
 
-.PHONY: all build decoder layout plots test check carrier trim model ampm crossings extract sizing sizing-lines clean
+.PHONY: all build decoder layout plots tables test check carrier trim model ampm crossings extract sizing sizing-lines clean
 
 all: build carrier
 
@@ -40,6 +40,12 @@ plots: build/layout/slice_array.gds layout/plot.py doc/plots.py
 	$(PYTHON_EXE) layout/plot.py
 	signoff sim signoff/scpa.toml settle --corner tt --samples 0 > build/settle_tt.log
 	$(PYTHON) doc/plots.py
+
+# DATASHEET TABLES OF ROWS, COMMITTED
+# From the last sign-off runs of both configurations (make check).
+tables:
+	$(PYTHON) doc/spec_table.py signoff/scpa.toml build/signoff/scpa/spec/values.csv doc/spec_table.rst
+	$(PYTHON) doc/spec_table.py signoff/slice_array.toml build/signoff/slice_array/spec/values.csv doc/spec_table_array.rst
 
 # CARRIER AT THE TYPICAL CORNER
 carrier: build

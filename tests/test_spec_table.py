@@ -1,0 +1,55 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "spec_table"
+sys.path.insert(0, str(ROOT / "doc"))
+import spec_table  # noqa: E402
+
+
+def rows_of(text):
+    """Each table row as its list of cells."""
+    rows, current = [], None
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            current = [line[7:]]
+            rows.append(current)
+        elif line.startswith("     - ") and current is not None:
+            current.append(line[7:])
+        elif line == "     -" and current is not None:
+            current.append("")
+    return rows
+
+
+def test_table_of_a_known_run():
+    text = spec_table.table(spec_table.load_rows(CASES / "config.toml"), spec_table.read_values(CASES / "values.csv"),
+                            "values.csv")
+    rows = {row[0]: row[1:] for row in rows_of(text)[1:]}
+    assert list(rows) == ["pout_peak (dBm)", "lo_duty (%)", "se_peak_stretch (%)", "vnw_ripple (mV)"]
+    assert rows["pout_peak (dBm)"] == [">= -1", "4.25", "-1.2 (missed)", "3.83", "schematic"]
+    assert rows["lo_duty (%)"] == ["47 to 53", "50", "47.6", "53.4 (missed)", "schematic"]
+    assert rows["se_peak_stretch (%)"][1] == "16.4 (not met)"
+    assert rows["vnw_ripple (mV)"][1:4] == ["", "3.26", "2.1"]
+
+
+def test_several_values_give_their_range_in_either_order():
+    row = {"name": "pm", "min": 55.0}
+    assert spec_table.cell(row, [(82.7, "layout"), (81.1, "layout")]) == "81.1 to 82.7"
+    assert spec_table.cell(row, [(81.1, "layout"), (82.7, "layout")]) == "81.1 to 82.7"
+    assert spec_table.cell(row, [(54.0, "layout"), (82.7, "layout")]) == "54 to 82.7 (missed)"
+
+
+def test_a_row_without_a_value_fails(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text((CASES / "values.csv").read_text().replace("vnw_ripple", "other_row"))
+    with pytest.raises(spec_table.TableError):
+        spec_table.table(spec_table.load_rows(CASES / "config.toml"), spec_table.read_values(values), "values.csv")
+
+
+def test_a_garbled_value_fails(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text((CASES / "values.csv").read_text().replace("4.25", "n/a"))
+    with pytest.raises(spec_table.TableError):
+        spec_table.read_values(values)
