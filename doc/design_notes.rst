@@ -70,6 +70,16 @@ One-slice sizing
 - One stage fewer was weighed on the one-slice bench at slow: a NOR of the LO and a locally inverted enable (3.0 um series PMOS, 0.7 um LO NMOS) drives driver 2 directly, and the NAND and driver 1 wiring go with their devices. It gave 0.356 dBm at 39.3% duty and 0.156 mW a slice against 0.187 mW. With 2.5 and 0.8 um the duty was 20%, and with 3.6 and 0.5 um the switch gate never fell. It was not taken, since the layout script draws the NAND and two drivers only and the duty moves by tens of points with the NOR's sizes.
 
 - The resized slice missed the drawn array's row at the slow corner, -1.85 dBm against -1 dBm with 67.4% plate duty (signoff run of slice_array, extracted). That row runs the array alone with its wells at the rails, as at body-bias code 0, where the NAND and driver PMOS lose the forward bias that the resize counted on. On the one-slice bench with a pulse line the same slice gave 66.9% duty at code 0 and 44.3% at code 15, and with its duty centred at code 0 it still gave only -1.44 dBm, so the narrower drivers themselves lost the power there. Driver 2 went back to 2.2 and 1.55 um and driver 1's PMOS to 1.35 um, which puts the duty at 48.6% at code 0 and 48.8% at code 15 (one-slice bench, slow). The array alone now gives -0.71 dBm at slow (signoff sim of the array bench, extracted), and the one-slice bench gives 0.70 dBm and 48.8% at slow, 53.5% at ss, 27 C and 1.4 V, 52.4% at tt and fast, a weakest plate of 0.955 of nominal over 31 samples at slow, and 12.87 mW for the array at tt, 0.4 mW more than before (make sizing).
+- The one-slice bench now also measures how far the LO line's duty may move before the slice stops (``make sizing-skew``). The recorded line is laid over a copy of itself delayed in steps of 6 ps, taking the larger of the two to delay the falling edges or the smaller to delay the rising ones, so the edges keep their shape and the rails stay where they were. The sweep walks out from the recorded line in both directions until the plate's fundamental falls below 0.8 of its value on that line, and it reports the line duties at the last runs that held. With the slice of the driver resize the plate holds from 41.5 to 56.2% of line duty at slow and from 43.1 to 56.1% at ss, 27 C and 1.4 V (make sizing-skew), and over that range the plate duty runs from 28 to 72%.
+- One stage fewer was weighed again, drawn and extracted this time: an inverter on the enable, a NOR of the LO and the inverted enable with its PMOS in series on vnw (the enable's PMOS at vdd, the LO PMOS at the output), one driver and the switch inverter. A version of the layout script with a NOR stage list drew it, with the series PMOS node on metal2 in the PMOS row as nmid is in the NMOS row, and the extraction matched the schematic. Each candidate ran on the one-slice bench on its own extraction with the NAND's recorded lines. Attempts (plate duty at slow, ss at 27 C, tt and fast):
+
+  1. 3.0 um series PMOS, 0.7 um LO NMOS and the driver of 1.8 and 1.4 um: 35.6% at slow and 57.7% at tt.
+  2. The enable PMOS widened to 4 to 7.2 um, the LO NMOS at 0.9 to 1.4 um and the driver at 1.3 to 2.2 um (PMOS) and 0.7 to 1.7 um (NMOS), about 30 candidates: whenever slow reached 45%, fast read 58.5 to 59.7% (for example 49.2, 53.1, 54.9 and 59.1%). Every size moved the slow corner's duty at least three times as far as the fast corner's.
+  3. The LO PMOS as two fingers of 2 um, which halves its drain on nout: slow rose by 4 to 7 points at the same fast duty (56.1 and 58.5%).
+  4. At fast the plate fell 39 ps after the switch gate crossed 0.9 V and rose 16 ps after it (plain ngspice run of the bench's deck at fast), so the switch NMOS went from 0.95 to 1.4 um. With the LO PMOS as two fingers of 2 um, the enable PMOS at three fingers of 3 um, the LO NMOS at 1.3 um and the driver at 1.25 and 0.75 um the duty read 47.6, 47.1, 52.4 and 55.0%.
+
+  The whole macro with the fourth candidate (carrier bench of the sizing configuration, extracted) gave 4.590 dBm, 14.89 mW and 19.3% efficiency at tt, against 4.338 dBm, 15.72 mW and 17.3% with the slice before the driver resize. At slow it gave 0.047 dBm and 15.2% but only 35.4% plate duty, because the NOR's heavier LO input (two 2 um PMOS and a 1.3 um NMOS against 1.95 and 0.9 um) moved the line's duty there from 48.8 to 50.0%, and near its working point the NOR's plate duty moves about 5 points for each point of line duty. On the recorded line it held from 41.5 to 57.5% of line duty at slow and from 41.9 to 59.1% at ss, 27 C and 1.4 V, and its weakest of 31 samples at slow held 0.917 of the nominal plate (sample duties 35.7 to 67.1%). With the NOR's own lines the driver PMOS at 1.15 um gave 43.5% at slow and at 1.05 um 63.4%. At 1.1 um with the driver NMOS at 0.7 um and the enable PMOS at three fingers of 3.3 um it gave 46.8% at slow, 52.4% at tt, -0.33 dBm at slow and 0.346 mW a slice at tt, but the array alone at the slow corner with its wells at the rails gave -5.33 dBm and 85.4% plate duty against the -1 dBm row (signoff sim of the array bench, extracted). Without forward bias the series PMOS and the driver PMOS are much slower, and the duty there stood 38 points above the one-slice bench's at code 15.
+- The NOR slice was not kept. It saves 15 to 17% of a slice's power at tt (0.346 to 0.352 against 0.415 mW) and 0.83 mW of the macro there against the slice before the driver resize, even with its heavier LO input, and it tolerates 1.4 points more line duty at slow and 4.2 points more at ss, 27 C and 1.4 V, mostly on the high side. But its plate duty holds the window neither at fast nor at body-bias code 0, and it swings with the line's duty far more than the NAND slice does.
 
 Body-bias path
 --------------
@@ -142,4 +152,5 @@ These are not fixed yet.
 - Magic's resistance extraction puts about 8 kohm on each slice's nout, and with it the array stalls at the slow corner. The sign-off extracts capacitance only.
 - Each well buffer draws about 22 uA against its budget of 20 uA. The one-unit n-well pair doubles its offset, so by estimate three sigma of vnw is near 1.3 DAC steps, and the trim absorbs only the common part.
 - Under mismatch at ss, -40 C and 1.4 V some slices nearly stop switching. In the model bench's core run at body-bias code 15 the weakest plate's fundamental falls to 0.035, 0.08, 0.13 and 0.18 V in four of the five samples, against about 0.8 V for the others, and the plates' delays spread by 24 to 104 ps, so AM-PM reads 4.9 to 70.1 degrees against 8 (make ampm). At tt and fast the spread is 5 to 7 ps and AM-PM at most 2.11 and 1.89 degrees. No mismatch row covers the carrier, so the slow corner's output power under mismatch is not judged either. The slices were sized without mismatch, at the edge of settling within the half period, and the plate duty follows the line duty with a gain of 3 to 4 there (Drawn array); a slice with more margin at ss and 1.4 V costs power at tt, where supply_power already misses.
+- A slice with one stage fewer saves about a sixth of the array's power at tt, but a NOR slice would have to be sized at body-bias codes 0 and 15 together, with its own LO lines, and its plate duty follows the line's duty with a gain of about 5 (One-slice sizing). An inverter on the LO followed by a NAND of its output and the enable, which drives the switch, has as few stages with no series PMOS and no enable inverter. It has not been weighed.
 - With the slice resized on the one-slice bench the plate duty reads 56.1% at ss, 27 C and 1.4 V, and the sample duties at slow spread from 35.8 to 66.9%. The unit capacitance against the loss of Ls has not been weighed. The ampm bench has not been run with ``--seed 11`` on the final slice.

@@ -24,31 +24,7 @@ proc read_slice_sizes {path} {
 }
 
 set sizes [read_slice_sizes [file join $root spice slice.spice]]
-
-# Stages from left to right: gate net, NMOS, PMOS, NMOS drain, PMOS drain, NMOS source, PMOS source
-# The NOR slice inverts its enable locally and has one driver, the NAND slice two.
-if {[dict exists $sizes nor_pa]} {
-    set stages {
-        {en   inv_n  inv_p  en_b en_b vss vdd}
-        {en_b nor_nb nor_pb nout pmid vss vdd}
-        {lo   nor_na nor_pa nout nout vss pmid}
-        {nout drv_n  drv_p  d1   d1   vss vdd}
-    }
-} else {
-    set stages {
-        {en   nand_nb nand_pb nmid nout vss  vdd}
-        {lo   nand_na nand_pa nout nout nmid vdd}
-        {nout drv1_n  drv1_p  d1   d1   vss  vdd}
-        {d1   drv2_n  drv2_p  d2   d2   vss  vdd}
-    }
-}
-set logic {}
-foreach stage $stages {
-    lappend logic [lindex $stage 1] [lindex $stage 2]
-}
-lassign [lindex $stages end] -> last_n last_p switch_gate
-
-foreach device [concat $logic sw_p sw_n] {
+foreach device {nand_pa nand_pb nand_na nand_nb drv1_p drv1_n drv2_p drv2_n sw_p sw_n} {
     if {![dict exists $sizes $device]} {
         error "slice.spice has no device $device"
     }
@@ -70,7 +46,7 @@ set decap_rows {{vpw vss 25.0} {vnw vdd 23.8} {vnw vdd 23.8}}  ;# top plate, bot
 set centre_gap 8.0               ;# between the decap halves, where rf_out leaves
 
 set logic_l 0.15
-foreach device $logic {
+foreach device {nand_pa nand_pb nand_na nand_nb drv1_p drv1_n drv2_p drv2_n} {
     set logic_l [expr {max($logic_l, $size($device,l))}]
 }
 
@@ -81,6 +57,14 @@ proc column_step {l1 l2} {
     return [expr {max(1.0, ($l1 + $l2) / 2.0 + 0.85)}]
 }
 set column_pitch [column_step $logic_l $logic_l]
+
+# Stages from left to right: gate net, NMOS, PMOS, NMOS drain, PMOS drain, NMOS source
+set stages {
+    {en   nand_nb nand_pb nmid nout vss}
+    {lo   nand_na nand_pa nout nout nmid}
+    {nout drv1_n  drv1_p  d1   d1   vss}
+    {d1   drv2_n  drv2_p  d2   d2   vss}
+}
 
 # DRAWING PROCEDURES
 proc grid {value} {
@@ -273,7 +257,7 @@ foreach stage $stages {
     set fingers [expr {max($size($nmos,m), $size($pmos,m))}]
     set x_last [expr {$x + ($fingers - 1) * 2.0 * [contact_offset $logic_l]}]
 }
-set x_gate [expr {[lindex $stage_x end] + [contact_offset $size($last_p,l)]}]
+set x_d2 [expr {[lindex $stage_x end] + [contact_offset $size(drv2_p,l)]}]
 
 # The switches stand one diffusion spacing right of the drivers, the PMOS in the same well and
 # the NMOS below it, so that the bottom plate runs straight up from one drain to the other.
@@ -314,13 +298,13 @@ set definition(sw_p) [device_cell pfet $size(sw_p,w) $size(sw_p,l) 0 1]
 
 # LOGIC COLUMNS
 # Sources run out to the rails, gates meet in the channel on li and drains cross it on
-# metal1. The last driver's drains join the switch gates on their own, further below.
-set mid_straps [dict create]
+# metal1. The d2 drains join the switch gates on their own, further below.
+set nmid_straps {}
 set drain_edges [dict create]
-set gate_drains {}
+set d2_drains {}
 foreach stage $stages x $stage_x {
-    lassign $stage gate nmos pmos ndrain pdrain nsource psource
-    foreach device [list $nmos $pmos] drain [list $ndrain $pdrain] source [list $nsource $psource] {
+    lassign $stage gate nmos pmos ndrain pdrain nsource
+    foreach device [list $nmos $pmos] drain [list $ndrain $pdrain] source [list $nsource vdd] {
         set w $size($device,w)
         # A short device takes its source contact beyond its far end, clear of the drain bars.
         if {$device eq $nmos} {
@@ -346,11 +330,11 @@ foreach stage $stages x $stage_x {
                 mcon_at $column $source_end 0.115
                 rect metal1 [expr {$column - 0.115}] [expr {$source_end + ($source_end > $rail_edge ? 0.145 : -0.145)}] \
                     [expr {$column + 0.115}] $rail_edge
-            } elseif {$net in {nmid pmid}} {
-                dict lappend mid_straps $net [list $column $w]
-            } elseif {$net eq $switch_gate} {
-                mcon_at $column [expr {$device eq $last_n ? $centre : $edge}]
-                lappend gate_drains [list $device $column $centre]
+            } elseif {$net eq "nmid"} {
+                lappend nmid_straps [list $column [expr {$nmos_top - $w / 2.0}]]
+            } elseif {$net eq "d2"} {
+                mcon_at $column [expr {$device eq "drv2_n" ? $centre : $edge}]
+                lappend d2_drains [list $device $column $centre]
             } else {
                 mcon_at $column $edge 0.115
                 dict lappend drain_edges $net [list $column $edge]
@@ -361,27 +345,25 @@ foreach stage $stages x $stage_x {
     rect locali [expr {$x - 0.085}] [expr {$nmos_top + 0.19}] [expr {$x + 0.085}] [expr {$pmos_bottom - 0.19}]
 }
 
-# Series node of the NAND's NMOS or the NOR's PMOS, on metal2 inside its row at the middle of
-# the narrower device
-dict for {net straps} $mid_straps {
-    set w_min [tcl::mathfunc::min {*}[lmap strap $straps {lindex $strap 1}]]
-    set mid_y [expr {$net eq "nmid" ? $nmos_top - $w_min / 2.0 : $pmos_bottom + $w_min / 2.0}]
-    set mid_xs [lmap strap $straps {lindex $strap 0}]
-    foreach x $mid_xs {
-        mcon_at $x $mid_y
-        via1_at $x $mid_y
-    }
-    rect metal2 [expr {[tcl::mathfunc::min {*}$mid_xs] - 0.16}] [expr {$mid_y - 0.16}] \
-        [expr {[tcl::mathfunc::max {*}$mid_xs] + 0.16}] [expr {$mid_y + 0.16}]
+# nmid between the NAND's NMOS, on metal2 inside the row
+set nmid_y [expr {$nmos_top - min($size(nand_na,w), $size(nand_nb,w)) / 2.0}]
+set nmid_xs {}
+foreach strap $nmid_straps {
+    lassign $strap x
+    mcon_at $x $nmid_y
+    via1_at $x $nmid_y
+    lappend nmid_xs $x
 }
+rect metal2 [expr {[tcl::mathfunc::min {*}$nmid_xs] - 0.16}] [expr {$nmid_y - 0.16}] \
+    [expr {[tcl::mathfunc::max {*}$nmid_xs] + 0.16}] [expr {$nmid_y + 0.16}]
 
 # en and lo inputs
-set x_lo [expr {[lindex $stage_x [lsearch -index 0 $stages lo]] - $column_pitch / 2.0}]
+set x_lo [expr {[lindex $stage_x 1] - $column_pitch / 2.0}]
 rect locali [expr {$x_en - 0.085}] [expr {$track_lo - 0.085}] [lindex $stage_x 0] [expr {$track_lo + 0.085}]
 mcon_at $x_en $track_lo
 via1_at $x_en $track_lo
 rect metal2 [expr {$x_en - 0.1}] 0 [expr {$x_en + 0.1}] $track_lo
-rect locali [expr {$x_lo - 0.085}] [expr {$track_lo - 0.085}] [lindex $stage_x [lsearch -index 0 $stages lo]] [expr {$track_lo + 0.085}]
+rect locali [expr {$x_lo - 0.085}] [expr {$track_lo - 0.085}] [lindex $stage_x 1] [expr {$track_lo + 0.085}]
 mcon_at $x_lo $track_lo
 via1_at $x_lo $track_lo
 via2_at $x_lo $track_lo
@@ -390,10 +372,10 @@ via3_at $x_lo $track_lo
 # drains to the next stage's gates
 # A net's drains join along the edge of their row and cross the channel in one column midway to
 # the next gate, clear of the gate strips on either side.
-dict for {net drains} $drain_edges {
-    set x_next [lindex $stage_x [lsearch -index 0 $stages $net]]
+foreach net {nout d1} next {2 3} {
+    set x_next [lindex $stage_x $next]
     set x_link [expr {$x_next - $column_pitch / 2.0}]
-    foreach drain $drains {
+    foreach drain [dict get $drain_edges $net] {
         lassign $drain column edge
         rect metal1 [expr {$column - 0.115}] [expr {$edge - 0.16}] [expr {$x_link + 0.115}] [expr {$edge + 0.16}]
     }
@@ -403,15 +385,14 @@ dict for {net drains} $drain_edges {
 }
 
 # SWITCH INVERTER
-# The switch gate runs on metal2 from the switch NMOS gate past the last driver's NMOS drain to
-# the PMOS gates.
+# d2 runs on metal2 from the switch NMOS gate past the driver-2 NMOS drain to the PMOS gates.
 # The bottom plate runs on metal3 from one switch drain to the other and on to the capacitor.
-rect metal2 [expr {$x_gate - 0.1}] $switch_n_gate [expr {$x_gate + 0.1}] $switch_p_gate
-foreach drain $gate_drains {
+rect metal2 [expr {$x_d2 - 0.1}] $switch_n_gate [expr {$x_d2 + 0.1}] $switch_p_gate
+foreach drain $d2_drains {
     lassign $drain device column centre
-    if {$device eq $last_n} {
+    if {$device eq "drv2_n"} {
         via1_at $column $centre
-        rect metal2 [expr {min($column, $x_gate) - 0.16}] [expr {$centre - 0.16}] [expr {max($column, $x_gate) + 0.16}] [expr {$centre + 0.16}]
+        rect metal2 [expr {min($column, $x_d2) - 0.16}] [expr {$centre - 0.16}] [expr {max($column, $x_d2) + 0.16}] [expr {$centre + 0.16}]
     } else {
         rect metal1 [expr {$column - 0.115}] $switch_p_gate [expr {$column + 0.115}] [expr {$pmos_bottom + 0.1}]
     }
@@ -444,11 +425,11 @@ foreach device {sw_n sw_p} {
     }
     rect metal3 [expr {$x_out - 0.2}] [expr {$centre - 0.2}] [expr {[lindex $drains end] + 0.2}] [expr {$centre + 0.2}]
 }
-rect locali [expr {$x_gate - 0.085}] [expr {$switch_n_gate - 0.085}] $x_switch_n [expr {$switch_n_gate + 0.085}]
-mcon_at $x_gate $switch_n_gate
-via1_at $x_gate $switch_n_gate
-rect metal1 [expr {$x_gate - 0.16}] [expr {$switch_p_gate - 0.16}] [expr {$x_switch_p + 0.16}] [expr {$switch_p_gate + 0.16}]
-via1_at $x_gate $switch_p_gate
+rect locali [expr {$x_d2 - 0.085}] [expr {$switch_n_gate - 0.085}] $x_switch_n [expr {$switch_n_gate + 0.085}]
+mcon_at $x_d2 $switch_n_gate
+via1_at $x_d2 $switch_n_gate
+rect metal1 [expr {$x_d2 - 0.16}] [expr {$switch_p_gate - 0.16}] [expr {$x_switch_p + 0.16}] [expr {$switch_p_gate + 0.16}]
+via1_at $x_d2 $switch_p_gate
 mcon_at $x_switch_p $switch_p_gate
 
 rect metal3 [expr {$x_out - 0.15}] [expr {$switch_n_bottom + $size(sw_n,w) / 2.0}] [expr {$x_out + 0.15}] $cap_via
@@ -577,7 +558,7 @@ foreach side {-1 1} {
 
 # LO LINE AND RF_OUT BUS
 # The LO enters at the centre, so the skew to the two ends is the same. Its feed comes straight
-# up to the middle slice's LO contact, clear of that slice's switch gate and bottom plate.
+# up to the middle slice's LO contact, clear of that slice's d2 and bottom plate.
 set x_feed [expr {($slices / 2) * $pitch + $x_lo}]
 rect metal4 [expr {$x_lo - 0.2}] [expr {$track_lo - 0.15}] [expr {$array_width - $pitch + $x_lo + 0.2}] [expr {$track_lo + 0.15}]
 rect metal4 [expr {$x_feed - 0.3}] 0 [expr {$x_feed + 0.3}] $track_lo
