@@ -53,6 +53,11 @@ Drawn array
 - On the extraction the macro misses supply_power and se_peak. Three attempts are recorded above, each measured on the extraction: the floorplan rework (1.1 mW less in the array at tt with the same sizes), the slices sized with the extraction in the loop and Ls centred again, and the LO buffer's cut (0.3 to 0.37 mW). The sign-off run gives 16.27 mW at tt against 15 mW, and 16.35, 14.72 and 14.27% peak efficiency at tt, slow and fast against 15% (signoff run of the macro on the extraction, 2026-12-21). The drivers and the LO line set the power. With one extracted slice split by stage, most of the array's power charges the NAND and driver nodes, and with a trial slice of 3.74 um NAND input the LO line alone took 1.93 mW at tt, for 61 fF of wire and 31 NAND inputs (scratch run of the LO buffer driving the extracted array). A lower power at tt needs slower gates, and at ss and 1.4 V the gates are already at the edge of settling within the half period, so the two rows stand on the pending list with these figures.
 - With the macro on the extraction the n-well settled in 2.007 us at the slow corner and 1.8 V on the step from code 15 to 1 (signoff run of the macro). There vnw rises only as fast as the buffer's class-A load charges its decoupling, and the drawn decoupling rows add about 1.1 pF of their own wiring to the 20.2 pF of MIM. The n-well rows now hold MIMs of 24.4 um, 19.2 pF, abutting at their own pitch (with gaps between them at the 25 um pitch each MIM came within 1.34 um of its neighbour's metal3, capm.11), and the n-well settles in 1.72 us there and 1.86 us at worst (slow, 1.4 V; signoff run of the macro on the extraction).
 
+- With the NAND and driver PMOS on vnw, the logic n-well and the switch PMOS islands became one n-well strip on vnw across the array, tapped end to end under the vnw rail, while the vdd rail above it carries the sources only. The switch PMOS now sits one diffusion spacing right of driver 2, so the slice pitch went from 8.16 to 5.44 um, the LO line, fed straight up to the middle slice, from 245 to 163 um and 50.4 to 44.3 fF, and the footprint from 262.0 x 107.9 to 233.9 x 107.9 um, set by the decoupling rows. Drawn with scratch sizes (every NAND and driver PMOS at 0.75 of its width, driver 2 in two fingers, switch fingers of 3 and 4, L from 0.18 to 0.5 um, every device at 0.42 um), the script stayed DRC and LVS clean at pitches from 5.26 to 8.08 um after four fixes: a pitch between about 6.9 and 8 um put the vss strap's via inside the dummy capacitor, the p-well hole ended short of the last switch NMOS, 0.42 um NMOS put their source contacts against the substrate taps, and a width under 0.42 um now stops the script.
+- Magic's resistance extraction, which the sign-off does not use, put about 8 kohm on each nout, and with it the array stalled at slow on both floorplans. The figure is one branch of a mesh. nout extracts as a star of seven resistors, 2.06 kohm in all, and its reduction to five terminals gives a 7.49 kohm element between the enable PMOS's drain and driver 1's gate, while the resistance between those two points is 1.30 kohm. Counting the drawn squares of slice 15 from the LO pull-up's drain to driver 1's gate with the Magic tech file's sheet and contact values gives 786 ohm (the extraction gives 785.6 ohm): seven p+ contacts in parallel (84 ohm, already in the device model's series resistance), 2.6 um of li column (61 ohm), two contacts to metal1 (19 ohm), li link and gate strip (82 ohm), the poly contact (152 ohm) and the poly (about 389 ohm). Shorting every nout resistor of the resistance-extracted netlist moved the plate duty at slow by 1 point, so nout was left as drawn. The stall has two other causes. Magic puts 100 to 700 ohm between each transistor terminal and its contacts, which double-counts the model's own 85 ohm or so, and shorting those turned the stall into switching at 66% duty. The rest is real, about 8 ohm of metal1 vdd rail between the end straps and the middle slices: shorting it brought the duty back to 43% (40% with capacitance only), and halving it gave 56 to 58% (scratch runs of slice 15, 9 ns, resistance-extracted array at slow).
+- Magic's capacitance extraction puts a flat 0.12 fF/um2 under each well and nothing along its edge (a test cell), so the wrapper's well junctions now hold only the rest of the kit's junction on the drawn array and all of it on the schematic. The vnw strip (969 um2, 350 um of edge) gives 210 fF at 1.0 V reverse by the kit's ps2nw diode, of which Magic holds 116 fF, and the p-well hole (448 um2, 343 um) gives 205 fF at 1.4 V by pw2dn, of which Magic holds 54 fF. The PMOS AD, AS, PD and PS sum exactly to the drawn p+ of the strip. With the slice PMOS junctions on vnw the extraction carried 21.1 pF on vnw with 24.4 um MIMs, so the n-well rows went to 23.8 um, and vnw carries 20.26 pF at code 15 and 20.13 pF at code 0 with the wrapper (AC at 1 MHz on the extraction, tt).
+- The vertical PNP under the slice PMOS (p+ source, vnw n-well, substrate) was estimated at ff, 85 C, 1.8 V and code 15, where each source on vdd is 0.4 V forward on the n-well. The drawn p+ on vdd is 106.3 um2 of sources with 841 um of edge, about 157 um2 with the drains at vdd. A DC run of the array with the kit's PMOS model gives 2.1 to 2.6 uA of junction current out of vnw. The kit's pnp_05v5_W3p40L3p40 at 0.4 V gives 4.72 nA of collector and 0.40 nA of base current (beta 11.8, 16.6 at its peak), so the collector current is about 0.04 to 0.06 uA by emitter area or 0.29 uA by edge, and at most 43 uA even if every junction microampere were base current. The limit is 1% of supply power, about 90 uA at 1.8 V.
+
 One-slice sizing
 ----------------
 
@@ -149,7 +154,6 @@ Open
 These are not fixed yet.
 
 - Without an LO the line rests near mid-rail and the buffer and array draw about 0.5 mW at tt and 2.4 mW at slow (schematic, before the extraction).
-- Magic's resistance extraction puts about 8 kohm on each slice's nout, and with it the array stalls at the slow corner. The sign-off extracts capacitance only.
 - Each well buffer draws about 22 uA against its budget of 20 uA. The one-unit n-well pair doubles its offset, so by estimate three sigma of vnw is near 1.3 DAC steps, and the trim absorbs only the common part.
 - Under mismatch at ss, -40 C and 1.4 V some slices nearly stop switching. In the model bench's core run at body-bias code 15 the weakest plate's fundamental falls to 0.035, 0.08, 0.13 and 0.18 V in four of the five samples, against about 0.8 V for the others, and the plates' delays spread by 24 to 104 ps, so AM-PM reads 4.9 to 70.1 degrees against 8 (make ampm). At tt and fast the spread is 5 to 7 ps and AM-PM at most 2.11 and 1.89 degrees. No mismatch row covers the carrier, so the slow corner's output power under mismatch is not judged either. The slices were sized without mismatch, at the edge of settling within the half period, and the plate duty follows the line duty with a gain of 3 to 4 there (Drawn array); a slice with more margin at ss and 1.4 V costs power at tt, where supply_power already misses.
 - A slice with one stage fewer saves about a sixth of the array's power at tt, but a NOR slice would have to be sized at body-bias codes 0 and 15 together, with its own LO lines, and its plate duty follows the line's duty with a gain of about 5 (One-slice sizing). An inverter on the LO followed by a NAND of its output and the enable, which drives the switch, has as few stages with no series PMOS and no enable inverter. It has not been weighed.
