@@ -20,9 +20,9 @@ Xamp first in_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD
 * With the same current on two fingers the slow-corner trim window fell 1 to 2 dB below the
 * steady output, and with twice the current on eight fingers the line peaked 45 mV short of vdd.
 Xref_n_load vdd bias_n vss sky130_fd_pr__res_high_po W=0.35 L=12.5 $ about 12.5 kohm
-Xref_n bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=4 $ four chain NMOS fingers
+Xref_n bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=4 mult=4 $ four chain NMOS fingers
 Xref_p_load bias_p vss vss sky130_fd_pr__res_high_po W=0.35 L=12.5 $ about 12.5 kohm
-Xref_p bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=4 $ four chain PMOS fingers
+Xref_p bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=4 mult=4 $ four chain PMOS fingers
 Xhold_n bias_n vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF
 Xhold_p vdd bias_p sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF
 
@@ -33,26 +33,28 @@ Xhold_p vdd bias_p sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF
 * Only local RC networks set these gates, so the chain cannot run free without an LO.
 * Coupling capacitors are four to nine times the gate they drive, and each RC is about 1 ns.
 * PMOS fingers are 4 times the NMOS, the drive ratio of the two at the slow corner.
+* Fingers carry mult beside m, because the kit divides each device's mismatch by the square root
+* of its mult, and m alone would give a group of fingers the mismatch of one.
 Xcouple1_n first drive1_n sky130_fd_pr__cap_mim_m3_1 W=3.67 L=3.67
 Xbias1_n drive1_n bias_n vss sky130_fd_pr__res_high_po W=0.35 L=20
 Xcouple1_p first drive1_p sky130_fd_pr__cap_mim_m3_1 W=4.53 L=4.53
 Xbias1_p drive1_p bias_p vss sky130_fd_pr__res_high_po W=0.35 L=20
-Xstage1_p chain1 drive1_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=3 $ light load on the 6 kohm input stage
-Xstage1_n chain1 drive1_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=3
+Xstage1_p chain1 drive1_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=3 mult=3 $ light load on the 6 kohm input stage
+Xstage1_n chain1 drive1_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=3 mult=3
 
 Xcouple2_n chain1 drive2_n sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 Xbias2_n drive2_n bias_n vss sky130_fd_pr__res_high_po W=0.35 L=30
 Xcouple2_p chain1 drive2_p sky130_fd_pr__cap_mim_m3_1 W=5.2 L=5.2
 Xbias2_p drive2_p bias_p vss sky130_fd_pr__res_high_po W=0.35 L=18.5
-Xstage2_p chain2 drive2_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=4 $ taper of 1.3
-Xstage2_n chain2 drive2_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=4
+Xstage2_p chain2 drive2_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=4 mult=4 $ taper of 1.3
+Xstage2_n chain2 drive2_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=4 mult=4
 
 Xcouple3_n chain2 drive3_n sky130_fd_pr__cap_mim_m3_1 W=4.13 L=4.13
 Xbias3_n drive3_n bias_n vss sky130_fd_pr__res_high_po W=0.35 L=32
 Xcouple3_p chain2 drive3_p sky130_fd_pr__cap_mim_m3_1 W=8.16 L=8.16
 Xbias3_p drive3_p bias_p vss sky130_fd_pr__res_high_po W=0.35 L=10.1
-Xstage3_p chain3 drive3_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=10 $ taper of 2.5, and about 3 into the driver
-Xstage3_n chain3 drive3_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=10
+Xstage3_p chain3 drive3_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=10 mult=10 $ taper of 2.5, and about 3 into the driver
+Xstage3_n chain3 drive3_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=10 mult=10
 
 * LINE DRIVER
 * The extracted line carries 51 fF of wire and 31 NAND inputs of 2.6 um PMOS and 0.62 um NMOS.
@@ -63,6 +65,6 @@ Xcouple4_n chain3 drive4_n sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 $ trims the li
 Xbias4_n drive4_n bias_n vss sky130_fd_pr__res_high_po W=0.35 L=10.1
 Xcouple4_p chain3 drive4_p sky130_fd_pr__cap_mim_m3_1 W=14.2 L=14.2
 Xbias4_p drive4_p bias_p vss sky130_fd_pr__res_high_po W=0.35 L=2.95
-Xdriver_p lo drive4_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=30 $ rise of the line, which sets the NAND pull-down at ss and 1.4 V
-Xdriver_n lo drive4_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=32
+Xdriver_p lo drive4_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=30 mult=30 $ rise of the line, which sets the NAND pull-down at ss and 1.4 V
+Xdriver_n lo drive4_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=32 mult=32
 .ends lo_buffer
