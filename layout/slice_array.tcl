@@ -105,6 +105,19 @@ proc via3_at {x y} {
     square metal4 $x $y 0.23
 }
 
+# Vias from metal1 to metal5 over one area, each level enclosed as in the single vias above
+proc tie_stack {x y half_x half_y} {
+    rect via1 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    rect via2 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    rect via3 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    foreach layer {metal1 metal2 metal3 metal4} margin {0.03 0.06 0.09 0.07} {
+        rect $layer [expr {$x - $half_x - $margin}] [expr {$y - $half_y - $margin}] \
+            [expr {$x + $half_x + $margin}] [expr {$y + $half_y + $margin}]
+    }
+    square metal4 $x $y 0.59
+    square via4 $x $y 0.59
+}
+
 proc tap_row {diffusion contact x1 x2 rail} {
     lassign $rail y1 y2
     set y [expr {($y1 + $y2) / 2.0}]
@@ -556,6 +569,22 @@ foreach side {-1 1} {
     }
 }
 
+# VDD STRAP
+# A metal5 strap over the vdd and vnw rails carries vdd from end to end, tied down in every slice
+# midway between two bottom plates and at both end straps. The metal1 rail alone put about 15 ohm
+# between the vdd port and the middle slice (Magic's resistance extraction), most of it in the
+# rail and in the single vias at its ends.
+set vdd_y [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}]
+set x_tie [expr {fmod($x_out + $pitch / 2.0, $pitch)}]
+set vdd_strap [list [expr {$vdd_y - 0.75}] [lindex $vnw_rail 1]]
+rect metal5 [expr {[lindex $end_x 0] - 4.5}] [lindex $vdd_strap 0] [expr {[lindex $end_x 1] + 4.5}] [lindex $vdd_strap 1]
+for {set k 0} {$k < $slices} {incr k} {
+    tie_stack [expr {$k * $pitch + $x_tie}] $vdd_y 0.45 0.29
+}
+foreach side {-1 1} {
+    tie_stack [expr {[lindex $end_x [expr {$side > 0}]] + $side * [dict get $strap_x vdd]}] $vdd_y 0.45 0.29
+}
+
 # LO LINE AND RF_OUT BUS
 # The LO enters at the centre, so the skew to the two ends is the same. Its feed comes straight
 # up to the middle slice's LO contact, clear of that slice's d2 and bottom plate.
@@ -575,7 +604,8 @@ for {set k 0} {$k < $slices} {incr k} {
     label_at en$k metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.4
 }
 label_at rf_out metal5 [expr {$mid - 0.8}] [expr {$top_edge - 1.6}] [expr {$mid + 0.8}] $top_edge
-foreach net {vdd vss vpw vnw} {
+label_at vdd metal5 [expr {[lindex $end_x 0] - 4.5}] [lindex $vdd_strap 0] [expr {[lindex $end_x 0] - 2.9}] [lindex $vdd_strap 1]
+foreach net {vss vpw vnw} {
     set x [expr {[lindex $end_x 0] - [dict get $strap_x $net]}]
     label_at $net metal2 [expr {$x - 0.3}] [lindex $ring_rail 0] [expr {$x + 0.3}] [expr {[lindex $ring_rail 0] + 0.6}]
 }
