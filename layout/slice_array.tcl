@@ -570,13 +570,13 @@ foreach side {-1 1} {
 }
 
 # VDD STRAP
-# A metal5 strap over the vdd and vnw rails carries vdd from end to end, tied down in every slice
-# midway between two bottom plates and at both end straps. The metal1 rail alone put about 15 ohm
-# between the vdd port and the middle slice (Magic's resistance extraction), most of it in the
-# rail and in the single vias at its ends.
+# A metal5 strap of minimum width over the vdd rail carries vdd from end to end, tied down in
+# every slice midway between two bottom plates and at both end straps. The metal1 rail alone put
+# about 15 ohm between the vdd port and the middle slice (Magic's resistance extraction), most of
+# it in the rail and in the single vias at its ends.
 set vdd_y [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}]
 set x_tie [expr {fmod($x_out + $pitch / 2.0, $pitch)}]
-set vdd_strap [list [expr {$vdd_y - 0.75}] [lindex $vnw_rail 1]]
+set vdd_strap [list [expr {$vdd_y - 0.8}] [expr {$vdd_y + 0.8}]]
 rect metal5 [expr {[lindex $end_x 0] - 4.5}] [lindex $vdd_strap 0] [expr {[lindex $end_x 1] + 4.5}] [lindex $vdd_strap 1]
 for {set k 0} {$k < $slices} {incr k} {
     tie_stack [expr {$k * $pitch + $x_tie}] $vdd_y 0.45 0.29
