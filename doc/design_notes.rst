@@ -52,6 +52,9 @@ Drawn array
 - The LO buffer's power was cut for the extracted line. The line driver went from 34 and 38 fingers to 30 and 32, the chain from 3, 6 and 16 fingers to 3, 4 and 10, and the input stage to 2 um on 6 kohm, while the references doubled their current on 12.5 kohm so that a smaller chain still lifts the line to the rails at the slow corner. The macro took 0.3 mW less at tt (16.3 against 16.6 mW, carrier bench on the extraction, scratch runs). With 1.5 um on 8 kohm in the input stage, or the references on two fingers, the trim's window at ss and 27 C fell 1 to 2.3 dB below the steady output. With the buffer as it was and a trial slice of 3.74 um NAND input, the carrier at ss, 27 C and 1.4 V drifted by 3.24 dB between the windows, since the line topped out about 60 mV below vdd and the slices, whose NAND pull-down is weak on purpose, dropped whole cycles. References of eight fingers on 25 kohm, or smaller stages 1 and 2 on the old references, left the line 30 to 60 mV short of vdd or swinging only 0.29 to 0.97 V, and the slices stopped. The denser references on 12.5 kohm fixed both (scratch runs of the LO buffer with the extracted array).
 - On the extraction the macro misses supply_power and se_peak. Three attempts are recorded above, each measured on the extraction: the floorplan rework (1.1 mW less in the array at tt with the same sizes), the slices sized with the extraction in the loop and Ls centred again, and the LO buffer's cut (0.3 to 0.37 mW). The sign-off run gives 16.27 mW at tt against 15 mW, and 16.35, 14.72 and 14.27% peak efficiency at tt, slow and fast against 15% (signoff run of the macro on the extraction, 2026-12-21). The drivers and the LO line set the power. With one extracted slice split by stage, most of the array's power charges the NAND and driver nodes, and with a trial slice of 3.74 um NAND input the LO line alone took 1.93 mW at tt, for 61 fF of wire and 31 NAND inputs (scratch run of the LO buffer driving the extracted array). A lower power at tt needs slower gates, and at ss and 1.4 V the gates are already at the edge of settling within the half period, so the two rows stand on the pending list with these figures.
 - With the macro on the extraction the n-well settled in 2.007 us at the slow corner and 1.8 V on the step from code 15 to 1 (signoff run of the macro). There vnw rises only as fast as the buffer's class-A load charges its decoupling, and the drawn decoupling rows add about 1.1 pF of their own wiring to the 20.2 pF of MIM. The n-well rows now hold MIMs of 24.4 um, 19.2 pF, abutting at their own pitch (with gaps between them at the 25 um pitch each MIM came within 1.34 um of its neighbour's metal3, capm.11), and the n-well settles in 1.72 us there and 1.86 us at worst (slow, 1.4 V; signoff run of the macro on the extraction).
+- Magic's resistance extraction (parasitics = "rc", scratch runs) stalls the array at the slow corner. Most of that is a double count, since Magic puts 100 to 700 ohm between each transistor's source or drain terminal and its contacts, which the device model already holds. With those terminal resistors shorted, a 9 ns run of the array bench at slow still left slice 15's bottom plate high for 87.7% of the last eight periods, swinging only from 0.65 to 1.25 V, against 50.2% on the capacitance-only extraction of the same deck. The rest was the vdd distribution. The metal1 rail and the single vias at its end straps put 15.5 ohm between the vdd port and slice 15's PMOS contacts (9.9 to 10.5 ohm to slice 0 and 16.7 ohm to slice 30, effective resistances from that extraction), and the vss rail 19.1 ohm.
+- A metal5 strap of 1.6 um over the vdd rail now carries vdd from end to end, with a via stack from metal1 to metal5 in every slice, midway between two bottom plates, and at both end straps. The vdd port sits on the strap's left end. The same extraction gives 2.6 ohm to slice 15, 1.8 ohm to slice 0 and 3.9 ohm to slice 30, and the 9 ns run at slow gives a plate that swings from 0.15 to 1.05 V and stays high for 24.8% of the period. The stall is gone, but the duty is still half the capacitance-only one, and that difference has not been traced. A strap of 2.3 um over the vdd and vnw rails gave 2.1 ohm to slice 15 but coupled 0.06 fF more to each bottom plate and 0.07 fF more to the LO line, so the narrower strap was kept. The vss rail was left as it was.
+- On the capacitance-only extraction the strap adds 0.9 fF to the LO line (43.7 to 44.5 fF, most of it to vdd, while its coupling to rf_out falls by 0.5 fF), 0.16 fF to slice 15's bottom plate (4.43 to 4.58 fF), 0.03 fF to nout and 0.01 fF to d1 and d2. The array alone gives 4.17, -0.73 and 3.73 dBm at tt, slow and fast (signoff run of slice_array), against 4.20, -0.7 and 3.75 dBm before.
 
 One-slice sizing
 ----------------
