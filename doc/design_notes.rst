@@ -29,6 +29,7 @@ Slices and LO path
   4. Driver 1 PMOS at 1.6 um with a line driver of 34 and 38 fingers and stage 3 at 14 passed every scratch check, but lo_startup read 47.56% at slow. Stage 3 at 16 fingers fixed it.
 
   The cost is about 0.3 mW in the LO buffer and 0.3 mW in the slices, so the efficiency of LO buffer and array at tt fell from 20.6 to 19.8%.
+- A redesign of the LO buffer was tried that switches the buffer off without an LO and holds the line's average at half the supply. A subthreshold NMOS behind its own small MIM on lo_in, against a PMOS current source of three times its idle current, detects the LO. Without an LO it switches off both references, the input stage's load and the loop's target divider, clamps bias_n and bias_p to their rails and pulls the line low. A PMOS-input amplifier compares the line's average, halved by a resistor divider, with a quarter of the supply and moves the line driver's NMOS bias through 100 kohm and a 1.8 pF MIM to bias_n. The idle bench read 12.6, 6.4 and 22.8 uA at tt, slow and fast (signoff sim of idle, extracted array), against 1703, 407 and 3917 uA for the class-B buffer on the same bench. It was not kept, because the buffer then started from a cold state. At the slow corner the line stayed low for about 25 LO periods after the LO started while the references and every coupling network charged from zero, swung short of the rails until about period 80, and reached 49.5% only at period 90. At tt the loop rang with a period of about 15 ns with a 1.15 pF MIM, and with 1.8 pF and half the tail current it crept from 53.3% at period 40 to 51.7% at period 120, short of its target (scratch runs of the buffer into 31 NAND inputs and their first drivers as a lumped load). By estimate the filter on the line's average and the line driver's bias network, with poles near 80 and 110 MHz, hold such a loop below about 25 MHz for 55 degrees of margin, which is too slow to settle within the 30 LO periods of the class-B buffer. The trial is kept in the branch's history.
 
 Drawn array
 -----------
@@ -156,7 +157,7 @@ Open
 
 These are not fixed yet.
 
-- Without an LO the line rests near mid-rail and the buffer and array draw about 0.5 mW at tt and 2.4 mW at slow (schematic, before the extraction).
+- Without an LO the line rests near mid-rail, and the buffer and the 31 enabled slices draw 1703, 407 and 3917 uA at tt, slow and fast (signoff sim of idle, extracted array).
 - Each well buffer draws about 22 uA against its budget of 20 uA. The one-unit n-well pair doubles its offset, so by estimate three sigma of vnw is near 1.3 DAC steps, and the trim absorbs only the common part.
 - Under mismatch at ss, -40 C and 1.4 V some slices nearly stop switching. In the model bench's core run at body-bias code 15 the weakest plate's fundamental falls to 0.035, 0.08, 0.13 and 0.18 V in four of the five samples, against about 0.8 V for the others, and the plates' delays spread by 24 to 104 ps, so AM-PM reads 4.9 to 70.1 degrees against 8 (make ampm). At tt and fast the spread is 5 to 7 ps and AM-PM at most 2.11 and 1.89 degrees. No mismatch row covers the carrier, so the slow corner's output power under mismatch is not judged either. The slices were sized without mismatch, at the edge of settling within the half period, and the plate duty follows the line duty with a gain of 3 to 4 there (Drawn array); a slice with more margin at ss and 1.4 V costs power at tt, where supply_power already misses.
 - A slice with one stage fewer saves about a sixth of the array's power at tt, but a NOR slice would have to be sized at body-bias codes 0 and 15 together, with its own LO lines, and its plate duty follows the line's duty with a gain of about 5 (One-slice sizing). An inverter on the LO followed by a NAND of its output and the enable, which drives the switch, has as few stages with no series PMOS and no enable inverter. It has not been weighed.
