@@ -29,7 +29,9 @@ Slices and LO path
   4. Driver 1 PMOS at 1.6 um with a line driver of 34 and 38 fingers and stage 3 at 14 passed every scratch check, but lo_startup read 47.56% at slow. Stage 3 at 16 fingers fixed it.
 
   The cost is about 0.3 mW in the LO buffer and 0.3 mW in the slices, so the efficiency of LO buffer and array at tt fell from 20.6 to 19.8%.
-- A redesign of the LO buffer was tried that switches the buffer off without an LO and holds the line's average at half the supply. A subthreshold NMOS behind its own small MIM on lo_in, against a PMOS current source of three times its idle current, detects the LO. Without an LO it switches off both references, the input stage's load and the loop's target divider, clamps bias_n and bias_p to their rails and pulls the line low. A PMOS-input amplifier compares the line's average, halved by a resistor divider, with a quarter of the supply and moves the line driver's NMOS bias through 100 kohm and a 1.8 pF MIM to bias_n. The idle bench read 12.6, 6.4 and 22.8 uA at tt, slow and fast (signoff sim of idle, extracted array), against 1703, 407 and 3917 uA for the class-B buffer on the same bench. It was not kept, because the buffer then started from a cold state. At the slow corner the line stayed low for about 25 LO periods after the LO started while the references and every coupling network charged from zero, swung short of the rails until about period 80, and reached 49.5% only at period 90. At tt the loop rang with a period of about 15 ns with a 1.15 pF MIM, and with 1.8 pF and half the tail current it crept from 53.3% at period 40 to 51.7% at period 120, short of its target (scratch runs of the buffer into 31 NAND inputs and their first drivers as a lumped load). By estimate the filter on the line's average and the line driver's bias network, with poles near 80 and 110 MHz, hold such a loop below about 25 MHz for 55 degrees of margin, which is too slow to settle within the 30 LO periods of the class-B buffer. The trial is kept in the branch's history.
+- A redesign of the LO buffer was tried that switches the buffer off without an LO and holds the line's average at half the supply. A subthreshold NMOS behind its own small MIM on lo_in, against a PMOS current source of three times its idle current, detects the LO. Without an LO it switches off both references, the input stage's load and the loop's target divider, clamps bias_n and bias_p to their rails and pulls the line low. A PMOS-input amplifier compares the line's average, halved by a resistor divider, with a quarter of the supply and moves the line driver's NMOS bias through 100 kohm and a 1.8 pF MIM to bias_n. The idle bench read 12.6, 6.4 and 22.8 uA at tt, slow and fast (signoff sim of idle, extracted array), against 1703, 407 and 3917 uA for the class-B buffer on the same bench. It was not kept, because the buffer then started from a cold state. At the slow corner the line stayed low for about 25 LO periods after the LO started while the references and every coupling network charged from zero, swung short of the rails until about period 80, and reached 49.5% only at period 90. At tt the loop rang with a period of about 15 ns with a 1.15 pF MIM, and with 1.8 pF and half the tail current it crept from 53.3% at period 40 to 51.7% at period 120, short of its target (scratch runs of the buffer into 31 NAND inputs and their first drivers as a lumped load). By estimate the filter on the line's average and the line driver's bias network, with poles near 80 and 110 MHz, hold such a loop below about 25 MHz for 55 degrees of margin, which is too slow to settle within the 30 LO periods of the class-B buffer.
+- A second redesign kept the class-B chain and the detector, but idled warm. Without an LO a 1 mm PMOS header cut the line driver's PMOS supply, a header and an NMOS footer cut stages 1 to 3, switched 60 kohm keepers held the stage outputs at mid-rail, the references ran at an eighth of their current and the input stage at about 4 uA, the line driver's NMOS held the line at vss, and for about 4 ns after the LO arrived an extra resistor strengthened each reference. It idled at 21.6, 11.3 and 33.4 uA at tt, slow and fast (signoff sim of idle, extracted array), passed lo_startup at every corner (51.9, 72.9 and 43.7 ns) and woke 14.8 LO periods after the LO arrived at slow. It was not kept. Its smaller line driver (24 and 25 fingers, stage 3 at 8) let the carrier at slow drift by 0.317 dB between the trim's window and the steady one with the plate at 32% duty, and at ss, 27 C and 1.4 V the line's low level stayed above 0.14 V and the trim's window read -30.75 dBm (signoff sim of the carrier on the slice of that time, before its resize). It still took 2.88 and 3.02 mW at tt and fast (scratch runs into a lumped load), and one of five mismatch samples of lo_startup at slow never became ready (69.5% duty). On the way, idling with the references ten times below their running density left the line stuck at 0.9 to 1.3 V, headers on every stage with the outputs pulled low pushed bias_p up at wake (40 to 80 periods to ready), footers alone held the line high for about 10 ns, keepers left connected in run raised the line's low level at ss and 27 C, one header shared by the driver and the chain let the driver's ripple slow the chain, and narrow reference switches lowered the bias by 20 to 40 mV.
+- The duty of the line under mismatch first looked far worse than it is. In the AM-PM bench's core run at slow two of five samples ran the line at 57.9 and 60.7% duty and every slice stopped there. The buffer's finger groups were written with m alone, and the kit divides a device's mismatch by the square root of its mult parameter, which m does not set, so each group of up to 32 fingers carried the mismatch of a single finger. With mult beside m the same five samples give 47.6 to 50.0% line duty, 0.41 to 0.66 dBm, weakest plates of 0.91 to 0.94 of the median and 0.85 to 3.73 degrees of AM-PM (signoff sim of the ampm bench at slow, extracted array). The drawn array needs no such care, since its extraction holds each finger as a device of its own.
 
 Drawn array
 -----------
