@@ -28,17 +28,17 @@ def test_table_of_a_known_run():
                             "values.csv")
     rows = {row[0]: row[1:] for row in rows_of(text)[1:]}
     assert list(rows) == ["pout_peak (dBm)", "lo_duty (%)", "se_peak_stretch (%)", "vnw_ripple (mV)"]
-    assert rows["pout_peak (dBm)"] == [">= -1", "4.25", "-1.2 (missed)", "3.83", "schematic"]
-    assert rows["lo_duty (%)"] == ["47 to 53", "50", "47.6", "53.4 (missed)", "schematic"]
+    assert rows["pout_peak (dBm)"] == [">= -1", "4.25", "-1.2 (missed)", "3.83"]
+    assert rows["lo_duty (%)"] == ["47 to 53", "50", "47.6", "53.4 (missed)"]
     assert rows["se_peak_stretch (%)"][1] == "16.4 (not met)"
     assert rows["vnw_ripple (mV)"][1:4] == ["", "3.26", "2.1"]
 
 
 def test_several_values_give_their_range_in_either_order():
     row = {"name": "pm", "min": 55.0}
-    assert spec_table.cell(row, [(82.7, "layout"), (81.1, "layout")]) == "81.1 to 82.7"
-    assert spec_table.cell(row, [(81.1, "layout"), (82.7, "layout")]) == "81.1 to 82.7"
-    assert spec_table.cell(row, [(54.0, "layout"), (82.7, "layout")]) == "54 to 82.7 (missed)"
+    assert spec_table.cell(row, [82.7, 81.1]) == "81.1 to 82.7"
+    assert spec_table.cell(row, [81.1, 82.7]) == "81.1 to 82.7"
+    assert spec_table.cell(row, [54.0, 82.7]) == "54 to 82.7 (missed)"
 
 
 def test_a_row_without_a_value_fails(tmp_path):
