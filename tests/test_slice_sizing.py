@@ -26,9 +26,8 @@ def test_cut_keeps_the_slice_devices_and_names_its_nets():
     assert devices["X5"][1:3] == ["rf_out", "out"]
 
 
-def test_cut_moves_pmos_bodies_onto_vnw_unless_kept():
-    assert elements(cut.cut(ARRAY, 1))["X0"][4] == "vnw"
-    assert elements(cut.cut(ARRAY, 1, bodies_on_vnw=False))["X0"][4] == "vdd"
+def test_cut_keeps_each_body_as_extracted():
+    assert elements(cut.cut(ARRAY, 1))["X0"][4] == "vdd"
 
 
 def test_cut_returns_couplings_to_the_slice_own_nets():

@@ -42,7 +42,7 @@ def local_name(net, index):
     return None, False
 
 
-def cut(text, index, bodies_on_vnw=True):
+def cut(text, index):
     """Devices of slice `index` and its capacitances, as the subcircuit slice_cut.
 
     A coupling to the same net of another slice carries no current at full code and is dropped.
@@ -67,8 +67,6 @@ def cut(text, index, bodies_on_vnw=True):
             if None in [local for local, _ in mapped]:
                 raise CutError(f"{name}: a net of slice {index} meets an unknown net")
             terminals = [local for local, _ in mapped]
-            if bodies_on_vnw and words[model] == "sky130_fd_pr__pfet_01v8" and terminals[3] == "vdd":
-                terminals[3] = "vnw"
             devices.append(" ".join([name] + terminals + words[model:]))
         elif name[0] in "Cc" and len(words) >= 4:
             a, b = local_name(words[1], index), local_name(words[2], index)
@@ -108,11 +106,9 @@ def main():
     parser.add_argument("extraction", type=Path)
     parser.add_argument("output", type=Path)
     parser.add_argument("--slice", type=int, default=15)
-    parser.add_argument("--keep-bodies", action="store_true",
-                        help="leave each PMOS body as extracted")
     options = parser.parse_args()
     try:
-        text = cut(options.extraction.read_text(), options.slice, not options.keep_bodies)
+        text = cut(options.extraction.read_text(), options.slice)
     except (CutError, OSError) as error:
         print(f"cut: {error}", file=sys.stderr)
         return 1
