@@ -4,7 +4,7 @@ puna-slice datasheet
 Function
 --------
 
-puna-slice is a 2.44 GHz switched-capacitor power amplifier macro on SKY130, used as a 5-bit polar RF-DAC in a battery-powered IoT radio. The LO carries the phase, and the amplitude code enables 0 to 31 of 31 equal slices. Each slice gates the LO with its enable and drives the bottom plate of one unit MIM capacitor, and the common top plate (rf_out) feeds an off-core series inductor and matching network into 50 ohms. The switch inverters of the slices are trimmed by forward body bias. Their NMOS sit in a p-well inside a deep n-well, and a 4-bit resistor-string DAC with two well buffers sets the p-well (vpw) and the switch PMOS n-well (vnw). The decoder turns the binary code into 31 thermometer enables and retimes them on the 20 MHz clock.
+puna-slice is a 2.44 GHz switched-capacitor power amplifier macro on SKY130, used as a 5-bit polar RF-DAC in a battery-powered IoT radio. The LO carries the phase, and the amplitude code enables 0 to 31 of 31 equal slices. Each slice gates the LO with its enable and drives the bottom plate of one unit MIM capacitor, and the common top plate (rf_out) feeds an off-core series inductor and matching network into 50 ohms. The switch inverters of the slices are trimmed by forward body bias. Their NMOS sit in a p-well inside a deep n-well, every PMOS of the slice (switch, NAND and drivers) sits in one n-well strip, and a 4-bit resistor-string DAC with two well buffers sets the p-well (vpw) and the n-well (vnw). The decoder turns the binary code into 31 thermometer enables and retimes them on the 20 MHz clock.
 
 ::
 
@@ -106,14 +106,14 @@ Supply inductance and decoupling belong to the SoC and are left out of every ben
 
 Output power is the fundamental into Rload over whole LO periods in steady state. Supply power is the average power from vdd plus the power that the DAC string takes from vref, so it counts the switches, drivers, LO buffer, decoder, well buffers and bias. System efficiency is output power over supply power.
 
-Every row also holds at the crossings of the ranges: ss at -40 C and 1.8 V, ff at 85 C and 1.4 V, ss at -40 C and 1.4 V with low resistors and capacitors, and ff at 85 C and 1.8 V with high ones (make crossings of 2026-12-21, extracted array, runs/crossings/).
+Every row also held at the crossings of the ranges on the slice before its revision for forward bias on the drivers: ss at -40 C and 1.8 V, ff at 85 C and 1.4 V, ss at -40 C and 1.4 V with low resistors and capacitors, and ff at 85 C and 1.8 V with high ones (make crossings of 2026-12-21, extracted array, runs/crossings/). They were not run again on the revised slice.
 
 Body-bias trim
 --------------
 
 fbb[3:0] selects a tap of a 15-segment res_high_po string on vref, so codes 1 to 15 give k x vref/15 of forward bias (26.7 mV to 0.4 V). The p-well buffer sets vpw to the tap voltage, and the n-well buffer sets vnw to vdd less it. At code 0 both wells sit at their rails, and the bias and the buffers are powered down.
 
-The trim runs at 27 C and 1.4 V with the models of each process corner. It sweeps the 16 codes at full amplitude code and keeps the code with the best system efficiency, and that code then serves every temperature and supply. The sweep runs the whole circuit with its buffers, so their offsets are in it and the trim absorbs them. `make trim` runs it and records the sweeps in runs/trim/. The last run kept code 15 at every corner (trim bench of `signoff run signoff/scpa.toml`, 2026-12-21, extracted array).
+The trim runs at 27 C and 1.4 V with the models of each process corner. It sweeps the 16 codes at full amplitude code and keeps the code with the best system efficiency, and that code then serves every temperature and supply. The sweep runs the core with its LO buffer, well buffers and bias, so their offsets are in it and the trim absorbs them, and the decoder's power comes from a run of its own. `make trim` runs it and records the sweeps in runs/trim/. The last run kept code 15 at every corner (trim bench of `signoff run signoff/scpa.toml`, 2026-12-21, extracted array), and a row of the project holds that choice, since the model and AM-PM benches take code 15.
 
 The table gives the efficiency before trim (code 0) and after it at each corner's own temperature and supply, at full code, from the same run.
 
@@ -126,25 +126,43 @@ The table gives the efficiency before trim (code 0) and after it at each corner'
      - slow
      - fast
    * - System efficiency at code 0 (%)
-     - 16.15
-     - 12.92
-     - 14.26
+     - 16.83
+     - 10.73
+     - 14.71
    * - System efficiency at the trimmed code (%)
-     - 16.35
-     - 14.72
-     - 14.27
+     - 16.90
+     - 15.00
+     - 14.52
    * - Output power at the trimmed code (dBm)
-     - 4.25
-     - 0.49
-     - 3.83
+     - 4.36
+     - 0.70
+     - 3.86
    * - Supply power at the trimmed code (mW)
-     - 16.27
-     - 7.61
-     - 16.92
+     - 16.14
+     - 7.83
+     - 16.77
 
-The trim pays at the slow corner, where it gains 1.80 points. At tt and fast it gains 0.20 and 0.01 points.
+The trim pays at the slow corner, where it gains 4.28 points, since the NAND and driver PMOS share the forward bias of the switches and the slice is sized for it. At tt it gains 0.06 points and at fast it costs 0.19 points against code 0 at that corner's own temperature and supply.
 
 To use the trim, we set fbb to the recorded code before the first code is loaded and keep it static. After any change of fbb the wells settle to within 5 mV in 2 us, including a step from code 0, where the bias starts first. At the corners neither well exceeds 0.45 V of forward bias on leaving code 0 or during a supply ramp. This keeps the wells below about 0.5 V, where the vertical bipolars that the device models leave out begin to conduct.
+
+Standby without an LO
+---------------------
+
+Without an LO the LO buffer's class-B chain rests near mid-rail, so the buffer and the 31 enabled slices draw a standing current (idle bench of run A below, a transient of 200 ns with the current averaged over its last 100 ns, extracted array). The specification sets no limit, and the project's row of 50 uA is missed and stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Supply current without an LO, code 31 (uA)
+     - 2125
+     - 407
+     - 2891
 
 Specification
 -------------
@@ -154,309 +172,32 @@ Every row of the specification and every row of the project's own is listed belo
 - A is `signoff run signoff/scpa.toml` of 2026-12-21, the macro with the slice array's capacitance-only extraction and the schematic netlists of the other blocks.
 - B is `signoff run signoff/slice_array.toml` of 2026-12-21, the drawn array alone on its extraction.
 
-In the netlist column, extracted means the slice array's extraction with the other blocks as schematic netlists. signoff's table says "on the schematic" for the rows of run A, since its configuration takes the extraction as a netlist. Buffer rows give the worst of 1.4 and 1.8 V at each corner, and the bias current gives both. The AM-PM rows give the worst of five mismatch samples. The logic and flow rows run once, and the flow's slack at the slow and fast Liberty corners stands in the column of that corner. Rows marked missed stand on the pending list: supply_power and se_peak after three recorded attempts (design notes, Drawn array), and ampm at the slow corner with no attempt yet (design notes, Open).
+Both tables are written by doc/spec_table.py from the runs' values.csv (`make tables`). Where a row runs under several conditions at one corner (1.4 and 1.8 V, the LO at -6 dBm, 27 C and 1.4 V, five mismatch samples) the cell gives the least and the greatest figure. The logic and flow rows run once and stand in the tt column, with the flow's own slow and fast Liberty corners in their names. Rows marked missed stand on the pending list: supply_power and se_peak after three recorded attempts (design notes, Drawn array, One-slice sizing, Slices and LO path), model_agreement at the slow corner and idle_current with no attempt yet that met them (design notes, Open).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 13 11 11 11 10 14
+Run A, the macro:
 
-   * - Row
-     - Limit
-     - tt
-     - slow
-     - fast
-     - Netlist
-     - Bench, run
-   * - pout_peak, peak output power, trimmed (dBm)
-     - >= -1
-     - 4.25
-     - 0.49
-     - 3.83
-     - extracted
-     - trim, A
-   * - se_peak, peak system efficiency, trimmed (%)
-     - >= 15
-     - 16.35
-     - 14.72 (missed)
-     - 14.27 (missed)
-     - extracted
-     - trim, A
-   * - trim_gain, trimmed code over code 0 (points)
-     - >= 1, slow only
-     -
-     - 1.80
-     -
-     - extracted
-     - trim, A
-   * - se_code16, system efficiency at code 16 (%)
-     - >= 6
-     - 7.35
-     - 6.57
-     - 6.44
-     - extracted
-     - trim, A
-   * - supply_power, full code (mW)
-     - <= 15, tt only
-     - 16.27 (missed)
-     -
-     -
-     - extracted
-     - trim, A
-   * - se_peak_stretch, peak system efficiency (%)
-     - 28, stretch, tt only
-     - 16.35 (not met)
-     -
-     -
-     - extracted
-     - trim, A
-   * - pm_pwell, p-well buffer phase margin (deg)
-     - >= 55
-     - 81.1
-     - 82.7
-     - 76.6
-     - extracted
-     - stability, A
-   * - pm_nwell, n-well buffer phase margin (deg)
-     - >= 55
-     - 92.3
-     - 90.1
-     - 92.0
-     - extracted
-     - stability, A
-   * - settle_pwell, p-well settling to 5 mV (us)
-     - <= 2
-     - 1.18
-     - 1.48
-     - 1.01
-     - extracted
-     - settle, A
-   * - settle_nwell, n-well settling to 5 mV (us)
-     - <= 2
-     - 1.50
-     - 1.85
-     - 1.15
-     - extracted
-     - settle, A
-   * - pm_nwell_mismatch, 5 samples (deg)
-     - >= 55
-     - 93.4 to 95.0
-     -
-     -
-     - extracted
-     - stability, A
-   * - settle_nwell_mismatch, 5 samples (us)
-     - <= 2
-     - 1.30 to 1.34
-     -
-     -
-     - extracted
-     - settle, A
-   * - lo_startup, LO buffer ready at -6 dBm (ns)
-     - <= 200
-     - 17.9
-     - 20.4
-     - 17.8
-     - extracted
-     - lo_startup, A
-   * - bias_startup, bias to 5% after the supply ramp (us)
-     - <= 2
-     - 0.31
-     - 1.56
-     - 0.19
-     - extracted
-     - startup, A
-   * - carrier_typical, whole circuit, full code (dBm)
-     - >= -1, tt only
-     - 4.25
-     -
-     -
-     - extracted
-     - carrier, A
-   * - carrier, whole circuit, full code (dBm)
-     - >= -1
-     - 4.25
-     - 0.46
-     - 3.83
-     - extracted
-     - carrier, A
-   * - model_agreement, model less transistors, peak power (dB)
-     - within 0.5
-     - 0.02
-     - 0.26
-     - 0.03
-     - model, extracted
-     - model, A
-   * - ampm, AM-PM over all codes, 5 samples (deg)
-     - <= 8
-     - 2.11
-     - 70.1 (missed)
-     - 1.89
-     - model
-     - ampm, A
-   * - ampm_stretch (deg)
-     - 4, stretch
-     - 2.11
-     - 70.1 (not met)
-     - 1.89
-     - model
-     - ampm, A
-   * - logic_bench, testbench failures
-     - 0
-     - 0 (of 10614 checks)
-     -
-     -
-     - model
-     - logic, A
-   * - logic_reset, outputs unknown after reset
-     - 0
-     - 0
-     -
-     -
-     - RTL
-     - logic, A
-   * - flow_violations, routing and antenna
-     - 0
-     - 0
-     -
-     -
-     - decoder layout
-     - flow, A
-   * - flow_setup_slow, setup slack at slow, 20 MHz, 5% derate (ns)
-     - >= 0
-     -
-     - 20.88
-     -
-     - decoder layout
-     - flow, A
-   * - flow_hold_slow, hold slack at slow, 5% derate (ns)
-     - >= 0
-     -
-     - 0.36
-     -
-     - decoder layout
-     - flow, A
-   * - flow_setup_fast, setup slack at fast, 20 MHz, 5% derate (ns)
-     - >= 0
-     -
-     -
-     - 23.81
-     - decoder layout
-     - flow, A
-   * - flow_hold_fast, hold slack at fast, 5% derate (ns)
-     - >= 0
-     -
-     -
-     - 0.14
-     - decoder layout
-     - flow, A
-   * - bias_current, at 1.4 and 1.8 V (uA)
-     - 2.58 to 6.02
-     - 4.11, 4.24
-     - 2.98, 3.10
-     - 5.22, 5.36
-     - extracted
-     - startup, A
-   * - pwell_error, p-well static error (mV)
-     - within 26.7
-     - -1.1
-     - -0.5
-     - -2.5
-     - extracted
-     - settle, A
-   * - nwell_error, n-well static error (mV)
-     - within 26.7
-     - -7.6
-     - -4.5
-     - -11.4
-     - extracted
-     - settle, A
-   * - pwell_peak_step, highest vpw after code 0 (V)
-     - <= 0.45
-     - 0.396
-     - 0.396
-     - 0.395
-     - extracted
-     - settle, A
-   * - nwell_peak_step, highest vdd - vnw after code 0 (V)
-     - <= 0.45
-     - 0.404
-     - 0.403
-     - 0.407
-     - extracted
-     - settle, A
-   * - pwell_peak_ramp, highest vpw after a supply ramp (V)
-     - <= 0.45
-     - 0.396
-     - 0.396
-     - 0.432
-     - extracted
-     - startup, A
-   * - nwell_peak_ramp, highest vdd - vnw after a supply ramp (V)
-     - <= 0.45
-     - 0.408
-     - 0.408
-     - 0.410
-     - extracted
-     - startup, A
-   * - lo_duty, LO line duty at -6 dBm (%)
-     - 47 to 53
-     - 50.0
-     - 47.6
-     - 50.3
-     - extracted
-     - lo_startup, A
-   * - carrier_steady, steady window less the trim's window (dB)
-     - within 0.2
-     - 0.000
-     - -0.034
-     - 0.000
-     - extracted
-     - carrier, A
-   * - carrier_steady_sweep, the same at 27 C and 1.4 V (dB)
-     - within 0.2
-     - 0.000
-     - -0.001
-     - 0.000
-     - extracted
-     - carrier, A
-   * - bottom_duty_end, slice 0 plate duty (%)
-     - 45 to 55
-     - 52.5
-     - 52.4
-     - 51.9
-     - extracted
-     - carrier, A
-   * - bottom_duty_centre, slice 15 plate duty (%)
-     - 45 to 55
-     - 52.5
-     - 52.4
-     - 51.9
-     - extracted
-     - carrier, A
-   * - array_pout, array alone, wells at their rails (dBm)
-     - >= -1
-     - 4.09
-     - -0.24
-     - 3.71
-     - extracted
-     - array, B
+.. include:: spec_table.rst
 
-Run B also passes DRC (KLayout deck and Magic) and LVS on the drawn array, which measures 28,578 um2 and carries 2543 fF of extracted wiring.
+Run B, the drawn array alone (LO from a 50 ps pulse behind 50 ohms, wells at their rails):
+
+.. include:: spec_table_array.rst
+
+Run B also passes DRC (KLayout deck and Magic) and LVS on the drawn array, which measures 25,112 um2, and both of its planted faults are caught.
 
 Curves
 ------
 
 .. figure:: code_power_efficiency.png
 
-   Output power and system efficiency against amplitude code at each corner, at body-bias code 15 (runs/model/, real-number model with its parameters from the model bench's block runs at each corner, extracted array). At full code the model is within 0.02, 0.26 and 0.03 dB of the transistors at tt, slow and fast. Its supply power at full code runs about 4% above the transistors' (16.99 against 16.27 mW at tt, model and trim benches), since it counts each slice's energy from a run without the load, so its efficiency reads lower.
+   Output power and system efficiency against amplitude code at each corner, at body-bias code 15 (runs/model/, real-number model with its parameters from the model bench's block runs at each corner in run A, extracted array). At full code and body-bias code 15 the model is within 0.02, 0.17 and 0.03 dB of the transistors at tt, slow and fast, and its supply power within 0.2% at tt (16.11 against 16.14 mW), since each slice's energy comes from the core run loaded by the output network.
 
 .. figure:: trim_efficiency.png
 
-   System efficiency against body-bias code in the trim sweep, at full code, 27 C and 1.4 V with each corner's models (runs/trim/, from the trim bench of run A, extracted array). The star marks the kept code, which is 15 at every corner. From code 1 up the efficiency rises with every step of forward bias.
+   System efficiency against body-bias code in the trim sweep, at full code, 27 C and 1.4 V with each corner's models (runs/trim/, from the trim bench of run A, extracted array). The star marks the kept code, which is 15 at every corner.
 
 .. figure:: code_ampm.png
 
-   AM-PM against amplitude code, the load's phase less that of code 31, for the five mismatch samples at each corner (runs/ampm/, real-number model with each slice's delay and each unit capacitor from the sample's block runs). At tt and fast the worst spread is 2.11 and 1.89 degrees. At the slow corner three of the five samples miss the 8 degree row (70.1 degrees at worst), since some slices nearly stop switching under mismatch there (design notes, Open).
+   AM-PM against amplitude code, the load's phase less that of code 31, for the five mismatch samples at each corner (runs/ampm/, real-number model with each slice's delay and each unit capacitor from the sample's block runs in run A). The worst spread is 1.60, 3.75 and 1.47 degrees at tt, slow and fast.
 
 .. figure:: well_settling.png
 
@@ -464,4 +205,4 @@ Curves
 
 .. figure:: slice_array.png
 
-   The drawn slice array, 262 x 108 um, with the 31 slices at an 8.16 um pitch, the unit capacitors and dummies, the deep n-well, the well taps and the well decoupling (layout/plot.py, from build/layout/slice_array.gds).
+   The drawn slice array, 233.9 x 107.9 um, with the 31 slices at a 5.44 um pitch, every slice PMOS in one n-well strip on vnw, the unit capacitors and dummies, the deep n-well, the well taps, the well decoupling and the metal5 vdd strap (layout/plot.py, from build/layout/slice_array.gds).

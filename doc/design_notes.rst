@@ -159,8 +159,11 @@ Open
 
 These are not fixed yet.
 
-- Without an LO the line rests near mid-rail, and the buffer and the 31 enabled slices draw 1703, 407 and 3917 uA at tt, slow and fast (signoff sim of idle, extracted array).
+- At the slow corner the model misses the transistors by 0.97 dB at body-bias code 0 (model -0.49 dBm, loaded core run -1.46 dBm), while it agrees within 0.17 dB at code 15 (signoff run of the macro, model bench). The slice sized for forward bias switches slowly at code 0 there. Its open core run still gives plates of 0.84 V against 0.89 V at code 15, but 27 ps later, and under load the plates fall to 0.48 V against 0.61 V at code 15, so the switches spend much of each half period with their gates in transition, which the model's static switch resistance (2.65 kohm for the PMOS at code 0) does not hold. A switch resistance taken from a loaded run of the slice, or a slice with faster edges at code 0, would mend it; the second costs power at tt.
+- The LO buffer takes 3.28 mW at tt and 3.41 mW at fast, against the 2.5 mW that supply_power and se_peak at fast need, and without an LO its line rests near mid-rail and the buffer and the 31 enabled slices draw 2125, 407 and 2891 uA at tt, slow and fast (signoff run of the macro, idle bench). Two redesigns that switch the buffer off without an LO were not kept (Slices and LO path).
+- On a second draw of five mismatch samples at the slow corner (`signoff sim signoff/scpa.toml ampm --corner slow --seed 11`) the LO line runs at 46.7 to 51.2% duty, one sample below the project's 47% row, though every plate holds 0.87 of the median or more and AM-PM is at most 3.60 degrees. No loop holds the line's duty.
+- With Magic's resistance extraction and the metal5 vdd strap, slice 15's plate at slow is high for 24.8% of the period against 50.2% with capacitance only (scratch runs). The vss rail (19.1 ohm to slice 15), poly and li have not been tried.
 - Each well buffer draws about 22 uA against its budget of 20 uA. The one-unit n-well pair doubles its offset, so by estimate three sigma of vnw is near 1.3 DAC steps, and the trim absorbs only the common part.
-- Under mismatch at ss, -40 C and 1.4 V some slices nearly stop switching. In the model bench's core run at body-bias code 15 the weakest plate's fundamental falls to 0.035, 0.08, 0.13 and 0.18 V in four of the five samples, against about 0.8 V for the others, and the plates' delays spread by 24 to 104 ps, so AM-PM reads 4.9 to 70.1 degrees against 8 (make ampm). At tt and fast the spread is 5 to 7 ps and AM-PM at most 2.11 and 1.89 degrees. No mismatch row covers the carrier, so the slow corner's output power under mismatch is not judged either. The slices were sized without mismatch, at the edge of settling within the half period, and the plate duty follows the line duty with a gain of 3 to 4 there (Drawn array); a slice with more margin at ss and 1.4 V costs power at tt, where supply_power already misses.
-- A slice with one stage fewer saves about a sixth of the array's power at tt, but a NOR slice would have to be sized at body-bias codes 0 and 15 together, with its own LO lines, and its plate duty follows the line's duty with a gain of about 5 (One-slice sizing). An inverter on the LO followed by a NAND of its output and the enable, which drives the switch, has as few stages with no series PMOS and no enable inverter. It has not been weighed.
-- With the slice resized on the one-slice bench the plate duty reads 56.1% at ss, 27 C and 1.4 V, and the sample duties at slow spread from 35.8 to 66.9%. The unit capacitance against the loss of Ls has not been weighed. The ampm bench has not been run with ``--seed 11`` on the final slice.
+- A unit capacitor 1.5 times larger, with Ls centred again, would raise the efficiency at tt from 16.4 to 17.7% and the output by 0.42 dB, but also the supply power by 0.35 mW at tt, which supply_power cannot take (the model with the tt corner's block parameters, c_unit scaled). It was not drawn.
+- The crossings were not run again on the revised slice.
+- CI took 41 minutes for the macro's sign-off alone on 8 cores (2458 s, 264 minutes of CPU time, signoff run of the macro), against the 30 minutes and 200 CPU minutes aimed at. The trim's 19 core runs at each corner and the carrier's six whole-macro runs of 114 LO periods set the critical path, and the 30 LO periods that the LO buffer takes to settle set every whole-circuit window.

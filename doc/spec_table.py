@@ -52,14 +52,15 @@ def read_values(path):
 
 
 def number(value):
-    return f"{value:.3g}" if abs(value) < 100 else f"{value:.4g}"
+    """Four significant figures, trailing zeros kept, so that 15.00 reads apart from 15."""
+    return f"{value:#.4g}".rstrip(".") if abs(value) < 1e4 else f"{value:.0f}"
 
 
 def limit_text(row):
     low, high = row.get("min"), row.get("max")
     if low is not None and high is not None:
-        return f"{number(low)} to {number(high)}"
-    return f">= {number(low)}" if low is not None else f"<= {number(high)}"
+        return f"{low:g} to {high:g}"
+    return f">= {low:g}" if low is not None else f"<= {high:g}"
 
 
 def misses(row, value):

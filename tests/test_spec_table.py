@@ -28,17 +28,17 @@ def test_table_of_a_known_run():
                             "values.csv")
     rows = {row[0]: row[1:] for row in rows_of(text)[1:]}
     assert list(rows) == ["pout_peak (dBm)", "lo_duty (%)", "se_peak_stretch (%)", "vnw_ripple (mV)"]
-    assert rows["pout_peak (dBm)"] == [">= -1", "4.25", "-1.2 (missed)", "3.83"]
-    assert rows["lo_duty (%)"] == ["47 to 53", "50", "47.6", "53.4 (missed)"]
-    assert rows["se_peak_stretch (%)"][1] == "16.4 (not met)"
-    assert rows["vnw_ripple (mV)"][1:4] == ["", "3.26", "2.1"]
+    assert rows["pout_peak (dBm)"] == [">= -1", "4.250", "-1.200 (missed)", "3.830"]
+    assert rows["lo_duty (%)"] == ["47 to 53", "50.00", "47.56", "53.40 (missed)"]
+    assert rows["se_peak_stretch (%)"][1] == "16.35 (not met)"
+    assert rows["vnw_ripple (mV)"][1:4] == ["", "3.260", "2.100"]
 
 
 def test_several_values_give_their_range_in_either_order():
     row = {"name": "pm", "min": 55.0}
-    assert spec_table.cell(row, [82.7, 81.1]) == "81.1 to 82.7"
-    assert spec_table.cell(row, [81.1, 82.7]) == "81.1 to 82.7"
-    assert spec_table.cell(row, [54.0, 82.7]) == "54 to 82.7 (missed)"
+    assert spec_table.cell(row, [82.7, 81.1]) == "81.10 to 82.70"
+    assert spec_table.cell(row, [81.1, 82.7]) == "81.10 to 82.70"
+    assert spec_table.cell(row, [54.0, 82.7]) == "54.00 to 82.70 (missed)"
 
 
 def test_a_row_without_a_value_fails(tmp_path):
