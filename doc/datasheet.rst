@@ -205,4 +205,4 @@ Curves
 
 .. figure:: slice_array.png
 
-   The drawn slice array, 233.9 x 107.9 um, with the 31 slices at a 5.44 um pitch, every slice PMOS in one n-well strip on vnw, the unit capacitors and dummies, the deep n-well, the well taps, the well decoupling and the metal5 vdd strap (layout/plot.py, from build/layout/slice_array.gds).
+   The drawn slice array, 233.9 x 107.4 um, with the 31 slices at a 5.44 um pitch, every slice PMOS in one n-well strip on vnw, the unit capacitors and dummies, the deep n-well, the well taps, the well decoupling and the metal5 vdd strap (layout/plot.py, from build/layout/slice_array.gds).

@@ -55,14 +55,13 @@ Drawn array
 - The LO buffer's power was cut for the extracted line. The line driver went from 34 and 38 fingers to 30 and 32, the chain from 3, 6 and 16 fingers to 3, 4 and 10, and the input stage to 2 um on 6 kohm, while the references doubled their current on 12.5 kohm so that a smaller chain still lifts the line to the rails at the slow corner. The macro took 0.3 mW less at tt (16.3 against 16.6 mW, carrier bench on the extraction, scratch runs). With 1.5 um on 8 kohm in the input stage, or the references on two fingers, the trim's window at ss and 27 C fell 1 to 2.3 dB below the steady output. With the buffer as it was and a trial slice of 3.74 um NAND input, the carrier at ss, 27 C and 1.4 V drifted by 3.24 dB between the windows, since the line topped out about 60 mV below vdd and the slices, whose NAND pull-down is weak on purpose, dropped whole cycles. References of eight fingers on 25 kohm, or smaller stages 1 and 2 on the old references, left the line 30 to 60 mV short of vdd or swinging only 0.29 to 0.97 V, and the slices stopped. The denser references on 12.5 kohm fixed both (scratch runs of the LO buffer with the extracted array).
 - On the extraction the macro misses supply_power and se_peak. Three attempts are recorded above, each measured on the extraction: the floorplan rework (1.1 mW less in the array at tt with the same sizes), the slices sized with the extraction in the loop and Ls centred again, and the LO buffer's cut (0.3 to 0.37 mW). The sign-off run gives 16.27 mW at tt against 15 mW, and 16.35, 14.72 and 14.27% peak efficiency at tt, slow and fast against 15% (signoff run of the macro on the extraction, 2026-12-21). The drivers and the LO line set the power. With one extracted slice split by stage, most of the array's power charges the NAND and driver nodes, and with a trial slice of 3.74 um NAND input the LO line alone took 1.93 mW at tt, for 61 fF of wire and 31 NAND inputs (scratch run of the LO buffer driving the extracted array). A lower power at tt needs slower gates, and at ss and 1.4 V the gates are already at the edge of settling within the half period, so the two rows stand on the pending list with these figures.
 - With the macro on the extraction the n-well settled in 2.007 us at the slow corner and 1.8 V on the step from code 15 to 1 (signoff run of the macro). There vnw rises only as fast as the buffer's class-A load charges its decoupling, and the drawn decoupling rows add about 1.1 pF of their own wiring to the 20.2 pF of MIM. The n-well rows now hold MIMs of 24.4 um, 19.2 pF, abutting at their own pitch (with gaps between them at the 25 um pitch each MIM came within 1.34 um of its neighbour's metal3, capm.11), and the n-well settles in 1.72 us there and 1.86 us at worst (slow, 1.4 V; signoff run of the macro on the extraction).
-- Magic's resistance extraction (parasitics = "rc", scratch runs) stalls the array at the slow corner. Most of that is a double count, since Magic puts 100 to 700 ohm between each transistor's source or drain terminal and its contacts, which the device model already holds. With those terminal resistors shorted, a 9 ns run of the array bench at slow still left slice 15's bottom plate high for 87.7% of the last eight periods, swinging only from 0.65 to 1.25 V, against 50.2% on the capacitance-only extraction of the same deck. The rest was the vdd distribution. The metal1 rail and the single vias at its end straps put 15.5 ohm between the vdd port and slice 15's PMOS contacts (9.9 to 10.5 ohm to slice 0 and 16.7 ohm to slice 30, effective resistances from that extraction), and the vss rail 19.1 ohm.
-- A metal5 strap of 1.6 um over the vdd rail now carries vdd from end to end, with a via stack from metal1 to metal5 in every slice, midway between two bottom plates, and at both end straps. The vdd port sits on the strap's left end. The same extraction gives 2.6 ohm to slice 15, 1.8 ohm to slice 0 and 3.9 ohm to slice 30, and the 9 ns run at slow gives a plate that swings from 0.15 to 1.05 V and stays high for 24.8% of the period. The stall is gone, but the duty is still half the capacitance-only one, and that difference has not been traced. A strap of 2.3 um over the vdd and vnw rails gave 2.1 ohm to slice 15 but coupled 0.06 fF more to each bottom plate and 0.07 fF more to the LO line, so the narrower strap was kept. The vss rail was left as it was.
-- On the capacitance-only extraction the strap adds 0.9 fF to the LO line (43.7 to 44.5 fF, most of it to vdd, while its coupling to rf_out falls by 0.5 fF), 0.16 fF to slice 15's bottom plate (4.43 to 4.58 fF), 0.03 fF to nout and 0.01 fF to d1 and d2. The array alone gives 4.17, -0.73 and 3.73 dBm at tt, slow and fast (signoff run of slice_array), against 4.20, -0.7 and 3.75 dBm before.
-
 - With the NAND and driver PMOS on vnw, the logic n-well and the switch PMOS islands became one n-well strip on vnw across the array, tapped end to end under the vnw rail, while the vdd rail above it carries the sources only. The switch PMOS now sits one diffusion spacing right of driver 2, so the slice pitch went from 8.16 to 5.44 um, the LO line, fed straight up to the middle slice, from 245 to 163 um and 50.4 to 44.3 fF, and the footprint from 262.0 x 107.9 to 233.9 x 107.9 um, set by the decoupling rows. Drawn with scratch sizes (every NAND and driver PMOS at 0.75 of its width, driver 2 in two fingers, switch fingers of 3 and 4, L from 0.18 to 0.5 um, every device at 0.42 um), the script stayed DRC and LVS clean at pitches from 5.26 to 8.08 um after four fixes: a pitch between about 6.9 and 8 um put the vss strap's via inside the dummy capacitor, the p-well hole ended short of the last switch NMOS, 0.42 um NMOS put their source contacts against the substrate taps, and a width under 0.42 um now stops the script.
 - Magic's resistance extraction, which the sign-off does not use, put about 8 kohm on each nout, and with it the array stalled at slow on both floorplans. The figure is one branch of a mesh. nout extracts as a star of seven resistors, 2.06 kohm in all, and its reduction to five terminals gives a 7.49 kohm element between the enable PMOS's drain and driver 1's gate, while the resistance between those two points is 1.30 kohm. Counting the drawn squares of slice 15 from the LO pull-up's drain to driver 1's gate with the Magic tech file's sheet and contact values gives 786 ohm (the extraction gives 785.6 ohm): seven p+ contacts in parallel (84 ohm, already in the device model's series resistance), 2.6 um of li column (61 ohm), two contacts to metal1 (19 ohm), li link and gate strip (82 ohm), the poly contact (152 ohm) and the poly (about 389 ohm). Shorting every nout resistor of the resistance-extracted netlist moved the plate duty at slow by 1 point, so nout was left as drawn. The stall has two other causes. Magic puts 100 to 700 ohm between each transistor terminal and its contacts, which double-counts the model's own 85 ohm or so, and shorting those turned the stall into switching at 66% duty. The rest is real, about 8 ohm of metal1 vdd rail between the end straps and the middle slices: shorting it brought the duty back to 43% (40% with capacitance only), and halving it gave 56 to 58% (scratch runs of slice 15, 9 ns, resistance-extracted array at slow).
 - Magic's capacitance extraction puts a flat 0.12 fF/um2 under each well and nothing along its edge (a test cell), so the wrapper's well junctions now hold only the rest of the kit's junction on the drawn array and all of it on the schematic. The vnw strip (969 um2, 350 um of edge) gives 210 fF at 1.0 V reverse by the kit's ps2nw diode, of which Magic holds 116 fF, and the p-well hole (448 um2, 343 um) gives 205 fF at 1.4 V by pw2dn, of which Magic holds 54 fF. The PMOS AD, AS, PD and PS sum exactly to the drawn p+ of the strip. With the slice PMOS junctions on vnw the extraction carried 21.1 pF on vnw with 24.4 um MIMs, so the n-well rows went to 23.8 um, and vnw carries 20.26 pF at code 15 and 20.13 pF at code 0 with the wrapper (AC at 1 MHz on the extraction, tt).
 - The vertical PNP under the slice PMOS (p+ source, vnw n-well, substrate) was estimated at ff, 85 C, 1.8 V and code 15, where each source on vdd is 0.4 V forward on the n-well. The drawn p+ on vdd is 106.3 um2 of sources with 841 um of edge, about 157 um2 with the drains at vdd. A DC run of the array with the kit's PMOS model gives 2.1 to 2.6 uA of junction current out of vnw. The kit's pnp_05v5_W3p40L3p40 at 0.4 V gives 4.72 nA of collector and 0.40 nA of base current (beta 11.8, 16.6 at its peak), so the collector current is about 0.04 to 0.06 uA by emitter area or 0.29 uA by edge, and at most 43 uA even if every junction microampere were base current. The limit is 1% of supply power, about 90 uA at 1.8 V.
+- Magic's resistance extraction (parasitics = "rc", scratch runs) stalls the array at the slow corner. Most of that is a double count, since Magic puts 100 to 700 ohm between each transistor's source or drain terminal and its contacts, which the device model already holds. With those terminal resistors shorted, a 9 ns run of the array bench at slow still left slice 15's bottom plate high for 87.7% of the last eight periods, swinging only from 0.65 to 1.25 V, against 50.2% on the capacitance-only extraction of the same deck. The rest was the vdd distribution. The metal1 rail and the single vias at its end straps put 15.5 ohm between the vdd port and slice 15's PMOS contacts (9.9 to 10.5 ohm to slice 0 and 16.7 ohm to slice 30, effective resistances from that extraction), and the vss rail 19.1 ohm.
+- A metal5 strap of 1.6 um over the vdd rail now carries vdd from end to end, with a via stack from metal1 to metal5 in every slice, midway between two bottom plates, and at both end straps. The vdd port sits on the strap's left end. The same extraction gives 2.6 ohm to slice 15, 1.8 ohm to slice 0 and 3.9 ohm to slice 30, and the 9 ns run at slow gives a plate that swings from 0.15 to 1.05 V and stays high for 24.8% of the period. The stall is gone, but the duty is still half the capacitance-only one, and that difference has not been traced. A strap of 2.3 um over the vdd and vnw rails gave 2.1 ohm to slice 15 but coupled 0.06 fF more to each bottom plate and 0.07 fF more to the LO line, so the narrower strap was kept. The vss rail was left as it was.
+- On the capacitance-only extraction the strap adds 0.9 fF to the LO line (43.7 to 44.5 fF, most of it to vdd, while its coupling to rf_out falls by 0.5 fF), 0.16 fF to slice 15's bottom plate (4.43 to 4.58 fF), 0.03 fF to nout and 0.01 fF to d1 and d2. The array alone gives 4.17, -0.73 and 3.73 dBm at tt, slow and fast (signoff run of slice_array), against 4.20, -0.7 and 3.75 dBm before.
 
 One-slice sizing
 ----------------

@@ -84,7 +84,7 @@ The well buffers' phase margin is 76.7 degrees at worst, they settle to 5 mV wit
 
 ### Drawn slice array
 
-layout/slice_array.tcl draws the 31 slices at a 5.44 um pitch with the unit capacitors, dummies, deep n-well, well taps, well decoupling and a metal5 vdd strap tied down in every slice (233.9 x 107.9 um, doc/slice_array.png). Every PMOS of the slice sits in one n-well strip on vnw, the switch NMOS in the p-well at the top of the deep n-well, and the deep n-well's ring stays on vdd. Its own configuration, signoff/slice_array.toml, judges DRC, LVS, extraction and the row array_pout on the array alone (LO from a 50 ps pulse behind 50 ohms, wells at their rails, as at body-bias code 0). It passes DRC and LVS (25,112 um2), and array_pout reads 4.17, -0.73 and 3.73 dBm at tt, slow and fast (signoff run of slice_array).
+layout/slice_array.tcl draws the 31 slices at a 5.44 um pitch with the unit capacitors, dummies, deep n-well, well taps, well decoupling and a metal5 vdd strap tied down in every slice (233.9 x 107.4 um, doc/slice_array.png). Every PMOS of the slice sits in one n-well strip on vnw, the switch NMOS in the p-well at the top of the deep n-well, and the deep n-well's ring stays on vdd. Its own configuration, signoff/slice_array.toml, judges DRC, LVS, extraction and the row array_pout on the array alone (LO from a 50 ps pulse behind 50 ohms, wells at their rails, as at body-bias code 0). It passes DRC and LVS (25,112 um2), and array_pout reads 4.17, -0.73 and 3.73 dBm at tt, slow and fast (signoff run of slice_array).
 
 The slices were sized on a bench of one slice cut from the extraction (`make sizing`, `make sizing-lines` and `make sizing-skew`), for the weakest of 31 mismatch samples at the slow corner at body-bias code 15 and for the array alone at code 0.
 
