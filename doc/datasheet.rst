@@ -106,7 +106,7 @@ Supply inductance and decoupling belong to the SoC and are left out of every ben
 
 Output power is the fundamental into Rload over whole LO periods in steady state. Supply power is the average power from vdd plus the power that the DAC string takes from vref, so it counts the switches, drivers, LO buffer, decoder, well buffers and bias. System efficiency is output power over supply power.
 
-Every row also held at the crossings of the ranges on the slice before its revision for forward bias on the drivers: ss at -40 C and 1.8 V, ff at 85 C and 1.4 V, ss at -40 C and 1.4 V with low resistors and capacitors, and ff at 85 C and 1.8 V with high ones (make crossings of 2026-12-21, extracted array, runs/crossings/). They were not run again on the revised slice.
+The crossings configuration runs the carrier's output power and plate duty, the LO buffer's start-up and duty, and the well rows. Each of these held at the crossings of the ranges on the slice before its revision for forward bias on the drivers: ss at -40 C and 1.8 V, ff at 85 C and 1.4 V, ss at -40 C and 1.4 V with low resistors and capacitors, and ff at 85 C and 1.8 V with high ones (make crossings of 2026-12-21, extracted array, runs/crossings/). They were not run again on the revised slice. The crossings configuration runs no efficiency row, and the efficiency rows fail at some crossings: se_code16 at ss, 1.4 V and 85 C, and se_peak at 1.4 V and 85 C at ss, tt and ff and at ff, 1.4 V and -40 C. No bench of the project runs these crossings yet, so they have no figure here.
 
 Body-bias trim
 --------------
@@ -172,7 +172,7 @@ Every row of the specification and every row of the project's own is listed belo
 - A is `signoff run signoff/scpa.toml` of 2026-12-21, the macro with the slice array's capacitance-only extraction and the schematic netlists of the other blocks.
 - B is `signoff run signoff/slice_array.toml` of 2026-12-21, the drawn array alone on its extraction.
 
-Both tables are written by doc/spec_table.py from the runs' values.csv (`make tables`). Where a row runs under several conditions at one corner (1.4 and 1.8 V, the LO at -6 dBm, 27 C and 1.4 V, five mismatch samples) the cell gives the least and the greatest figure. The logic and flow rows run once and stand in the tt column, with the flow's own slow and fast Liberty corners in their names. Rows marked missed stand on the pending list: supply_power and se_peak after three recorded attempts (design notes, Drawn array, One-slice sizing, Slices and LO path), model_agreement at the slow corner and idle_current with no attempt yet that met them (design notes, Open).
+Both tables are written by doc/spec_table.py from the runs' values.csv (`make tables`). Where a row runs under several conditions at one corner (1.4 and 1.8 V, the LO at -6 dBm, 27 C and 1.4 V, five mismatch samples) the cell gives the least and the greatest figure. The logic and flow rows run once and stand in the tt column, with the flow's own slow and fast Liberty corners in their names. Rows marked missed stand on the pending list: supply_power and se_peak after three recorded attempts (design notes, Drawn array, One-slice sizing, Slices and LO path), where se_peak also misses at 1.4 V and 85 C at ss, tt and ff and at ff, 1.4 V and -40 C, crossings outside these tables, model_agreement at the slow corner and idle_current with no attempt yet that met them (design notes, Open).
 
 Run A, the macro:
 

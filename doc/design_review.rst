@@ -185,3 +185,23 @@ The change that puts the PMOS of the NAND and both drivers on vnw was read by on
      - minor
      - Sizes are confirmed on the whole circuit with the LO buffer and the well buffers in place, at the slow corner and at ss, 27 C and 1.4 V.
      - The carrier bench's rows carrier_steady_sweep, bottom_duty_end and bottom_duty_centre, and core_lo_duty.
+
+Faults found in the built macro
+-------------------------------
+
+Later runs of the built macro, outside its benches, found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - Documents said every row held at the crossings, which run no efficiency row. se_peak and se_code16 fail at 1.4 V and 85 C.
+     - minor
+     - Documents narrowed to the rows run, failing crossings named.
+     - Pending row se_peak.

@@ -7,7 +7,7 @@ The datasheet, doc/datasheet.rst, gives the ports, the operating conditions, eve
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
 | Peak output power, trimmed (dBm) | >= -1 at slow | 4.36 | 0.70 | 3.86 | extracted |
-| Peak system efficiency, trimmed (%) | >= 15 | 16.90 | 15.00 | 14.52 (missed) | extracted |
+| Peak system efficiency, trimmed (%) | >= 15 | 16.90 | 15.00 | 14.52 (missed, also at crossings) | extracted |
 | Trim gain over body-bias code 0 (points) | >= 1 at slow | 0.06 | 4.28 | -0.19 | extracted |
 | System efficiency at code 16 (%) | >= 6 | 7.69 | 6.85 | 6.61 | extracted |
 | Supply power at full code (mW) | <= 15 at tt | 16.14 (missed) | 7.83 | 16.77 | extracted |
@@ -63,6 +63,8 @@ The figures below come from the sign-off runs of 2026-12-21 (`signoff run signof
 | Supply power at full code (mW) | <= 15, tt only | 16.14 (missed) | 7.83 | 16.77 |
 | Body-bias code kept by the trim | 15, project row | 15 | 15 | 15 |
 
+Peak efficiency also misses at crossings of the ranges, and the efficiency at code 16 at one of them (Well buffers and start-up).
+
 Power by block at the trimmed code, full code (trim bench):
 
 | Block | tt (mW) | slow (mW) | fast (mW) |
@@ -76,11 +78,11 @@ The NAND and driver PMOS sit on vnw with the switch PMOS, so the trim buys at th
 
 ### Whole circuit and mismatch
 
-The carrier loads code 31 through the decoder with body-bias code 15 and measures LO periods 106 to 114. It gives 4.36, 0.68 and 3.86 dBm at tt, slow and fast, within 0.01 dB of the trim's window (periods 45 to 53) at every corner and at 27 C and 1.4 V on each process, with the bottom-plate duty at 48.8 to 52.5%. Under mismatch at the slow corner (the AM-PM bench's loaded core run, five samples) the core gives 0.39 to 0.64 dBm, the weakest of the 31 plates holds 0.91 to 0.94 of the median and the LO line runs at 47.6 to 50.0% duty, and AM-PM over all codes is at most 3.75 degrees. On a second draw of five samples (`--seed 11`) AM-PM is at most 3.60 degrees, the output -0.15 dBm at worst and the weakest plate 0.87 of the median, but the line runs at 46.7% in one sample, below the project's 47% row (signoff sim of the ampm bench at slow).
+The carrier loads code 31 through the decoder with body-bias code 15 and measures LO periods 106 to 114. It gives 4.36, 0.68 and 3.86 dBm at tt, slow and fast, within 0.01 dB of the trim's window (periods 45 to 53) at every corner and at 27 C and 1.4 V on each process, with the bottom-plate duty at 48.8 to 52.5%. Under mismatch at the slow corner (the AM-PM bench's loaded core run, five samples) the core gives 0.39 to 0.64 dBm, the weakest of the 31 plates holds 0.91 to 0.94 of the median and the LO line runs at 47.6 to 50.0% duty, and AM-PM over all codes is at most 3.75 degrees. On a second draw of five samples (`--seed 11`) AM-PM is at most 3.60 degrees, the output -0.15 dBm at worst and the weakest plate 0.87 of the median, but the line runs at 46.7% in one sample, below the project's 47% row (signoff sim of the ampm bench at slow). The output is not held under mismatch at the slow corner, and on another draw a sample whose line ran near 52% duty, inside that row, was seen below -1 dBm.
 
 ### Well buffers and start-up
 
-The well buffers' phase margin is 76.7 degrees at worst, they settle to 5 mV within 1.86 us (p-well 1.48 us), and neither well exceeds 0.434 V of forward bias on leaving code 0 or after a supply ramp. The n-well ripple at full code is 5.8 and 10.7 mV peak to peak at slow and fast. The LO buffer is ready 20.4 ns after the supply ramp at worst (-6 dBm), with the line at 48.8 to 50.0% duty. Every row also holds at the crossings of the ranges on the earlier slice (make crossings, runs/crossings/).
+The well buffers' phase margin is 76.7 degrees at worst, they settle to 5 mV within 1.86 us (p-well 1.48 us), and neither well exceeds 0.434 V of forward bias on leaving code 0 or after a supply ramp. The n-well ripple at full code is 5.8 and 10.7 mV peak to peak at slow and fast. The LO buffer is ready 20.4 ns after the supply ramp at worst (-6 dBm), with the line at 48.8 to 50.0% duty. The crossings configuration (make crossings, runs/crossings/) runs the carrier's output power and plate duty, the LO buffer's start-up and duty and the well rows, and each of these held at every crossing of the ranges on the earlier slice. It runs no efficiency row, and the efficiency rows fail at some crossings that no bench of the project runs yet: se_code16 at ss, 1.4 V and 85 C, and se_peak at 1.4 V and 85 C at ss, tt and ff, worst at ss, and at ff, 1.4 V and -40 C.
 
 ### Drawn slice array
 

@@ -9,4 +9,4 @@
 | slow_passives_low | ss | 1.4 V | -40 C | low |
 | fast_passives_high | ff | 1.8 V | 85 C | high |
 
-Every row holds at every crossing. The n-well's forward bias during the supply ramps at slow_passives_low, which read 0.52 V before the n-well buffer's network got its changeover feed, reads 0.398 V (design notes, Body-bias path).
+The configuration runs the carrier's output power and plate duty, the LO buffer's start-up and duty, and the well rows, and each of these holds at every crossing in this run. It runs no efficiency row. The efficiency rows fail at some crossings of the ranges: se_code16 at ss, 1.4 V and 85 C, and se_peak at 1.4 V and 85 C at ss, tt and ff and at ff, 1.4 V and -40 C. No bench of the project runs these yet, so they have no figure here. The n-well's forward bias during the supply ramps at slow_passives_low, which read 0.52 V before the n-well buffer's network got its changeover feed, reads 0.398 V (design notes, Body-bias path).
