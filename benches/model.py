@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import cmath
 import csv
 import math
 import os
@@ -31,15 +32,27 @@ CURRENT_ITERATIONS = 6
 # The core run keeps the trim's window, where the LO buffer and the slices have settled.
 CORE_WINDOW = trim.MACRO_WINDOW
 
-PLATE_MEASURES = [f"plate{slice}_{part}" for slice in range(M) for part in "iq"]
-CORE_MEASURES = {name: CORE_WINDOW for name in PLATE_MEASURES + ["lo_buffer_j", "slice_array_j", "bias_j", "lo_high_s"]}
-LOADED_MEASURES = CORE_MEASURES | {name: CORE_WINDOW for name in ("fund_i", "fund_q", "network_j")}
+# CORE RUNS
+# Every core run is loaded by the output network. The plates' edges move with the current that
+# their unit capacitors carry, which grows as fewer slices are enabled, so the sources come from
+# runs at full code and at SHIFT_CODES. Code 16 runs in the agreement bench alone, to hold the
+# model's phase there against the transistors'.
+SHIFT_CODES = (8, 1)
+CHECK_CODE = 16
 
-# RF_OUT OF THE CORE RUN
-# Open for the plates' own fundamentals, which the model puts behind its switch resistance, and
-# loaded by the output network for the transistor reference.
-OPEN_OUTPUT = {"OUTPUT": "Rdc rf_out 0 1meg", "SAVE_OUTPUT": "", "OUTPUT_MEASURES": ""}
-LOADED_OUTPUT = trim.LOADED_OUTPUT
+# A disabled switch carries a small current, so it holds its plate with a lower resistance than the
+# full-code fit. Its plates in the run at HOLD_CODE give that resistance and the plates' capacitance.
+HOLD_CODE = 8
+
+PLATE_MEASURES = [f"plate{slice}_{part}" for slice in range(M) for part in "iq"]
+LOADED_MEASURES = {name: CORE_WINDOW for name in PLATE_MEASURES + [
+    "lo_buffer_j", "slice_array_j", "bias_j", "lo_high_s", "fund_i", "fund_q", "network_j", "rf_i", "rf_q"]}
+LOADED_OUTPUT = dict(trim.LOADED_OUTPUT, OUTPUT_MEASURES="\n".join([
+    trim.LOADED_OUTPUT["OUTPUT_MEASURES"],
+    "let rf_cos = v(rf_out)*lo_cos",
+    "let rf_sin = v(rf_out)*lo_sin",
+    "meas tran rf_i integ rf_cos from=@START@ to=@STOP@",
+    "meas tran rf_q integ rf_sin from=@START@ to=@STOP@"]))
 
 UNIT_MEASURES = {f"cu{slice}": None for slice in range(M)}
 SWITCH_CONDITIONS = ("nom", "low", "fbb")
@@ -133,6 +146,72 @@ def plate_phasors(measures, window):
     return amplitudes, delays
 
 
+def phasor(in_phase, quadrature, window):
+    """Complex amplitude against cos(wt), leading positive, from the integrals of v cos(wt) and
+    v sin(wt) over whole periods."""
+    return 2 * complex(in_phase, -quadrature) / (window[1] - window[0])
+
+
+def source_phasors(measures, window, c_unit, c_plate, r_switch, slices):
+    """Each given slice's source behind its switch in a loaded run: the plate plus the drop that the
+    currents of the unit capacitor and of the plate's capacitance make across the switch,
+    V_s = V_b + R (jwC_u (V_b - V_rf) + jwC_plate V_b)."""
+    omega = 2 * math.pi * LO_HZ
+    rf = phasor(measures["rf_i"], measures["rf_q"], window)
+    sources = {}
+    for slice in slices:
+        plate = phasor(measures[f"plate{slice}_i"], measures[f"plate{slice}_q"], window)
+        if abs(plate) <= 0:
+            raise ModelError(f"the bottom plate of slice {slice} does not switch")
+        current = 1j * omega * (c_unit[slice] * (plate - rf) + c_plate * plate)
+        sources[slice] = plate + r_switch * current
+    return sources
+
+
+def hold_admittance(measures, window, c_unit, slices):
+    """Mean admittance from a disabled slice's plate to ground, its switch and the plate's capacitance:
+    the unit capacitor's current over the plate's voltage."""
+    omega = 2 * math.pi * LO_HZ
+    rf = phasor(measures["rf_i"], measures["rf_q"], window)
+    total = 0
+    for slice in slices:
+        plate = phasor(measures[f"plate{slice}_i"], measures[f"plate{slice}_q"], window)
+        if abs(plate) <= 0:
+            raise ModelError(f"the bottom plate of disabled slice {slice} reads no fundamental")
+        total += -1j * omega * c_unit[slice] * (plate - rf) / plate
+    admittance = total / len(slices)
+    if admittance.real <= 0 or admittance.imag <= 0:
+        raise ModelError(f"a disabled plate's admittance reads {admittance:.3g} S")
+    return admittance
+
+
+def amplitudes_delays(sources):
+    """Amplitude and delay of the 31 sources, delays unwrapped about slice 15."""
+    omega = 2 * math.pi * LO_HZ
+    lags = [-cmath.phase(sources[slice]) for slice in range(M)]
+    centre = lags[M // 2]
+    delays = [(centre + (lag - centre + math.pi) % (2 * math.pi) - math.pi) / omega for lag in lags]
+    return [abs(sources[slice]) for slice in range(M)], delays
+
+
+def shift_points(full, lower):
+    """(count, gain, delay) of the enabled sources against their own at full code, at full code and at
+    each lower code, in rising order of count: the mean of their ratios."""
+    omega = 2 * math.pi * LO_HZ
+    points = [(M, 1.0, 0.0)]
+    for code, sources in lower.items():
+        if not sources:
+            raise ModelError(f"no enabled source at code {code}")
+        ratio = sum(sources[slice] / full[slice] for slice in sources) / len(sources)
+        points.append((code, abs(ratio), -cmath.phase(ratio) / omega))
+    return sorted(points)
+
+
+def phase_difference_deg(phasor_a, phasor_b):
+    """Phase of a less that of b, within +-180 degrees."""
+    return math.degrees(cmath.phase(phasor_a / phasor_b))
+
+
 def weakest_ratio(amplitudes):
     """The smallest plate fundamental over the median of the slices."""
     ordered = sorted(amplitudes)
@@ -201,13 +280,15 @@ def fit_leakage(nominal, low, biased, vdd, vdd_low, vbb):
 
 
 # MODEL IN ICARUS
-def write_params(path, scalars, slices):
+def write_params(path, scalars, slices, points=()):
     with open(path, "w") as handle:
         for name, value in scalars.items():
             handle.write(f"{name} {value:.9e}\n")
         for name, values in slices.items():
             for slice, value in enumerate(values):
                 handle.write(f"{name} {slice} {value:.9e}\n")
+        for index, (count, gain, delay) in enumerate(points):
+            handle.write(f"shift_count {index} {count}\nshift_gain {index} {gain:.9e}\nshift_delay {index} {delay:.9e}\n")
 
 
 def read_model_rows(text):
@@ -267,7 +348,7 @@ class ModelBench:
         self.pool = ThreadPoolExecutor(PROCESSES)
 
     def start(self, name, template, measures, window=None, fbb=0, code=FULL_CODE, templates=TEMPLATES,
-              output=OPEN_OUTPUT):
+              output=LOADED_OUTPUT):
         # The output's measures carry the window's marks, so they go in before the window.
         fields = dict(self.common, SETTINGS=trim.settings(code, fbb, self.lo_dbm),
                       ENABLES=trim.enable_nodes(code)) | output
@@ -277,32 +358,33 @@ class ModelBench:
         deck = trim.write_deck(self.folder, name, template, fields, templates)
         return self.pool.submit(trim.simulate, deck, measures)
 
-    def block_runs(self, codes=(0, FBB_REF)):
-        """Switch, unit capacitors, and the core open and loaded at each body-bias code."""
+    def block_runs(self, fbb_codes=(0, FBB_REF), codes=SHIFT_CODES):
+        """Switch and unit capacitors, the loaded core at full code at each body-bias code, and at the
+        lower codes at body-bias code 15."""
         switch = self.start("switch", "switch.spice", SWITCH_MEASURES)
         units = self.start("units", "units.spice", UNIT_MEASURES)
-        plates = {fbb: self.start(f"core_fbb{fbb:02d}", "core.spice", CORE_MEASURES, CORE_WINDOW, fbb=fbb)
-                  for fbb in codes}
-        loaded = {fbb: self.start(f"loaded_fbb{fbb:02d}", "core.spice", LOADED_MEASURES, CORE_WINDOW, fbb=fbb,
-                                  output=LOADED_OUTPUT) for fbb in codes}
-        return switch, units, plates, loaded
+        full = {fbb: self.start(f"loaded_fbb{fbb:02d}", "core.spice", LOADED_MEASURES, CORE_WINDOW, fbb=fbb)
+                for fbb in fbb_codes}
+        lower = {code: self.start(f"loaded_fbb{FBB_REF:02d}_code{code:02d}", "core.spice", LOADED_MEASURES,
+                                  CORE_WINDOW, fbb=FBB_REF, code=code) for code in codes}
+        return switch, units, full, lower
 
-    def parameters(self, switch, units, plates, loaded, decoder_mw=None):
-        """Model parameters; a run at body-bias code 0 that was not made takes the values of code 15."""
+    def parameters(self, switch, units, full, lower, decoder_mw=None):
+        """Scalars, unit capacitors and the switch runs; a run at body-bias code 0 that was not made
+        takes the values of code 15."""
         c_par, coupling = rf_out_capacitance(Path(self.netlist).read_text())
         network = network_values((ROOT / "benches" / "output_network.spice").read_text())
         units = units.result()
-        c_unit = [units[f"cu{slice}"] + coupling[slice] for slice in range(M)]
-        if min(c_unit) <= 0:
+        self.c_unit = [units[f"cu{slice}"] + coupling[slice] for slice in range(M)]
+        if min(self.c_unit) <= 0:
             raise ModelError("a unit capacitor reads zero or less")
         switch = switch.result()
         vdd_low = self.vdd - LOW_SUPPLY_STEP
         leak = [sum(switch[f"i_{state}_{condition}"] for state in SWITCH_STATES) / 2 for condition in SWITCH_CONDITIONS]
         i_leak_0, v_leak_bb, v_leak_dd = fit_leakage(leak[0], leak[1], leak[2], self.vdd, vdd_low, self.vbb)
 
-        phasors = {fbb: plate_phasors(job.result(), CORE_WINDOW) for fbb, job in plates.items()}
-        self.loaded = {fbb: job.result() for fbb, job in loaded.items()}
-        phasors.setdefault(0, phasors[FBB_REF])
+        self.loaded = {fbb: job.result() for fbb, job in full.items()}
+        self.lower = {code: job.result() for code, job in lower.items()}
         duration = CORE_WINDOW[1] - CORE_WINDOW[0]
         scalars = {"f_lo": LO_HZ, "vdd_ref": self.vdd, "vbb_ref": self.vbb, "c_par": c_par, "i_leak_0": i_leak_0,
                    "v_leak_bb": v_leak_bb, "v_leak_dd": v_leak_dd} | network
@@ -312,14 +394,30 @@ class ModelBench:
             scalars["p_bias_off"] = self.loaded[0]["bias_j"] / duration
         if decoder_mw is not None:
             scalars["p_decoder"] = 1e-3 * decoder_mw
-        slices = {"amp_0": phasors[0][0], "amp_ref": phasors[FBB_REF][0], "delay_0": phasors[0][1],
-                  "delay_ref": phasors[FBB_REF][1], "c_unit": c_unit}
-        return scalars, slices, switch
+        disabled = sorted(set(range(M)) - trim.thermometer(HOLD_CODE))
+        self.hold = hold_admittance(self.lower[HOLD_CODE], CORE_WINDOW, self.c_unit, disabled)
+        scalars["c_plate"] = self.hold.imag / (2 * math.pi * LO_HZ)
+        return scalars, switch
 
-    def plate_summary(self, amplitudes):
-        """The open core run's plates and the loaded run's line duty, for a fit that fails."""
+    def sources(self, r_enabled, c_plate):
+        """Per-slice amplitudes and delays at full code, and the shift points of the lower codes, with
+        the sources taken behind the switch resistance that the fit gives at each body-bias code."""
+        full = {fbb: source_phasors(run, CORE_WINDOW, self.c_unit, c_plate, r_enabled[fbb], range(M))
+                for fbb, run in self.loaded.items()}
+        lower = {code: source_phasors(run, CORE_WINDOW, self.c_unit, c_plate, r_enabled[FBB_REF],
+                                      trim.thermometer(code))
+                 for code, run in self.lower.items() if code in SHIFT_CODES}
+        phasors = {fbb: amplitudes_delays(sources) for fbb, sources in full.items()}
+        phasors.setdefault(0, phasors[FBB_REF])
+        slices = {"amp_0": phasors[0][0], "amp_ref": phasors[FBB_REF][0], "delay_0": phasors[0][1],
+                  "delay_ref": phasors[FBB_REF][1], "c_unit": self.c_unit}
+        return slices, shift_points(full[FBB_REF], lower)
+
+    def plate_summary(self):
+        """The loaded run's plates and line duty, for a fit that fails."""
+        amplitudes = plate_phasors(self.loaded[FBB_REF], CORE_WINDOW)[0]
         ordered = sorted(amplitudes)
-        words = [f"open core run's plates {ordered[0]:.3g} to {ordered[-1]:.3g} V, median {ordered[M // 2]:.3g} V"]
+        words = [f"loaded core run's plates {ordered[0]:.3g} to {ordered[-1]:.3g} V, median {ordered[M // 2]:.3g} V"]
         weak = weak_slices(amplitudes)
         if weak:
             words.append(f"slices {', '.join(map(str, weak))} below half the median")
@@ -334,9 +432,10 @@ class ModelBench:
                                       static_w, periods) for fbb, run in self.loaded.items()}
         return {"e_slice_0": energies.get(0, energies[FBB_REF]), "e_slice_ref": energies[FBB_REF]}
 
-    def solve_switch(self, scalars, slices, switch):
-        """Fit the switches at the full-code current that the model itself gives, by fixed count, then
-        take the slices' energy at the switch loss of that fit."""
+    def solve_switch(self, scalars, switch):
+        """Fit the switches at the full-code current that the model itself gives, and take the sources
+        behind the fitted resistance, by fixed count, then take the slices' energy at the switch loss of
+        that fit."""
         vdd_low = self.vdd - LOW_SUPPLY_STEP
         points = {(state, condition): chord_resistance(switch, state, condition,
                                                        self.test_current * (vdd_low / self.vdd if condition == "low" else 1))
@@ -353,15 +452,19 @@ class ModelBench:
                     k, vt, gamma = fit_on_resistance(r_nominal, r_low, r_biased, self.vdd, vdd_low, self.vbb)
                     fitted |= {f"k_{device}": k, f"vt_{device}": vt, f"gamma_{device}": gamma,
                                f"r_{device}_0": r_nominal, f"r_{device}_ref": r_biased}
+                r_enabled = {0: 0.5 * (fitted["r_p_0"] + fitted["r_n_0"]),
+                             FBB_REF: 0.5 * (fitted["r_p_ref"] + fitted["r_n_ref"])}
+                slices, shifts = self.sources(r_enabled, scalars["c_plate"])
                 model_scalars = scalars | {name: value for name, value in fitted.items() if not name.startswith("r_")}
-                write_params(params, model_scalars, slices)
+                model_scalars["hold_ratio"] = 1 / (self.hold.real * fitted["r_n_ref"])
+                write_params(params, model_scalars, slices, shifts)
                 rows = {fbb: run_model(self.folder, params, self.vdd, vbb) for fbb, vbb in ((0, 0.0), (FBB_REF, self.vbb))}
                 currents = {fbb: rows[fbb][FULL_CODE]["switch_current"] for fbb in rows}
         except ModelError as error:
-            raise ModelError(f"{error}; {self.plate_summary(slices['amp_ref'])}") from None
-        write_params(params, model_scalars | self.slice_energies(model_scalars, rows), slices)
+            raise ModelError(f"{error}; {self.plate_summary()}") from None
+        write_params(params, model_scalars | self.slice_energies(model_scalars, rows), slices, shifts)
         rows = {fbb: run_model(self.folder, params, self.vdd, vbb) for fbb, vbb in ((0, 0.0), (FBB_REF, self.vbb))}
-        return rows, fitted, currents
+        return rows, fitted, currents, slices, shifts
 
     def write_codes(self, rows):
         """The model against code; at code 0 the array gives no output and the power reads -inf dBm."""
@@ -374,49 +477,60 @@ class ModelBench:
                 table.writerow([code, f"{row['pout_dbm']:.3f}", f"{row['supply_mw']:.4f}",
                                 f"{100 * pout_mw / row['supply_mw']:.3f}", f"{row['load_phase_deg']:.3f}"])
 
-    def transistor_pout_dbm(self, fbb):
-        run = self.loaded[fbb]
+    def transistor_pout_dbm(self, run):
         return trim.dbm(trim.fundamental_mw(run["fund_i"], run["fund_q"], CORE_WINDOW[1] - CORE_WINDOW[0]))
 
+    def load_phasor(self, run):
+        return phasor(run["fund_i"], run["fund_q"], CORE_WINDOW)
+
     def agreement(self):
-        switch, units, plates, loaded = self.block_runs()
+        switch, units, full, lower = self.block_runs(codes=SHIFT_CODES + (CHECK_CODE,))
         decoder = self.start("decoder", "decoder.spice", trim.DECODER_MEASURES, trim.DECODER_WINDOW,
                              templates=trim.TEMPLATES)
         decoder_mw = trim.decoder_mw(decoder.result(), self.vdd)
-        scalars, slices, switch = self.parameters(switch, units, plates, loaded, decoder_mw)
-        rows, fitted, currents = self.solve_switch(scalars, slices, switch)
+        scalars, switch = self.parameters(switch, units, full, lower, decoder_mw)
+        rows, fitted, currents, slices, shifts = self.solve_switch(scalars, switch)
         self.write_codes(rows[FBB_REF])
 
         figures = {}
         errors = []
         for fbb in (0, FBB_REF):
-            transistor = self.transistor_pout_dbm(fbb)
+            transistor = self.transistor_pout_dbm(self.loaded[fbb])
             model = rows[fbb][FULL_CODE]["pout_dbm"]
             figures[f"transistor_pout_fbb{fbb:02d}_dbm"] = transistor
             figures[f"model_pout_fbb{fbb:02d}_dbm"] = model
             errors.append(model - transistor)
         figures["pout_error_db"] = max(abs(error) for error in errors)
+        figures["transistor_phase16_deg"] = phase_difference_deg(self.load_phasor(self.lower[CHECK_CODE]),
+                                                                 self.load_phasor(self.loaded[FBB_REF]))
+        model_rows = rows[FBB_REF]
+        figures["model_phase16_deg"] = (model_rows[CHECK_CODE]["load_phase_deg"]
+                                        - model_rows[FULL_CODE]["load_phase_deg"] + 180) % 360 - 180
+        figures["transistor_pout16_dbm"] = self.transistor_pout_dbm(self.lower[CHECK_CODE])
+        figures["model_pout16_dbm"] = model_rows[CHECK_CODE]["pout_dbm"]
         run = self.loaded[FBB_REF]
         supply_j = run["lo_buffer_j"] + run["slice_array_j"] + run["bias_j"]
         figures["transistor_supply_mw"] = trim.mean_mw(supply_j, CORE_WINDOW) + decoder_mw
-        figures["model_supply_mw"] = rows[FBB_REF][FULL_CODE]["supply_mw"]
-        figures["model_ampm_deg"] = ampm_deg({code: rows[FBB_REF][code]["load_phase_deg"] for code in range(1, 32)})
+        figures["model_supply_mw"] = model_rows[FULL_CODE]["supply_mw"]
+        figures["model_ampm_deg"] = ampm_deg({code: model_rows[code]["load_phase_deg"] for code in range(1, 32)})
         figures |= {"r_p_ohm": fitted["r_p_ref"], "r_n_ohm": fitted["r_n_ref"],
                     "r_p_code0_ohm": fitted["r_p_0"], "r_n_code0_ohm": fitted["r_n_0"],
                     "switch_current_ma": 1e3 * currents[FBB_REF], "c_par_ff": 1e15 * scalars["c_par"],
                     "c_unit_ff": 1e15 * sum(slices["c_unit"]) / M}
+        figures |= {f"shift_delay_code{count:02d}_ps": 1e12 * delay for count, _, delay in shifts if count < M}
+        figures |= {"c_plate_ff": 1e15 * scalars["c_plate"], "r_hold_ohm": 1 / self.hold.real}
         return figures
 
     def ampm(self):
         # Only code 15 bears on the phase, and the model keeps its own decoder power.
-        switch, units, plates, loaded = self.block_runs(codes=(FBB_REF,))
-        scalars, slices, switch = self.parameters(switch, units, plates, loaded)
+        switch, units, full, lower = self.block_runs(fbb_codes=(FBB_REF,))
+        scalars, switch = self.parameters(switch, units, full, lower)
         run = self.loaded[FBB_REF]
         loaded_plates = plate_phasors(run, CORE_WINDOW)[0]
-        figures = {"core_pout_dbm": self.transistor_pout_dbm(FBB_REF),
+        figures = {"core_pout_dbm": self.transistor_pout_dbm(run),
                    "weakest_plate_ratio": weakest_ratio(loaded_plates),
                    "lo_duty_pct": duty_pct(run["lo_high_s"], CORE_WINDOW)}
-        rows, fitted, currents = self.solve_switch(scalars, slices, switch)
+        rows, fitted, currents, slices, shifts = self.solve_switch(scalars, switch)
         phases = {code: rows[FBB_REF][code]["load_phase_deg"] for code in range(1, 32)}
         with open(self.folder / "ampm.csv", "w", newline="") as handle:
             table = csv.writer(handle, lineterminator="\n")

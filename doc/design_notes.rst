@@ -143,10 +143,24 @@ Model, logic and flow
 
 - In a second draw of mismatch samples at the slow corner the AM-PM bench stopped in three of five samples with "switch current ... lies outside the tested range", so that draw gave no AM-PM. The switch fit took the largest fundamental current of the enabled switches, and a slice that nearly stops carries much of the network's current into its plate. The fit now takes the mean current of the enabled switches, and a fit that still fails names the open core run's plates and the loaded run's line duty. In the first draw after the slice's resize two of five samples still stop there, with every plate near 0.002 V and the line at 57.9 and 60.7% duty (signoff sim of the ampm bench at slow, extracted array), so the cause there is the line and not the fit.
 - The model's supply power at tt read 16.99 mW against the trim bench's 16.27 mW, since each slice's energy came from the core without its load. The slice's energy now comes from the core run loaded by the output network, less the power into the network and the model's own switch loss, and the same loaded run is the transistor reference for the output power. At tt the model gives 16.737 mW against 16.752 mW (signoff sim of the model bench at tt, extracted array with the vnw strip and the earlier slice sizes).
+- The model took each plate's fundamental from the core with rf_out open, where each switch carries almost no current, and gave each slice one delay at every code, so its AM-PM held the mismatch alone (3.75 degrees at slow against 44.2 on the transistors). The model now takes each slice's source from loaded core runs, backed out of the plate and rf_out through the switch resistance and the plate's capacitance, at full code for every slice, and scales and delays every enabled source by points taken from runs at codes 8 and 1. A disabled switch carries little current and holds its plate with less resistance than the full-code fit gives (983 against 1362 ohm at slow). The first version left that out and the plate's capacitance too, and gave 40.4 degrees at slow with 1.2 dB too little output at code 1. Both now come from the disabled plates of the code-8 run (7.9 fF at slow). The model gives 43.8, 10.2 and 4.1 degrees at slow, tt and fast against the transistors' 44.2, 11.3 and 4.4, and at code 16, which it does not take, -20.4 against -19.4 degrees and -4.814 against -4.813 dBm at slow (signoff sim of the model and ampm_core benches, extracted array). Its sources at full code come from the loaded run that is also the transistor reference, so the agreement row at full code now checks the output network, the unit capacitors and the switch fit, not the plates. It reads 0.007 dB at slow, where the open run's plates gave 0.97 dB at body-bias code 0. The figures at code 16 are the model's own check.
+
+AM-PM on transistors
+--------------------
+
+- No transistor bench read the load's phase against code, and the model's AM-PM of 3.75, 1.60 and 1.47 degrees at slow, tt and fast held the mismatch alone. The ampm_core bench sweeps the loaded core from code 31 down to 1 in one run and reads the load's phase against code 31. It gives 44.19 degrees at the slow corner, 11.3 at tt and 4.4 at fast, each at code 1, and code 16 lags code 31 by 19.2 degrees at slow (signoff sim of ampm_core, extracted array). At ss, 1.4 V and -40 C an enabled plate's edges take about 100 ps at code 1 against about 30 ps at code 31. At code 31 the top plate follows the bottom plates, so each switch moves little more than its plate's own capacitance, while at low codes the disabled slices hold the top plate and each enabled switch must also carry its unit capacitor's current. The switches work as current sources for much of each edge at the slow corner, so the edges slow as that current grows.
+- With every switch gate driven by an ideal 10 ps edge in place of driver 2 (scratch runs of the extraction with the driver-2 devices taken out, loaded core at codes 31, 16 and 1), the load's phase at code 1 still lags code 31 by 23.1 degrees at slow, against 44.6 with the drivers, and by 2.8 degrees at tt, against 11.5. With the same ideal gates and switches two and three times wider it lags 10.4 and 6.9 degrees at slow. At the slow corner the switch's current against the unit capacitor sets the floor, and the row needs a switch about three times stronger with near-ideal gate edges. Three attempts were recorded (scratch runs, each slice drawn and extracted and run in the loaded core at codes 31, 16 and 1, code 1 against code 31).
+
+  1. Driver 2's PMOS from 2.2 to 3.3 um, for a faster gate rise at slow: 39.0 degrees at slow and 11.5 at tt, 0.58 mW more at tt, and 0.35 dBm and 13.6% efficiency at slow, since the plate's duty moved.
+  2. The switches, both drivers and the NAND 1.5 and 2 times wider: 31.7 and 23.7 degrees at slow, 4.6 and 0.9 at tt. The macro then took 20.5 and 24.4 mW at tt, and the efficiency at slow fell to 14.8 and 13.2%.
+  3. A unit capacitor of half the value (two minimum MIMs in series in the netlist) with Ls centred again at 21.5 nH, which halves the capacitor's current: 37.1 degrees at slow and 5.4 at tt, but -0.14 dBm and 12.9% at slow, since the larger Ls loses more.
+
+  No change was kept. The slice that holds the AM-PM row at slow costs more than the supply_power and se_peak rows allow, so ampm stands unmet on the pending list with the transistors' 44.2 degrees at slow.
 
 Simulation set-up
 -----------------
 
+- The ampm_core bench holds each code for 6 ns (14.6 LO periods) and reads the last eight periods. Run once with holds of 18 ns at the slow corner it gave 44.11 degrees and 19.17 degrees at code 16, against 44.19 and 19.18 with 6 ns, and code 31 after the sweep came back within 0.24 degrees (plain ngspice run of the bench's deck, extracted array). Separate runs of the loaded core at codes 31, 16 and 1, each 53 LO periods long, agree with the sweep within 0.4 degrees.
 - The output network's series resistors did not evaluate, because ``pi`` is not a parameter in the compatibility mode that the kit's models select. The network writes 2 pi as a number.
 - A carrier run of the whole circuit took over ten minutes at a 1 ps step. About 70 s went into subcircuit and parameter expansion of the kit's device models, half of it for the decoder's standard cells, and each time point cost about 36 ms. The whole-circuit runs take a 5 ps maximum step with the KLU solver, which keeps the fundamental within 0.01 dB of a 1 ps run and brings a run to about 1.5 minutes.
 - The carrier's steady window (LO periods 106 to 114) was checked once on a run of 300 periods at the slow corner (plain ngspice run of the signoff deck, schematic). Periods 292 to 300 give 0.859 dBm, 51.5% bottom-plate duty and 17.9% efficiency of the macro, against 0.861 dBm, 51.2% and 17.9% in the bench's window. The array bench, fed by a pulse source, gives the same power in its early and late windows within 1e-6 dB. On the extraction with the final slices, the slow corner's carrier deck held for 300 periods gives 0.455 dBm, 14.60% and 52.4% duty at periods 292 to 300, against 0.458 dBm and 52.4% at periods 106 to 114, and at ss, 27 C and 1.4 V 0.596 dBm and 50.0% against 0.597 dBm and 50.0% (plain ngspice runs of the signoff decks of the macro on the extraction).
@@ -158,7 +172,6 @@ Open
 
 These are not fixed yet.
 
-- At the slow corner the model misses the transistors by 0.97 dB at body-bias code 0 (model -0.49 dBm, loaded core run -1.46 dBm), while it agrees within 0.17 dB at code 15 (signoff run of the macro, model bench). The slice sized for forward bias switches slowly at code 0 there. Its open core run still gives plates of 0.84 V against 0.89 V at code 15, but 27 ps later, and under load the plates fall to 0.48 V against 0.61 V at code 15, so the switches spend much of each half period with their gates in transition, which the model's static switch resistance (2.65 kohm for the PMOS at code 0) does not hold. A switch resistance taken from a loaded run of the slice, or a slice with faster edges at code 0, would mend it; the second costs power at tt.
 - The LO buffer takes 3.28 mW at tt and 3.41 mW at fast, against the 2.5 mW that supply_power and se_peak at fast need, and without an LO its line rests near mid-rail and the buffer and the 31 enabled slices draw 2125, 407 and 2891 uA at tt, slow and fast (signoff run of the macro, idle bench). Two redesigns that switch the buffer off without an LO were not kept (Slices and LO path).
 - On a second draw of five mismatch samples at the slow corner (`signoff sim signoff/scpa.toml ampm --corner slow --seed 11`) the LO line runs at 46.7 to 51.2% duty, one sample below the project's 47% row, though every plate holds 0.87 of the median or more and AM-PM is at most 3.60 degrees. No loop holds the line's duty.
 - With Magic's resistance extraction and the metal5 vdd strap, slice 15's plate at slow is high for 24.8% of the period against 50.2% with capacitance only (scratch runs). The vss rail (19.1 ohm to slice 15), poly and li have not been tried.

@@ -205,3 +205,8 @@ Later runs of the built macro, outside its benches, found the cases below.
      - minor
      - Documents narrowed to the rows run, failing crossings named.
      - Pending row se_peak.
+   * - 2
+     - AM-PM on transistors reads 44 degrees at slow against the model's 3.75, whose plates came from a run with rf_out open.
+     - serious
+     - Model takes loaded runs at three codes. Three slice attempts failed, row listed unmet.
+     - Rows ampm_transistors and ampm.

@@ -33,11 +33,22 @@ module scpa_model (
     real v_leak_bb = 0.224, v_leak_dd = 0.410;            // its growth with body bias and supply, V
 
     real c_par = 35.72e-15;          // rf_out to ground
+    real c_plate = 7.8e-15;          // each bottom plate to ground, F
+    real hold_ratio = 0.72;          // a disabled switch's resistance at its small current over r_on of the NMOS
     real l_series = 12.48e-9, c_match = 0.61e-12, l_match = 2.91e-9, q_network = 15.0, r_load = 50.0;
 
-    real amp_0[M], amp_ref[M];       // bottom-plate fundamental at vdd_ref, V peak, body bias 0 and vbb_ref
+    real amp_0[M], amp_ref[M];       // source behind the switch at full code and vdd_ref, V peak, body bias 0 and vbb_ref
     real delay_0[M], delay_ref[M];   // its delay against the LO, s
     real c_unit[M];                  // unit capacitor with its coupling to rf_out, F
+
+    // CODE-DEPENDENT SWITCHING
+    // An enabled plate's edges slow as its unit capacitor carries more current, which happens as fewer
+    // slices are enabled. Each point holds a number of enabled slices with the gain and the added
+    // delay of every enabled source there against full code, in rising order of count. The model
+    // interpolates linearly in the count and holds the end points beyond them.
+    localparam int POINTS = 4;
+    int  shift_points = 0;
+    real shift_count[POINTS], shift_gain[POINTS], shift_delay[POINTS];
 
     // COMPLEX ARITHMETIC
     // A phasor is a pair of reals, since Icarus has no unpacked structs.
@@ -69,18 +80,47 @@ module scpa_model (
     endfunction
 
     // SLICE BRANCH
-    // Each enabled slice is its bottom-plate fundamental behind its switch resistance and unit
-    // capacitor. A disabled slice holds its bottom plate at ground through its NMOS.
+    // Each enabled slice is a source behind its switch resistance and unit capacitor. A disabled
+    // slice holds its bottom plate at ground through its NMOS.
     real omega, vdd_scale, bias_weight;
     real r_enabled, r_disabled;
 
+    real gain_now, delay_now;
+
+    task automatic shift_at(input int count);
+        real share;
+        gain_now = 1.0;
+        delay_now = 0.0;
+        if (shift_points == 0)
+            return;
+        if (count <= shift_count[0]) begin
+            gain_now = shift_gain[0];
+            delay_now = shift_delay[0];
+            return;
+        end
+        for (int p = 1; p < shift_points; p++)
+            if (count <= shift_count[p]) begin
+                share = (count - shift_count[p - 1]) / (shift_count[p] - shift_count[p - 1]);
+                gain_now = shift_gain[p - 1] + share * (shift_gain[p] - shift_gain[p - 1]);
+                delay_now = shift_delay[p - 1] + share * (shift_delay[p] - shift_delay[p - 1]);
+                return;
+            end
+        gain_now = shift_gain[shift_points - 1];
+        delay_now = shift_delay[shift_points - 1];
+    endtask
+
+    // The source and its switch resistance with the plate's capacitance to ground form a Thevenin
+    // source of V_s / (1 + jw C_plate R) behind R / (1 + jw C_plate R), which drives the unit capacitor.
     task automatic branch(input int slice, input bit on, output real yr, yi, output real vr, vi);
-        real amplitude, delay;
-        divide(1.0, 0.0, on ? r_enabled : r_disabled, -1.0 / (omega * c_unit[slice]), yr, yi);
-        amplitude = on ? vdd_scale * (amp_0[slice] + bias_weight * (amp_ref[slice] - amp_0[slice])) : 0.0;
-        delay = delay_0[slice] + bias_weight * (delay_ref[slice] - delay_0[slice]);
-        vr = amplitude * $cos(omega * delay);
-        vi = -amplitude * $sin(omega * delay);
+        real amplitude, delay, r, zr, zi, sr, si;
+        r = on ? r_enabled : r_disabled;
+        divide(r, 0.0, 1.0, omega * c_plate * r, zr, zi);
+        divide(1.0, 0.0, zr, zi - 1.0 / (omega * c_unit[slice]), yr, yi);
+        amplitude = on ? gain_now * vdd_scale * (amp_0[slice] + bias_weight * (amp_ref[slice] - amp_0[slice])) : 0.0;
+        delay = delay_now + delay_0[slice] + bias_weight * (delay_ref[slice] - delay_0[slice]);
+        sr = amplitude * $cos(omega * delay);
+        si = -amplitude * $sin(omega * delay);
+        divide(sr, si, 1.0, omega * c_plate * r, vr, vi);
     endtask
 
     // EVALUATION
@@ -109,7 +149,8 @@ module scpa_model (
         vdd_scale = vdd / vdd_ref;
         bias_weight = vbb / vbb_ref;
         r_enabled = 0.5 * (r_on(k_p, vt_p, gamma_p, vdd, vbb) + r_on(k_n, vt_n, gamma_n, vdd, vbb));
-        r_disabled = r_on(k_n, vt_n, gamma_n, vdd, vbb);
+        r_disabled = hold_ratio * r_on(k_n, vt_n, gamma_n, vdd, vbb);
+        shift_at($countones(en));
 
         // OUTPUT NETWORK
         // Series Ls, then Cm to ground and Lm into the load, each reactance with its Q as a series resistance.
@@ -155,11 +196,17 @@ module scpa_model (
         p_diss = 0.0;
         switch_current = 0.0;
         for (int s = 0; s < M; s++) begin
+            real plate_r, plate_i, switch_r, switch_i;
             branch(s, en[s], yr, yi, vr, vi);
             multiply(vr - v_rf_r, vi - v_rf_i, yr, yi, ir, ii);
-            p_diss += 0.5 * (en[s] ? r_enabled : r_disabled) * (ir * ir + ii * ii);
+            // The switch carries the unit capacitor's current and that of the plate's capacitance.
+            plate_r = v_rf_r + ii / (omega * c_unit[s]);
+            plate_i = v_rf_i - ir / (omega * c_unit[s]);
+            switch_r = ir - omega * c_plate * plate_i;
+            switch_i = ii + omega * c_plate * plate_r;
+            p_diss += 0.5 * (en[s] ? r_enabled : r_disabled) * (switch_r * switch_r + switch_i * switch_i);
             if (en[s])
-                switch_current += $sqrt(ir * ir + ii * ii) / enabled;
+                switch_current += $sqrt(switch_r * switch_r + switch_i * switch_i) / enabled;
         end
         p_slices = enabled * f_lo * vdd_scale * vdd_scale * (e_slice_0 + bias_weight * (e_slice_ref - e_slice_0));
         p_lo = f_lo * e_lo * vdd_scale * vdd_scale;
@@ -218,6 +265,10 @@ module scpa_model (
 
     // Icarus compares strings in if chains only, not in case items.
     task automatic set_slice(input string name, input int slice, input real value);
+        if (name == "shift_count" || name == "shift_gain" || name == "shift_delay") begin
+            set_point(name, slice, value);
+            return;
+        end
         if (slice < 0 || slice >= M)
             $fatal(1, "scpa_model: slice %0d of %s out of range", slice, name);
         if (name == "amp_0") amp_0[slice] = value;
@@ -226,6 +277,16 @@ module scpa_model (
         else if (name == "delay_ref") delay_ref[slice] = value;
         else if (name == "c_unit") c_unit[slice] = value;
         else $fatal(1, "scpa_model: unknown slice parameter %s", name);
+    endtask
+
+    task automatic set_point(input string name, input int point, input real value);
+        if (point < 0 || point >= POINTS)
+            $fatal(1, "scpa_model: point %0d of %s out of range", point, name);
+        if (name == "shift_count") shift_count[point] = value;
+        else if (name == "shift_gain") shift_gain[point] = value;
+        else shift_delay[point] = value;
+        if (point >= shift_points)
+            shift_points = point + 1;
     endtask
 
     task automatic set_scalar(input string name, input real value);
@@ -248,6 +309,8 @@ module scpa_model (
         else if (name == "v_leak_bb") v_leak_bb = value;
         else if (name == "v_leak_dd") v_leak_dd = value;
         else if (name == "c_par") c_par = value;
+        else if (name == "c_plate") c_plate = value;
+        else if (name == "hold_ratio") hold_ratio = value;
         else if (name == "l_series") l_series = value;
         else if (name == "c_match") c_match = value;
         else if (name == "l_match") l_match = value;
@@ -266,6 +329,9 @@ module scpa_model (
         end
         if ($value$plusargs("scpa_params=%s", params_path))
             load_params(params_path);
+        for (int p = 1; p < shift_points; p++)
+            if (shift_count[p] <= shift_count[p - 1])
+                $fatal(1, "scpa_model: shift points are not in rising order of count");
         evaluate();
     end
 

@@ -1,3 +1,4 @@
+import cmath
 import math
 import re
 import subprocess
@@ -27,7 +28,8 @@ def ideal_params(path, vdd=1.8, delay=0.0, amplitude=None):
     q = math.sqrt(R_OPT / 50 - 1)
     scalars = {"f_lo": F_LO, "vdd_ref": vdd, "vbb_ref": 0.4, "k_p": 1e6, "vt_p": 0.5, "gamma_p": 0.3,
                "k_n": 1e6, "vt_n": 0.5, "gamma_n": 0.3, "e_slice_0": 0, "e_slice_ref": 0, "e_lo": 0,
-               "p_bias_off": 0, "p_bias_on": 0, "p_decoder": 0, "i_leak_0": 0, "c_par": 0,
+               "p_bias_off": 0, "p_bias_on": 0, "p_decoder": 0, "i_leak_0": 0, "c_par": 0, "c_plate": 0,
+               "hold_ratio": 1,
                "l_series": 1 / (OMEGA ** 2 * M * C_UNIT), "c_match": q / (OMEGA * R_OPT),
                "l_match": q * 50 / OMEGA, "q_network": 1e9, "r_load": 50}
     lines = [f"{name} {value!r}" for name, value in scalars.items()]
@@ -107,3 +109,78 @@ def test_garbled_params_fail(image, tmp_path, line):
 def test_missing_params_fail(image, tmp_path):
     with pytest.raises(RuntimeError):
         evaluate(image, tmp_path / "absent.txt", 31)
+
+
+# CODE-DEPENDENT SWITCHING
+def with_lines(params, lines):
+    params.write_text(params.read_text() + "\n".join(lines) + "\n")
+    return params
+
+
+SHIFT = ["shift_count 0 1", "shift_gain 0 0.5", "shift_delay 0 10e-12",
+         "shift_count 1 31", "shift_gain 1 1", "shift_delay 1 0"]
+
+
+@pytest.mark.parametrize("m, gain, delay", [(31, 1.0, 0.0), (16, 0.75, 5e-12), (1, 0.5, 10e-12)])
+def test_shift_points_interpolate_in_the_count(image, tmp_path, m, gain, delay):
+    plain = evaluate(image, ideal_params(tmp_path / "a.txt"), m)
+    shifted = evaluate(image, with_lines(ideal_params(tmp_path / "b.txt"), SHIFT), m)
+    assert shifted["pout_dbm"] - plain["pout_dbm"] == pytest.approx(20 * math.log10(gain), abs=1e-6)
+    lag = (plain["load_phase"] - shifted["load_phase"] + 180) % 360 - 180
+    assert lag == pytest.approx(math.degrees(OMEGA * delay), abs=1e-6)
+
+
+def test_shift_points_out_of_order_fail(image, tmp_path):
+    params = with_lines(ideal_params(tmp_path / "p.txt"), ["shift_count 0 31", "shift_count 1 1"])
+    with pytest.raises(RuntimeError):
+        evaluate(image, params, 16)
+
+
+@pytest.mark.parametrize("line", ["shift_count 4 8", "shift_gain -1 1"])
+def test_shift_point_out_of_range_fails(image, tmp_path, line):
+    with pytest.raises(RuntimeError):
+        evaluate(image, with_lines(ideal_params(tmp_path / "p.txt"), [line]), 16)
+
+
+# PLATE CAPACITANCE AND HOLD RESISTANCE
+def resistive_params(path, r_switch, c_plate, hold_ratio=1.0):
+    """The ideal SCPA with a switch resistance of r_switch at vdd_ref and no body bias."""
+    params = ideal_params(path)
+    k = 1 / (r_switch * (1.8 - 0.5))
+    text = params.read_text()
+    for name, value in (("k_p", k), ("k_n", k), ("c_plate", c_plate), ("hold_ratio", hold_ratio)):
+        text = "\n".join(f"{name} {value!r}" if line.split()[0] == name else line for line in text.splitlines())
+    path.write_text(text + "\n")
+    return path
+
+
+def full_code_load(r_switch, c_plate):
+    """The load's phasor at full code, with each source behind r_switch, the plate's capacitance and
+    the unit capacitor, worked out here as one Thevenin branch per slice."""
+    source = (2 / math.pi) * 1.8
+    q = math.sqrt(R_OPT / 50 - 1)
+    l_series = 1 / (OMEGA ** 2 * M * C_UNIT)
+    z_cm, z_lm = 1 / (1j * OMEGA * q / (OMEGA * R_OPT)), 50 + 1j * OMEGA * q * 50 / OMEGA
+    z_match = z_cm * z_lm / (z_cm + z_lm)
+    z_net = 1j * OMEGA * l_series + z_match
+    divider = 1 + 1j * OMEGA * c_plate * r_switch
+    branch = 1 / (r_switch / divider + 1 / (1j * OMEGA * C_UNIT))
+    rf = M * branch * source / divider / (M * branch + 1 / z_net)
+    return rf / z_net * z_match * 50 / z_lm
+
+
+@pytest.mark.parametrize("r_switch, c_plate", [(1000.0, 8e-15), (500.0, 16e-15)])
+def test_plate_capacitance_known_answer(image, tmp_path, r_switch, c_plate):
+    out = evaluate(image, resistive_params(tmp_path / "p.txt", r_switch, c_plate), 31)
+    load = full_code_load(r_switch, c_plate)
+    assert out["pout_dbm"] == pytest.approx(10 * math.log10(1e3 * abs(load) ** 2 / 100), abs=1e-4)
+    assert out["load_phase"] == pytest.approx(math.degrees(cmath.phase(load)), abs=1e-4)
+
+
+def test_hold_ratio_acts_on_disabled_slices_alone(image, tmp_path):
+    for m, moves in ((31, False), (16, True)):
+        one = evaluate(image, resistive_params(tmp_path / "a.txt", 1000.0, 8e-15, 1.0), m)
+        other = evaluate(image, resistive_params(tmp_path / "b.txt", 1000.0, 8e-15, 0.5), m)
+        assert (abs(one["load_phase"] - other["load_phase"]) > 0.1) == moves
+        if not moves:
+            assert one["pout_dbm"] == pytest.approx(other["pout_dbm"], abs=1e-9)

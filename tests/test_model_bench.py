@@ -1,3 +1,4 @@
+import cmath
 import math
 import sys
 from pathlib import Path
@@ -224,10 +225,101 @@ def test_slice_energy_takes_off_the_network_switch_and_leakage():
 def test_a_failed_fit_names_the_plates_and_the_line_duty():
     bench = object.__new__(model.ModelBench)
     window = model.CORE_WINDOW
-    bench.loaded = {model.FBB_REF: {"lo_high_s": 0.58 * (window[1] - window[0])}}
     amplitudes = [0.8] * 31
     amplitudes[30] = 0.1
-    summary = bench.plate_summary(amplitudes)
+    run = plate_measures(amplitudes, [0.0] * model.M, window[1] - window[0])
+    bench.loaded = {model.FBB_REF: run | {"lo_high_s": 0.58 * (window[1] - window[0])}}
+    summary = bench.plate_summary()
     assert "0.1 to 0.8 V, median 0.8 V" in summary
     assert "slices 30 below half the median" in summary
     assert "LO line duty 58.0%" in summary
+
+
+# SOURCES BEHIND THE SWITCH
+WINDOW = (0.0, 8 / model.LO_HZ)
+
+
+def integrals(value):
+    """The integrals of v cos(wt) and v sin(wt) over WINDOW for the complex amplitude value."""
+    duration = WINDOW[1] - WINDOW[0]
+    return value.real * duration / 2, -value.imag * duration / 2
+
+
+def loaded_measures(plates, rf):
+    measures = {}
+    for slice, value in plates.items():
+        measures[f"plate{slice}_i"], measures[f"plate{slice}_q"] = integrals(value)
+    measures["rf_i"], measures["rf_q"] = integrals(rf)
+    return measures
+
+
+def test_phasor_of_a_delayed_cosine():
+    # v = 0.6 cos(wt - 0.5), from its integrals written out over eight whole periods
+    duration = WINDOW[1] - WINDOW[0]
+    in_phase, quadrature = 0.6 * math.cos(0.5) * duration / 2, 0.6 * math.sin(0.5) * duration / 2
+    assert model.phasor(in_phase, quadrature, WINDOW) == pytest.approx(0.6 * cmath.exp(-0.5j), rel=1e-12)
+
+
+def test_source_adds_the_drop_of_both_currents():
+    c_unit = [10e-15] * model.M
+    plates = {3: 1.0 + 0j, 4: 0.5j}
+    measures = loaded_measures(plates, rf=0.2 + 0j)
+    sources = model.source_phasors(measures, WINDOW, c_unit, 5e-15, 1000.0, [3, 4])
+    for slice, plate in plates.items():
+        current = 1j * OMEGA * (10e-15 * (plate - 0.2) + 5e-15 * plate)
+        assert sources[slice] == pytest.approx(plate + 1000.0 * current, rel=1e-9)
+    assert set(sources) == {3, 4}
+
+
+def test_source_of_a_dead_plate_fails():
+    measures = loaded_measures({3: 0j}, rf=0.2 + 0j)
+    with pytest.raises(model.ModelError):
+        model.source_phasors(measures, WINDOW, [10e-15] * model.M, 5e-15, 1000.0, [3])
+
+
+def test_hold_admittance_known_answer():
+    # A plate held by 1 kohm with 8 fF to ground: the unit capacitor's current from rf_out flows
+    # into both, so V_b (G + jwC) = jwC_u (V_rf - V_b).
+    c_unit, hold = 10e-15, 1e-3 + 1j * OMEGA * 8e-15
+    rf = 0.3 + 0.1j
+    plate = 1j * OMEGA * c_unit * rf / (hold + 1j * OMEGA * c_unit)
+    measures = loaded_measures({slice: plate for slice in range(5)}, rf)
+    found = model.hold_admittance(measures, WINDOW, [c_unit] * model.M, range(5))
+    assert found == pytest.approx(hold, rel=1e-9)
+
+
+def test_hold_admittance_of_a_driven_plate_fails():
+    # A plate that moves against rf_out, as an enabled one does, reads a negative conductance.
+    measures = loaded_measures({0: 1.0 + 0j}, rf=0.1 + 0j)
+    with pytest.raises(model.ModelError):
+        model.hold_admittance(measures, WINDOW, [10e-15] * model.M, [0])
+
+
+def test_amplitudes_and_delays_of_the_sources():
+    sources = {slice: (1 + 0.01 * slice) * cmath.exp(-1j * OMEGA * (20e-12 + 0.1e-12 * slice))
+               for slice in range(model.M)}
+    amplitudes, delays = model.amplitudes_delays(sources)
+    assert amplitudes == pytest.approx([1 + 0.01 * slice for slice in range(model.M)], rel=1e-9)
+    assert delays == pytest.approx([20e-12 + 0.1e-12 * slice for slice in range(model.M)], rel=1e-6)
+
+
+def test_shift_points_known_answer():
+    full = {slice: cmath.exp(-1j * 0.1 * slice) for slice in range(model.M)}
+    late = cmath.exp(-1j * OMEGA * 5e-12)
+    lower = {8: {slice: 0.9 * late * full[slice] for slice in range(8)}, 1: {15: 0.8 * full[15]}}
+    points = model.shift_points(full, lower)
+    assert [count for count, _, _ in points] == [1, 8, 31]
+    assert points[0][1:] == pytest.approx((0.8, 0.0), abs=1e-15)
+    assert points[1][1] == pytest.approx(0.9) and points[1][2] == pytest.approx(5e-12, rel=1e-9)
+    assert points[2][1:] == (1.0, 0.0)
+
+
+def test_shift_points_fail_without_a_source():
+    with pytest.raises(model.ModelError):
+        model.shift_points({15: 1.0}, {1: {}})
+
+
+@pytest.mark.parametrize("lead", [10.0, -10.0])
+def test_phase_difference_sign(lead):
+    late = cmath.exp(1j * math.radians(170.0))
+    assert model.phase_difference_deg(late * cmath.exp(1j * math.radians(lead)), late) == pytest.approx(lead)

@@ -1,4 +1,4 @@
-* model: core at full code, each block on a supply of its own, rf_out open or loaded
+* model: core at one code, each block on a supply of its own, rf_out into the output network
 .include "@HEADER@"
 @CONDITIONS@
 .include "@NETLIST@"
@@ -48,9 +48,7 @@ Xcore vdd_lo vdd_array vdd_bias 0 lo_in rf_out
 + scpa_core_split
 
 * RF_OUT
-* Open, a resistor only gives rf_out a DC path. With every slice on, the top plate then follows
-* the bottom plates and each switch carries almost no current, so the plates show their own edges.
-* Loaded, the probe reads the power into the output network.
+* The probe reads the power into the output network.
 @OUTPUT@
 
 .tran 5p @END@
