@@ -1,4 +1,4 @@
-Idle supply current of the LO buffer and the 31 enabled slices without an LO
+Idle of the LO buffer and the 31 enabled slices without an LO, after a supply ramp
 .include ../spice/slice_array.spice
 .include ../spice/slice_array_loaded.spice
 .include ../benches/output_network.spice
@@ -7,9 +7,10 @@ Idle supply current of the LO buffer and the 31 enabled slices without an LO
 .option num_threads=1
 
 * SUPPLIES
-Vsupply supply 0 {vdd}
+* The run starts from every node at 0 V, with no initial condition, and ramps the supply in 100 ns.
+Vsupply supply 0 pwl(0 0 100n {vdd})
 Rsupply supply vdd 0.2
-Vlogic logic 0 {vdd}
+Vlogic logic 0 pwl(0 0 100n {vdd})
 
 * LO SOURCE AT REST
 Vlo lo_source 0 0
@@ -17,8 +18,7 @@ Rlo lo_source lo_in 50
 
 * ENABLES HELD HIGH
 * Code 31 enables every slice, so the line sees its full load.
-Venable enable_source 0 {vdd}
-Xenable enable_source 0 0 logic logic en sky130_fd_sc_hd__buf_2
+Xenable logic 0 0 logic logic en sky130_fd_sc_hd__buf_2
 
 * DEVICE UNDER TEST
 * Wells sit on their rails, as at body-bias code 0.
@@ -30,13 +30,14 @@ Xnetwork rf_out load 0 output_network
 .control
 set num_threads=1
 save v(lo) i(vsupply)
-* A failed operating point would leave the line wherever the solver stopped, so the current is
-* taken from a transient that runs long after any start-up.
-tran 50p 200n 0 0.5n
-meas tran supply_a avg i(vsupply) from=100n to=200n
+* The last 200 ns of 1.2 us. A chain that runs free shows as a line swing, and its current
+* and the idle current are read from the same transient.
+tran 50p 1.2u 0 0.5n
+meas tran line_max max v(lo) from=1u to=1.2u
+meas tran line_min min v(lo) from=1u to=1.2u
+meas tran supply_a avg i(vsupply) from=1u to=1.2u
+let line_swing_v = line_max - line_min
 let idle_ua = -1e6*supply_a
-meas tran line_mean avg v(lo) from=100n to=200n
-let line_v = line_mean
-print idle_ua line_v
+print line_swing_v idle_ua
 .endc
 .end

@@ -33,6 +33,13 @@ MEASURE_PERIODS = 8
 START_PERIOD = math.ceil((LOAD_EDGE + ENABLE_DELAY) / LO_PERIOD) + SETTLE_PERIODS
 MACRO_WINDOW = (START_PERIOD * LO_PERIOD, (START_PERIOD + MEASURE_PERIODS) * LO_PERIOD)
 
+# The steady bench reads periods 480 to 488, about 200 ns after the enables, since at ss, 85 C and
+# 1.4 V the LO buffer is still settling 40 periods after the LO starts. It takes body-bias code 15,
+# which the trim keeps at every process (row trim_code).
+STEADY_START_PERIOD = 480
+STEADY_WINDOW = (STEADY_START_PERIOD * LO_PERIOD, (STEADY_START_PERIOD + MEASURE_PERIODS) * LO_PERIOD)
+STEADY_FBB = 15
+
 # The decoder's clock rises at 25 ns every 50 ns, and its window holds the whole period after the
 # first. The code stays at 31, so every later period is the same.
 CLOCK_PERIOD = 50e-9
@@ -121,12 +128,12 @@ def mean_mw(joules, window):
     return 1e3 * joules / (window[1] - window[0])
 
 
-def macro_figures(measures, decoder_mw):
+def macro_figures(measures, decoder_mw, window=MACRO_WINDOW):
     """Output and supply power of a core run, with the decoder's power from its own run."""
-    duration = MACRO_WINDOW[1] - MACRO_WINDOW[0]
+    duration = window[1] - window[0]
     pout_mw = fundamental_mw(measures["fund_i"], measures["fund_q"], duration)
     supply_j = measures["lo_buffer_j"] + measures["slice_array_j"] + measures["bias_j"]
-    supply_mw = mean_mw(supply_j, MACRO_WINDOW) + decoder_mw
+    supply_mw = mean_mw(supply_j, window) + decoder_mw
     return {"pout_mw": pout_mw, "pout_dbm": dbm(pout_mw), "supply_mw": supply_mw,
             "se_pct": efficiency_pct(pout_mw, supply_mw)}
 
@@ -185,6 +192,7 @@ def split_core(text):
 # a buffer as the decoder leaves it. The decoder holds its outputs in the window and draws only
 # leakage there, so it is left out and its power comes from its own run.
 CORE_MEASURES = {name: MACRO_WINDOW for name in ("fund_i", "fund_q", "lo_buffer_j", "slice_array_j", "bias_j")}
+STEADY_MEASURES = {name: STEADY_WINDOW for name in CORE_MEASURES}
 LOADED_OUTPUT = {
     "OUTPUT": "Vprobe rf_out network_in 0\nXnet network_in load 0 output_network",
     "SAVE_OUTPUT": "v(load) v(rf_out) i(vprobe)",
@@ -310,6 +318,20 @@ class Bench:
         figures |= {f"se_fbb{fbb:02d}_pct": result["se_pct"] for fbb, result in swept.items()}
         return figures
 
+    def steady(self):
+        """Full code and code 16 at body-bias code 15, read about 200 ns after the enables."""
+        decoder = self.start("decoder", "decoder.spice", DECODER_MEASURES)
+        full = self.start("steady_full", "core.spice", STEADY_MEASURES, fbb=STEADY_FBB)
+        half = self.start("steady_code16", "core.spice", STEADY_MEASURES, code=HALF_CODE, fbb=STEADY_FBB)
+        corner_decoder_mw = decoder_mw(decoder.result(), self.vdd)
+        blocks = full.result()
+        peak = macro_figures(blocks, corner_decoder_mw, STEADY_WINDOW)
+        half = macro_figures(half.result(), corner_decoder_mw, STEADY_WINDOW)
+        return {"pout_dbm": peak["pout_dbm"], "supply_mw": peak["supply_mw"], "se_peak_pct": peak["se_pct"],
+                "pout_code16_dbm": half["pout_dbm"], "se_code16_pct": half["se_pct"], "decoder_mw": corner_decoder_mw,
+                "lo_buffer_mw": mean_mw(blocks["lo_buffer_j"], STEADY_WINDOW),
+                "slice_array_mw": mean_mw(blocks["slice_array_j"], STEADY_WINDOW)}
+
     def write_table(self, swept, trim):
         with open(self.folder / "trim_sweep.csv", "w", newline="") as handle:
             table = csv.writer(handle)
@@ -320,10 +342,13 @@ class Bench:
 
 
 def main():
+    if sys.argv[1:] not in ([], ["steady"]):
+        print("usage: trim.py [steady]", file=sys.stderr)
+        return 2
     try:
         bench = Bench(os.environ)
         try:
-            figures = bench.run()
+            figures = bench.steady() if sys.argv[1:] == ["steady"] else bench.run()
         finally:
             bench.pool.shutdown(cancel_futures=True)
     except (TrimError, OSError) as error:
