@@ -149,7 +149,7 @@ To use the trim, we set fbb to the recorded code before the first code is loaded
 Standby without an LO
 ---------------------
 
-Without an LO the LO buffer's class-B chain rests near mid-rail, so the buffer and the 31 enabled slices draw a standing current (idle bench of run A below, a transient of 200 ns with the current averaged over its last 100 ns, extracted array). The specification sets no limit, and the project's row of 50 uA is missed and stands on the pending list.
+Without an LO the LO buffer's class-B chain rests near mid-rail, so the buffer and the 31 enabled slices draw a standing current (idle bench of run A below: the supply ramps from 0 V in 100 ns with no initial condition, and the current is averaged over the last 200 ns of 1.2 us, extracted array). The line stays quiet there, with a swing below 0.1 mV at every corner and at 1.4 and 1.8 V (row idle_line_swing). The specification sets no limit, and the project's row of 50 uA is missed and stands on the pending list.
 
 .. list-table::
    :header-rows: 1

@@ -10,7 +10,7 @@ Slices and LO path
 - The planned LO buffer, a CMOS inverter biased at its own trip point by a feedback resistor, had no gain at ss, 1.4 V and -40 C. The supply is then below the sum of the two thresholds (about 1.8 V), so the trip point lies deep in subthreshold. A taper of 3 to 4 failed there too, since a stage loaded by more than about twice its own size stops swinging rail to rail at 2.44 GHz.
 - The second LO buffer, an NMOS input stage with a bias resistor from the LO line back to its gate, closed a DC loop across seven inversions. It ran free without an LO (rail to rail at tt, 0.56 mW), its loop took 45 to 71 ns to settle, and at the slow corner with the slices enabled it did not drive the array (-49 dBm after 82 ns). The lo_startup bench loaded it with the slices disabled and checked only the swing, so it passed.
 - Several chains were tried for the third buffer. A self-biased inverter after the NMOS stage swung only 0.3 to 1.08 V at slow. A DC-coupled chain drifted in duty from stage to stage until the line stuck, because the PMOS drive is a quarter of the NMOS drive there and the edges take a third of the period. Fully AC-coupled inverters never reached the low rail at slow (20% duty). Gate networks of 100 kohm recovered too slowly when the LO started (79 to 98% duty at 10 ns).
-- The buffer that was kept has an NMOS input stage with a resistor load, biased from its own drain so that its loop encloses only that stage, and four class-B stages whose NMOS and PMOS gates are each AC coupled and biased just at their thresholds from shared reference diodes. Each device swings around its own threshold, so no dead zone is left at the slow corner. The line reaches both rails at every corner at 0 and -6 dBm with a duty cycle of 51 to 52%, and rests quiet without an LO.
+- The buffer that was kept has an NMOS input stage with a resistor load, biased from its own drain so that its loop encloses only that stage, and four class-B stages whose NMOS and PMOS gates are each AC coupled and biased just at their thresholds from shared reference diodes. Each device swings around its own threshold, so no dead zone is left at the slow corner. The line reaches both rails at every corner at 0 and -6 dBm with a duty cycle of 51 to 52%. Without an LO it later proved to run free (LO buffer at rest and hot).
 - The lo_startup bench now loads the buffer with the 31 slices enabled, and counts a period as ready only with exactly one rising crossing of vdd/2 near the LO's phase and a full swing, so a stuck or free-running line reads 1000 ns. With the input capacitor removed it read 1000 ns at tt.
 - The output network as first drawn (14.7 nH, 0.65 pF, 3.3 nH) presented about 110 ohms to the array once the loss of the series inductor was counted. It was retuned to 13.8 nH, 0.61 pF and 2.91 nH, so the array sees 100 ohms and resonates with its 310 fF.
 - The recorded trim sweep at the slow corner's models, 27 C and 1.4 V read -9.8 to -10.4 dBm and 3.0 to 3.4% system efficiency at every body-bias code (runs/trim/slow.csv of the first build), and a carrier run at the slow corner held for 100 LO periods fell from -0.6 to -5.8 dBm. The slices stopped switching after a few tens of periods while the line still toggled. Two causes worked together. At ss and 1.4 V a CMOS stage cannot swing rail to rail at 2.44 GHz once it drives more than about twice its own input (a chain of 4:1 inverters works at a fanout of 1.5, barely at 2 and dies within two stages at 2.5, at -40 C and at 27 C). The 0.7 um NAND pull-up and the step of 2.5 into the switch gate were past that, so the slices were marginal. Then the LO buffer's input bias (54 kohm on 1 pF) settled over more than 60 periods, its output mean drifted from 0.64 to 0.69 V and the line duty from 52 to 55%, and the marginal slices tipped one after another. The shared bias references, one finger on 100 kohm each, added a slower drift of about 30 mV. The 110 mV of ripple on the shared PMOS bias noted earlier was not the cause, since stiffer references removed the late drift but not the early one. The benches measured 10 to 18 periods after the enables and did not see it.
@@ -157,6 +157,25 @@ AM-PM on transistors
 
   No change was kept. The slice that holds the AM-PM row at slow costs more than the supply_power and se_peak rows allow, so ampm stands unmet on the pending list with the transistors' 44.2 degrees at slow.
 
+LO buffer at rest and hot
+-------------------------
+
+- Every bench started from the DC operating point, and the idle bench ran 200 ns from there, so none saw that the buffer runs free without an LO. The idle bench now ramps the supply from 0 V in 100 ns with no initial condition and reads the line over the last 200 ns of 1.2 us. With holds of 0.2 pF on bias_n and bias_p the line swung rail to rail at tt and at ss, 1.8 V and -40 C (1.80 V peak to peak at slow and 1.8 V, signoff run of the macro in CI). Every chain gate returns to bias_n and bias_p through its bias resistor, so the line driver's swing reaches the earlier stages through the coupling capacitors and the shared references, and that loop has gain near 30 MHz. Four attempts came before the fix (scratch runs of the idle bench's deck and of the loaded core).
+
+  1. Holds of 3.2 pF: 0.47 V peak to peak at slow and 1.8 V, 0.068 V at tt.
+  2. Separate references of four fingers for the line driver: quiet, but 0.24 mW more at tt and 14.85% system efficiency at slow, below se_peak.
+  3. Separate references of one finger for the line driver: quiet, but the line at 47.6% duty at slow and 14.89% there.
+  4. The references split into three fingers for the chain and one for the driver: 0.32 V at slow and 1.8 V, and 14.89% at slow. A 10 kohm bias resistor on the line driver's PMOS alone left the slow corner running.
+
+  Fix: holds of about 7 pF (60 by 60 um MIMs) keep the references stiff below the LO, and the idle bench reads at most 2e-5 V at every corner and both supplies. Mismatch was not run on this bench. With the holds on their own rails the supply ramp left 7 pF to charge through 12.5 kohm, and lo_startup at slow read 148 ns, against 20 ns before. Each hold now returns to the opposite rail, so the ramp lifts bias_n and drops bias_p and the diodes pull them back: 29.3, 35.1 and 26.9 ns at tt, slow and fast, with the line at 48.9 to 50.8% duty (signoff sim of lo_startup and idle, extracted array). The trim at slow reads 15.006% for se_peak against 15.002% before, and the carrier holds at every corner (signoff sim of trim and carrier).
+- At ss, 85 C and 1.4 V the line runs at 54% duty from 0.20 to 1.33 V, the plates never reach ground, and the steady bench reads 5.42% at code 16 and 12.76% at full code, against the 6% of se_code16 and the 15% of se_peak (signoff sim of steady at slow and 85 C, extracted array, with the 7 pF holds; 5.42 and 12.75% before them). Its cause was not traced further than the line. Three attempts were recorded, none kept (scratch runs of the loaded core at that crossing, 200 ns).
+
+  1. A chain of 3, 6 and 16 fingers in place of 3, 6 and 12 with a line driver to match: 5.50% at code 16, but 16.62 mW at tt and 14.47% at slow.
+  2. References on 8.3 kohm for a denser bias: 5.64%, 16.61 mW at tt and 14.62% at slow.
+  3. A line driver of 36 and 38 fingers: 5.25%. The line driver's NMOS coupling at 7.4 and 7.1 fF gave 5.37 and 5.27%.
+
+  Each step that lifts the hot line costs power at tt or efficiency at slow, where supply_power and se_peak have no room, so se_code16_hot and se_peak_hot stand unmet on the pending list.
+
 Simulation set-up
 -----------------
 
@@ -172,7 +191,7 @@ Open
 
 These are not fixed yet.
 
-- The LO buffer takes 3.28 mW at tt and 3.41 mW at fast, against the 2.5 mW that supply_power and se_peak at fast need, and without an LO its line rests near mid-rail and the buffer and the 31 enabled slices draw 2125, 407 and 2891 uA at tt, slow and fast (signoff run of the macro, idle bench). Two redesigns that switch the buffer off without an LO were not kept (Slices and LO path).
+- The LO buffer takes 3.28 mW at tt and 3.41 mW at fast, against the 2.5 mW that supply_power and se_peak at fast need, and without an LO its line rests near mid-rail and the buffer and the 31 enabled slices draw 2125, 407 and 2891 uA at tt, slow and fast after a supply ramp (signoff sim of idle, extracted array). Two redesigns that switch the buffer off without an LO were not kept (Slices and LO path).
 - On a second draw of five mismatch samples at the slow corner (`signoff sim signoff/scpa.toml ampm --corner slow --seed 11`) the LO line runs at 46.7 to 51.2% duty, one sample below the project's 47% row, though every plate holds 0.87 of the median or more and AM-PM is at most 3.60 degrees. No loop holds the line's duty.
 - With Magic's resistance extraction and the metal5 vdd strap, slice 15's plate at slow is high for 24.8% of the period against 50.2% with capacitance only (scratch runs). The vss rail (19.1 ohm to slice 15), poly and li have not been tried.
 - Each well buffer draws about 22 uA against its budget of 20 uA. The one-unit n-well pair doubles its offset, so by estimate three sigma of vnw is near 1.3 DAC steps, and the trim absorbs only the common part.

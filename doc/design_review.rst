@@ -210,3 +210,8 @@ Later runs of the built macro, outside its benches, found the cases below.
      - serious
      - Model takes loaded runs at three codes. Three slice attempts failed, row listed unmet.
      - Rows ampm_transistors and ampm.
+   * - 3
+     - LO buffer ran free without an LO. At ss, 85 C and 1.4 V se_code16 reads 5.4%.
+     - minor
+     - 7 pF reference holds. Three hot attempts failed, rows unmet.
+     - Rows idle_line_swing, se_code16_hot, se_peak_hot.

@@ -23,14 +23,20 @@ Xref_n_load vdd bias_n vss sky130_fd_pr__res_high_po W=0.35 L=12.5 $ about 12.5 
 Xref_n bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=4 mult=4 $ four chain NMOS fingers
 Xref_p_load bias_p vss vss sky130_fd_pr__res_high_po W=0.35 L=12.5 $ about 12.5 kohm
 Xref_p bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=4 mult=4 $ four chain PMOS fingers
-Xhold_n bias_n vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF
-Xhold_p vdd bias_p sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF
+* Every chain gate returns to these nodes through its bias resistor, so the line driver's swing
+* reaches the first stages through them. Without an LO that loop ran free at about 30 MHz at tt
+* and at ss and 1.8 V, with 0.2 pF here and still with 3.2 pF. The holds keep bias_n and bias_p
+* stiff well below the LO. Each returns to the opposite rail, so a supply ramp lifts bias_n and
+* drops bias_p, and the diodes pull them back in tens of ns instead of charging 7 pF through
+* 12.5 kohm (signoff sim of lo_startup at slow: 35 ns, against 148 ns with the holds on their own
+* rails).
+Xhold_n vdd bias_n sky130_fd_pr__cap_mim_m3_1 W=60 L=60 $ about 7 pF
+Xhold_p bias_p vss sky130_fd_pr__cap_mim_m3_1 W=60 L=60 $ about 7 pF
 
 * CLASS-B CHAIN
 * Every stage takes its NMOS and PMOS gates through separate capacitors onto bias_n and bias_p,
 * so each device swings about its own threshold. A plain inverter fails at ss, 1.4 V and -40 C,
 * where the two thresholds add to more than vdd and neither device conducts near mid-rail.
-* Only local RC networks set these gates, so the chain cannot run free without an LO.
 * Coupling capacitors are four to nine times the gate they drive, and each RC is about 1 ns.
 * PMOS fingers are 4 times the NMOS, the drive ratio of the two at the slow corner.
 * Fingers carry mult beside m, because the kit divides each device's mismatch by the square root

@@ -112,7 +112,7 @@ The decoder's self-checking testbench (benches/logic/) drives the real-number mo
 
 ### Departures from the plan
 
-- The LO buffer's first stage is an NMOS common-source stage with a resistor load and resistive feedback from its own drain, not a CMOS inverter, and the chain is class B with AC-coupled gates. At ss, 1.4 V and -40 C the two thresholds add to more than the supply, so a CMOS inverter biased at its trip point has no gain. The LO buffer takes 3.28 mW at tt against a budget of 1.6 mW (2.5 mW in the revised budget), and 1.69 mW at slow against 1.0 mW. Its line rests near mid-rail without an LO.
+- The LO buffer's first stage is an NMOS common-source stage with a resistor load and resistive feedback from its own drain, not a CMOS inverter, and the chain is class B with AC-coupled gates. At ss, 1.4 V and -40 C the two thresholds add to more than the supply, so a CMOS inverter biased at its trip point has no gain. The LO buffer takes 3.28 mW at tt against a budget of 1.6 mW (2.5 mW in the revised budget), and 1.69 mW at slow against 1.0 mW. Its line rests near mid-rail without an LO, and 7 pF holds on its two references keep the chain from running free after a supply ramp.
 - The trim measures LO periods 45 to 53, over 40 periods after the enables, not 10 periods after them. The LO buffer's coupling networks take about 30 periods to settle at the slow process.
 - The output network is 12.48 nH, 0.61 pF and 2.91 nH, so the array sees 100 ohms with the loss of the series inductor, and Ls is centred between the extracted array's capacitance at cap high and cap low.
 - Each well buffer senses its well through a separate port, joined to the well at the array's port in the core, which lets the stability bench break the loop on the real cells. The buffers and their rail switches are released by a ready signal of the bias, not by the body-bias enable. Each buffer draws about 22 uA against its budget of 20 uA.
