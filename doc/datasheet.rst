@@ -106,14 +106,14 @@ Supply inductance and decoupling belong to the SoC and are left out of every ben
 
 Output power is the fundamental into Rload over whole LO periods in steady state. Supply power is the average power from vdd plus the power that the DAC string takes from vref, so it counts the switches, drivers, LO buffer, decoder, well buffers and bias. System efficiency is output power over supply power.
 
-The crossings configuration runs the carrier's output power and plate duty, the LO buffer's start-up and duty, and the well rows. Each of these held at the crossings of the ranges on the slice before its revision for forward bias on the drivers: ss at -40 C and 1.8 V, ff at 85 C and 1.4 V, ss at -40 C and 1.4 V with low resistors and capacitors, and ff at 85 C and 1.8 V with high ones (make crossings of 2026-12-21, extracted array, runs/crossings/). They were not run again on the revised slice. The crossings configuration runs no efficiency row, and the efficiency rows fail at some crossings: se_code16 at ss, 1.4 V and 85 C, and se_peak at 1.4 V and 85 C at ss, tt and ff and at ff, 1.4 V and -40 C. No bench of the project runs these crossings yet, so they have no figure here.
+The crossings configuration runs the carrier's output power and plate duty, the LO buffer's start-up and duty, and the well rows. Each of these held at the crossings of the ranges on the slice before its revision for forward bias on the drivers: ss at -40 C and 1.8 V, ff at 85 C and 1.4 V, ss at -40 C and 1.4 V with low resistors and capacitors, and ff at 85 C and 1.8 V with high ones (make crossings of 2026-12-21, extracted array, runs/crossings/). They were not run again on the revised slice or after the LO buffer's reference holds. The crossings configuration runs no efficiency row, and the efficiency rows fail at some crossings: se_code16 at ss, 1.4 V and 85 C (5.42%, row se_code16_hot in run A), and se_peak at 1.4 V and 85 C at ss (12.76%, row se_peak_hot in run A), tt and ff, and at ff, 1.4 V and -40 C. No bench of the project runs the crossings at tt and ff yet, so they have no figure here.
 
 Body-bias trim
 --------------
 
 fbb[3:0] selects a tap of a 15-segment res_high_po string on vref, so codes 1 to 15 give k x vref/15 of forward bias (26.7 mV to 0.4 V). The p-well buffer sets vpw to the tap voltage, and the n-well buffer sets vnw to vdd less it. At code 0 both wells sit at their rails, and the bias and the buffers are powered down.
 
-The trim runs at 27 C and 1.4 V with the models of each process corner. It sweeps the 16 codes at full amplitude code and keeps the code with the best system efficiency, and that code then serves every temperature and supply. The sweep runs the core with its LO buffer, well buffers and bias, so their offsets are in it and the trim absorbs them, and the decoder's power comes from a run of its own. `make trim` runs it and records the sweeps in runs/trim/. The last run kept code 15 at every corner (trim bench of `signoff run signoff/scpa.toml`, 2026-12-21, extracted array), and a row of the project holds that choice, since the model and AM-PM benches take code 15.
+The trim runs at 27 C and 1.4 V with the models of each process corner. It sweeps the 16 codes at full amplitude code and keeps the code with the best system efficiency, and that code then serves every temperature and supply. The sweep runs the core with its LO buffer, well buffers and bias, so their offsets are in it and the trim absorbs them, and the decoder's power comes from a run of its own. `make trim` runs it and records the sweeps in runs/trim/. The last run kept code 15 at every corner (trim bench of `signoff run signoff/scpa.toml`, 2026-12-22, extracted array), and a row of the project holds that choice, since the model and AM-PM benches take code 15.
 
 The table gives the efficiency before trim (code 0) and after it at each corner's own temperature and supply, at full code, from the same run.
 
@@ -127,22 +127,22 @@ The table gives the efficiency before trim (code 0) and after it at each corner'
      - fast
    * - System efficiency at code 0 (%)
      - 16.83
-     - 10.73
-     - 14.71
+     - 10.75
+     - 14.69
    * - System efficiency at the trimmed code (%)
-     - 16.90
-     - 15.00
-     - 14.52
+     - 16.89
+     - 15.01
+     - 14.51
    * - Output power at the trimmed code (dBm)
-     - 4.36
+     - 4.35
      - 0.70
      - 3.86
    * - Supply power at the trimmed code (mW)
-     - 16.14
+     - 16.13
      - 7.83
      - 16.77
 
-The trim pays at the slow corner, where it gains 4.28 points, since the NAND and driver PMOS share the forward bias of the switches and the slice is sized for it. At tt it gains 0.06 points and at fast it costs 0.19 points against code 0 at that corner's own temperature and supply.
+The trim pays at the slow corner, where it gains 4.26 points, since the NAND and driver PMOS share the forward bias of the switches and the slice is sized for it. At tt it gains 0.07 points and at fast it costs 0.18 points against code 0 at that corner's own temperature and supply.
 
 To use the trim, we set fbb to the recorded code before the first code is loaded and keep it static. After any change of fbb the wells settle to within 5 mV in 2 us, including a step from code 0, where the bias starts first. At the corners neither well exceeds 0.45 V of forward bias on leaving code 0 or during a supply ramp. This keeps the wells below about 0.5 V, where the vertical bipolars that the device models leave out begin to conduct.
 
@@ -169,10 +169,10 @@ Specification
 
 Every row of the specification and every row of the project's own is listed below with its limit and its figure at each corner. The figures come from two runs:
 
-- A is `signoff run signoff/scpa.toml` of 2026-12-21, the macro with the slice array's capacitance-only extraction and the schematic netlists of the other blocks.
-- B is `signoff run signoff/slice_array.toml` of 2026-12-21, the drawn array alone on its extraction.
+- A is `signoff run signoff/scpa.toml` of 2026-12-22, the macro with the slice array's capacitance-only extraction and the schematic netlists of the other blocks.
+- B is `signoff run signoff/slice_array.toml` of 2026-12-22, the drawn array alone on its extraction.
 
-Both tables are written by doc/spec_table.py from the runs' values.csv (`make tables`). Where a row runs under several conditions at one corner (1.4 and 1.8 V, the LO at -6 dBm, 27 C and 1.4 V, five mismatch samples) the cell gives the least and the greatest figure. The logic and flow rows run once and stand in the tt column, with the flow's own slow and fast Liberty corners in their names. Rows marked missed stand on the pending list: supply_power and se_peak after three recorded attempts (design notes, Drawn array, One-slice sizing, Slices and LO path), where se_peak also misses at 1.4 V and 85 C at ss, tt and ff and at ff, 1.4 V and -40 C, crossings outside these tables, model_agreement at the slow corner and idle_current with no attempt yet that met them (design notes, Open).
+Both tables are written by doc/spec_table.py from the runs' values.csv (`make tables`). Where a row runs under several conditions at one corner (1.4 and 1.8 V, the LO at -6 dBm, 27 C and 1.4 V, five mismatch samples) the cell gives the least and the greatest figure. The logic and flow rows run once and stand in the tt column, with the flow's own slow and fast Liberty corners in their names. Rows marked missed stand on the pending list: supply_power, se_peak, ampm, ampm_transistors, se_code16_hot and se_peak_hot after three recorded attempts (design notes, Drawn array, One-slice sizing, Slices and LO path, AM-PM on transistors, LO buffer at rest and hot), where se_peak also misses at 1.4 V and 85 C at tt and ff and at ff, 1.4 V and -40 C, crossings outside these tables, and idle_current after two (design notes, Open). Stretch rows marked not met gate nothing.
 
 Run A, the macro:
 
@@ -189,7 +189,7 @@ Curves
 
 .. figure:: code_power_efficiency.png
 
-   Output power and system efficiency against amplitude code at each corner, at body-bias code 15 (runs/model/, real-number model with its parameters from the model bench's block runs at each corner in run A, extracted array). At full code and body-bias code 15 the model is within 0.02, 0.17 and 0.03 dB of the transistors at tt, slow and fast, and its supply power within 0.2% at tt (16.11 against 16.14 mW), since each slice's energy comes from the core run loaded by the output network.
+   Output power and system efficiency against amplitude code at each corner, at body-bias code 15 (runs/model/, real-number model with its parameters from the model bench's block runs at each corner in run A, extracted array). At full code and body-bias code 15 the model is within 0.002, 0.004 and 0.002 dB of the loaded core run at tt, slow and fast, which also gives its sources, and its supply power within 0.1% at tt (16.12 against 16.13 mW). At code 16, a run that the model does not take, it gives -4.81 dBm against the transistors' -4.81 dBm at slow.
 
 .. figure:: trim_efficiency.png
 
@@ -197,7 +197,7 @@ Curves
 
 .. figure:: code_ampm.png
 
-   AM-PM against amplitude code, the load's phase less that of code 31, for the five mismatch samples at each corner (runs/ampm/, real-number model with each slice's delay and each unit capacitor from the sample's block runs in run A). The worst spread is 1.60, 3.75 and 1.47 degrees at tt, slow and fast.
+   AM-PM against amplitude code, the load's phase less that of code 31, for the five mismatch samples at each corner (runs/ampm/, real-number model with each slice's source, the shift of the sources with code and each unit capacitor from the sample's loaded core runs in run A). The worst spread is 11.09, 46.56 and 4.82 degrees at tt, slow and fast, against the 8 degrees of the row, which is missed at tt and slow. The loaded core on transistors, swept from code 31 down to 1 without mismatch (ampm_core bench of run A), gives 10.93, 43.93 and 4.22 degrees. At ss, 1.4 V and -40 C an enabled plate's edges slow as fewer slices are enabled, so the load's phase lags as the code falls.
 
 .. figure:: well_settling.png
 

@@ -155,7 +155,7 @@ AM-PM on transistors
   2. The switches, both drivers and the NAND 1.5 and 2 times wider: 31.7 and 23.7 degrees at slow, 4.6 and 0.9 at tt. The macro then took 20.5 and 24.4 mW at tt, and the efficiency at slow fell to 14.8 and 13.2%.
   3. A unit capacitor of half the value (two minimum MIMs in series in the netlist) with Ls centred again at 21.5 nH, which halves the capacitor's current: 37.1 degrees at slow and 5.4 at tt, but -0.14 dBm and 12.9% at slow, since the larger Ls loses more.
 
-  No change was kept. The slice that holds the AM-PM row at slow costs more than the supply_power and se_peak rows allow, so ampm stands unmet on the pending list with the transistors' 44.2 degrees at slow.
+  No change was kept. The slice that holds the AM-PM row at slow costs more than the supply_power and se_peak rows allow, so ampm stands unmet on the pending list with the transistors' 43.9 degrees at slow (signoff run of the macro, extracted array).
 
 LO buffer at rest and hot
 -------------------------
@@ -192,9 +192,9 @@ Open
 These are not fixed yet.
 
 - The LO buffer takes 3.28 mW at tt and 3.41 mW at fast, against the 2.5 mW that supply_power and se_peak at fast need, and without an LO its line rests near mid-rail and the buffer and the 31 enabled slices draw 2125, 407 and 2891 uA at tt, slow and fast after a supply ramp (signoff sim of idle, extracted array). Two redesigns that switch the buffer off without an LO were not kept (Slices and LO path).
-- On a second draw of five mismatch samples at the slow corner (`signoff sim signoff/scpa.toml ampm --corner slow --seed 11`) the LO line runs at 46.7 to 51.2% duty, one sample below the project's 47% row, though every plate holds 0.87 of the median or more and AM-PM is at most 3.60 degrees. No loop holds the line's duty.
+- On a second draw of five mismatch samples at the slow corner (`signoff sim signoff/scpa.toml ampm --corner slow --seed 11`) the LO line ran at 46.7 to 51.2% duty before the LO buffer's reference holds, one sample below the project's 47% row. With the holds the same draw gives 47.4 to 51.0%, with every plate at 0.87 of the median or more and the output at -0.12 dBm or more. No loop holds the line's duty, so the row has little margin there.
 - With Magic's resistance extraction and the metal5 vdd strap, slice 15's plate at slow is high for 24.8% of the period against 50.2% with capacitance only (scratch runs). The vss rail (19.1 ohm to slice 15), poly and li have not been tried.
 - Each well buffer draws about 22 uA against its budget of 20 uA. The one-unit n-well pair doubles its offset, so by estimate three sigma of vnw is near 1.3 DAC steps, and the trim absorbs only the common part.
 - A unit capacitor 1.5 times larger, with Ls centred again, would raise the efficiency at tt from 16.4 to 17.7% and the output by 0.42 dB, but also the supply power by 0.35 mW at tt, which supply_power cannot take (the model with the tt corner's block parameters, c_unit scaled). It was not drawn.
-- The crossings were not run again on the revised slice.
+- The crossings were not run again on the revised slice or after the LO buffer's reference holds.
 - CI took 41 minutes for the macro's sign-off alone on 8 cores (2458 s, 264 minutes of CPU time, signoff run of the macro), against the 30 minutes and 200 CPU minutes aimed at. The trim's 19 core runs at each corner and the carrier's six whole-macro runs of 114 LO periods set the critical path, and the 30 LO periods that the LO buffer takes to settle set every whole-circuit window.

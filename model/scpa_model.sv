@@ -16,25 +16,25 @@ module scpa_model (
 
     // PARAMETERS
     // The defaults are the block runs of the model bench at the typical corner on the extracted
-    // array (signoff sim signoff/scpa.toml model --corner tt, 2026-12-21), with every slice at the
+    // array (model bench of signoff run signoff/scpa.toml, 2026-12-22), with every slice at the
     // mean of the 31. +scpa_params=FILE loads another set.
     real f_lo = 2.44e9;
     real vdd_ref = 1.8;              // supply of the block runs
     real vbb_ref = 0.4;              // body bias of code 15 in the block runs
 
-    real k_p = 9.193e-4, vt_p = 0.6691, gamma_p = 0.3297;  // PMOS switch, eq. (8): A/V^2, V, V/V
-    real k_n = 8.917e-4, vt_n = 0.7403, gamma_n = 0.2842;  // NMOS switch, fitted at the full-code current
+    real k_p = 9.2991e-04, vt_p = 0.6947, gamma_p = 0.3249;  // PMOS switch, eq. (8): A/V^2, V, V/V
+    real k_n = 9.2113e-04, vt_n = 0.7934, gamma_n = 0.2760;  // NMOS switch, fitted at the full-code current
 
-    real e_slice_0 = 120.5e-15, e_slice_ref = 122.9e-15;  // drivers and switch per period, J
-    real e_lo = 1.380e-12;           // LO buffer per period, J
-    real p_bias_off = 10.9e-6, p_bias_on = 98.9e-6;       // DAC, well bias and buffers, W
-    real p_decoder = 10.9e-6;        // W at 20 MHz
-    real i_leak_0 = 1.154e-9;        // static current of one slice at vdd_ref and no body bias, A
-    real v_leak_bb = 0.224, v_leak_dd = 0.410;            // its growth with body bias and supply, V
+    real e_slice_0 = 102.7e-15, e_slice_ref = 109.3e-15;  // drivers and switch per period, J
+    real e_lo = 1.343e-12;           // LO buffer per period, J
+    real p_bias_off = 11.5e-6, p_bias_on = 98.9e-6;       // DAC, well bias and buffers, W
+    real p_decoder = 10.3e-6;        // W at 20 MHz
+    real i_leak_0 = 1.044e-9;        // static current of one slice at vdd_ref and no body bias, A
+    real v_leak_bb = 0.150, v_leak_dd = 0.416;            // its growth with body bias and supply, V
 
-    real c_par = 35.72e-15;          // rf_out to ground
-    real c_plate = 7.8e-15;          // each bottom plate to ground, F
-    real hold_ratio = 0.72;          // a disabled switch's resistance at its small current over r_on of the NMOS
+    real c_par = 28.49e-15;          // rf_out to ground
+    real c_plate = 4.24e-15;         // each bottom plate to ground, F
+    real hold_ratio = 0.850;         // a disabled switch's resistance at its small current over r_on of the NMOS
     real l_series = 12.48e-9, c_match = 0.61e-12, l_match = 2.91e-9, q_network = 15.0, r_load = 50.0;
 
     real amp_0[M], amp_ref[M];       // source behind the switch at full code and vdd_ref, V peak, body bias 0 and vbb_ref
@@ -233,6 +233,8 @@ module scpa_model (
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "scpa_model: cannot open %s", path);
+        // A file replaces the default shift points, and one without them leaves none.
+        shift_points = 0;
         while ($fgets(line, file) != 0) begin
             name = "";
             first = "";
@@ -321,12 +323,16 @@ module scpa_model (
 
     initial begin
         for (int s = 0; s < M; s++) begin
-            amp_0[s] = 1.1340;
-            amp_ref[s] = 1.1319;
-            delay_0[s] = -115.25e-12;
-            delay_ref[s] = -116.97e-12;
-            c_unit[s] = 9.965e-15;
+            amp_0[s] = 1.1366;
+            amp_ref[s] = 1.1390;
+            delay_0[s] = -139.37e-12;
+            delay_ref[s] = -143.62e-12;
+            c_unit[s] = 10.001e-15;
         end
+        shift_points = 3;
+        shift_count[0] = 1; shift_gain[0] = 0.9695; shift_delay[0] = 10.52e-12;
+        shift_count[1] = 8; shift_gain[1] = 0.9836; shift_delay[1] = 6.99e-12;
+        shift_count[2] = 31; shift_gain[2] = 1.0000; shift_delay[2] = 0.00e-12;
         if ($value$plusargs("scpa_params=%s", params_path))
             load_params(params_path);
         for (int p = 1; p < shift_points; p++)

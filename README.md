@@ -2,21 +2,22 @@
 
 puna-slice is a 2.44 GHz switched-capacitor power amplifier (SCPA) macro on SKY130 for a battery-powered IoT radio. It is a 5-bit polar RF-DAC: the LO carries the phase, and a 5-bit amplitude code enables 0 to 31 of 31 equal slices, each of which drives the bottom plate of one unit MIM capacitor. The common top plate feeds an off-core series inductor and matching network into 50 ohms. The switch inverters of the slices are trimmed by forward body bias: their NMOS sit in a p-well inside a deep n-well, and a 4-bit resistor-string DAC with two well buffers sets the p-well and the n-well. The macro runs from one supply of 1.4 to 1.8 V over -40 to 85 C.
 
-The datasheet, doc/datasheet.rst, gives the ports, the operating conditions, every row of the specification at every corner with its source, and the main curves. The main figures are below, from the sign-off run of 2026-12-21 (`signoff run signoff/scpa.toml`), with the slice array extracted and the other blocks as schematic netlists.
+The datasheet, doc/datasheet.rst, gives the ports, the operating conditions, every row of the specification at every corner with its source, and the main curves. The main figures are below, from the sign-off run of 2026-12-22 (`signoff run signoff/scpa.toml`), with the slice array extracted and the other blocks as schematic netlists.
 
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Peak output power, trimmed (dBm) | >= -1 at slow | 4.36 | 0.70 | 3.86 | extracted |
-| Peak system efficiency, trimmed (%) | >= 15 | 16.90 | 15.00 | 14.52 (missed, also at crossings) | extracted |
-| Trim gain over body-bias code 0 (points) | >= 1 at slow | 0.06 | 4.28 | -0.19 | extracted |
-| System efficiency at code 16 (%) | >= 6 | 7.69 | 6.85 | 6.61 | extracted |
-| Supply power at full code (mW) | <= 15 at tt | 16.14 (missed) | 7.83 | 16.77 | extracted |
+| Peak output power, trimmed (dBm) | >= -1 at slow | 4.35 | 0.70 | 3.86 | extracted |
+| Peak system efficiency, trimmed (%) | >= 15 | 16.89 | 15.01 | 14.51 (missed, also at crossings) | extracted |
+| Trim gain over body-bias code 0 (points) | >= 1 at slow | 0.07 | 4.26 | -0.18 | extracted |
+| System efficiency at code 16 (%) | >= 6 | 7.69 | 6.86 (5.42 at 85 C, missed) | 6.60 | extracted |
+| Supply power at full code (mW) | <= 15 at tt | 16.13 (missed) | 7.83 | 16.77 | extracted |
 | Well buffer phase margin, worst well (deg) | >= 55 | 81.2 | 82.8 | 76.7 | schematic buffers, extracted load |
-| AM-PM over all codes, worst of 5 samples (deg) | <= 8 | 1.60 | 3.75 | 1.47 | model |
-| Model less transistors, peak output power (dB) | within 0.5 | 0.02 | 0.97 (missed) | 0.04 | model, extracted |
+| AM-PM over all codes, worst of 5 samples (deg) | <= 8 | 11.09 (missed) | 46.56 (missed) | 4.82 | model |
+| AM-PM over all codes on the loaded core, nominal (deg) | <= 8, project row | 10.93 (missed) | 43.93 (missed) | 4.22 | extracted |
+| Model less transistors, peak output power (dB) | within 0.5 | 0.002 | 0.004 | 0.002 | model, extracted |
 | Decoder setup and hold slack at 20 MHz (ns) | >= 0 | | 20.88, 0.36 | 23.81, 0.14 | OpenROAD flow |
 
-Supply power at tt and peak efficiency at fast stand on the pending list after three recorded attempts (design notes, Drawn array, One-slice sizing, Slices and LO path). The model misses the transistors at the slow corner at body-bias code 0 (0.17 dB at code 15), and the standing current without an LO misses the project's own row; both stand on the pending list too (design notes, Open).
+Supply power at tt, peak efficiency at fast, AM-PM at tt and slow on the model and on the transistors, and both efficiency rows at ss, 85 C and 1.4 V stand on the pending list after three recorded attempts (design notes, Drawn array, One-slice sizing, Slices and LO path, AM-PM on transistors, LO buffer at rest and hot). The standing current without an LO misses the project's own row and stands there too (design notes, Open).
 
 ```
  vref 0.4 V   fbb[3:0]
@@ -50,26 +51,26 @@ Supply inductance and decoupling belong to the SoC and are left out of every ben
 
 ## Results
 
-The figures below come from the sign-off runs of 2026-12-21 (`signoff run signoff/scpa.toml` and `signoff run signoff/slice_array.toml`, the configurations that `make check` runs). The slice array is drawn, and every row of the macro runs on its extraction (capacitance only), with the other blocks as schematic netlists. Corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, high R and C) and fast (ff, 1.8 V, 85 C, low R and C). The LO is 0 dBm available behind 50 ohms unless stated, and the output network is the lumped fixture with Q = 15. The datasheet lists every row at every corner.
+The figures below come from the sign-off runs of 2026-12-22 (`signoff run signoff/scpa.toml` and `signoff run signoff/slice_array.toml`, the configurations that `make check` runs). The slice array is drawn, and every row of the macro runs on its extraction (capacitance only), with the other blocks as schematic netlists. Corners are tt (1.8 V, 27 C), slow (ss, 1.4 V, -40 C, high R and C) and fast (ff, 1.8 V, 85 C, low R and C). The LO is 0 dBm available behind 50 ohms unless stated, and the output network is the lumped fixture with Q = 15. The datasheet lists every row at every corner.
 
 ### Output power and efficiency (trim bench, extracted array)
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Peak output power, trimmed (dBm) | >= -1 | 4.36 | 0.70 | 3.86 |
-| Peak system efficiency, trimmed (%) | >= 15 | 16.90 | 15.00 | 14.52 (missed) |
-| Trim gain over code 0 (points) | >= 1, slow only | 0.06 | 4.28 | -0.19 |
-| System efficiency at code 16 (%) | >= 6 | 7.69 | 6.85 | 6.61 |
-| Supply power at full code (mW) | <= 15, tt only | 16.14 (missed) | 7.83 | 16.77 |
+| Peak output power, trimmed (dBm) | >= -1 | 4.35 | 0.70 | 3.86 |
+| Peak system efficiency, trimmed (%) | >= 15 | 16.89 | 15.01 | 14.51 (missed) |
+| Trim gain over code 0 (points) | >= 1, slow only | 0.07 | 4.26 | -0.18 |
+| System efficiency at code 16 (%) | >= 6 | 7.69 | 6.86 | 6.60 |
+| Supply power at full code (mW) | <= 15, tt only | 16.13 (missed) | 7.83 | 16.77 |
 | Body-bias code kept by the trim | 15, project row | 15 | 15 | 15 |
 
-Peak efficiency also misses at crossings of the ranges, and the efficiency at code 16 at one of them (Well buffers and start-up).
+Peak efficiency also misses at crossings of the ranges, and the efficiency at code 16 at one of them. At ss, 85 C and 1.4 V the steady bench reads 12.76% at full code and 5.42% at code 16, about 200 ns after the enables (rows se_peak_hot and se_code16_hot, both missed; Well buffers and start-up).
 
 Power by block at the trimmed code, full code (trim bench):
 
 | Block | tt (mW) | slow (mW) | fast (mW) |
 |---|---|---|---|
-| Slice array (switches, NANDs, drivers) | 12.75 | 6.08 | 13.22 |
+| Slice array (switches, NANDs, drivers) | 12.74 | 6.08 | 13.22 |
 | LO buffer | 3.28 | 1.69 | 3.41 |
 | DAC, well bias and well buffers | 0.099 | 0.054 | 0.125 |
 | Decoder at 20 MHz (own run) | 0.010 | 0.006 | 0.012 |
@@ -78,11 +79,11 @@ The NAND and driver PMOS sit on vnw with the switch PMOS, so the trim buys at th
 
 ### Whole circuit and mismatch
 
-The carrier loads code 31 through the decoder with body-bias code 15 and measures LO periods 106 to 114. It gives 4.36, 0.68 and 3.86 dBm at tt, slow and fast, within 0.01 dB of the trim's window (periods 45 to 53) at every corner and at 27 C and 1.4 V on each process, with the bottom-plate duty at 48.8 to 52.5%. Under mismatch at the slow corner (the AM-PM bench's loaded core run, five samples) the core gives 0.39 to 0.64 dBm, the weakest of the 31 plates holds 0.91 to 0.94 of the median and the LO line runs at 47.6 to 50.0% duty, and AM-PM over all codes is at most 3.75 degrees. On a second draw of five samples (`--seed 11`) AM-PM is at most 3.60 degrees, the output -0.15 dBm at worst and the weakest plate 0.87 of the median, but the line runs at 46.7% in one sample, below the project's 47% row (signoff sim of the ampm bench at slow). The output is not held under mismatch at the slow corner, and on another draw a sample whose line ran near 52% duty, inside that row, was seen below -1 dBm.
+The carrier loads code 31 through the decoder with body-bias code 15 and measures LO periods 106 to 114. It gives 4.35, 0.69 and 3.86 dBm at tt, slow and fast, within 0.01 dB of the trim's window (periods 45 to 53) at every corner and at 27 C and 1.4 V on each process, with the bottom-plate duty at 48.1 to 52.5%. Under mismatch at the slow corner (the AM-PM bench's loaded core run, five samples) the core gives 0.37 to 0.64 dBm, the weakest of the 31 plates holds 0.91 to 0.94 of the median and the LO line runs at 47.6 to 50.0% duty. On a second draw of five samples (`--seed 11`) the output is -0.12 dBm at worst, the weakest plate 0.87 of the median and the line at 47.4 to 51.0% duty (signoff sim of the ampm bench at slow). The output is not held under mismatch at the slow corner, and on another draw a sample whose line ran near 52% duty, inside that row, was seen below -1 dBm.
 
 ### Well buffers and start-up
 
-The well buffers' phase margin is 76.7 degrees at worst, they settle to 5 mV within 1.86 us (p-well 1.48 us), and neither well exceeds 0.434 V of forward bias on leaving code 0 or after a supply ramp. The n-well ripple at full code is 5.8 and 10.7 mV peak to peak at slow and fast. The LO buffer is ready 20.4 ns after the supply ramp at worst (-6 dBm), with the line at 48.8 to 50.0% duty. The crossings configuration (make crossings, runs/crossings/) runs the carrier's output power and plate duty, the LO buffer's start-up and duty and the well rows, and each of these held at every crossing of the ranges on the earlier slice. It runs no efficiency row, and the efficiency rows fail at some crossings that no bench of the project runs yet: se_code16 at ss, 1.4 V and 85 C, and se_peak at 1.4 V and 85 C at ss, tt and ff, worst at ss, and at ff, 1.4 V and -40 C.
+The well buffers' phase margin is 76.7 degrees at worst, they settle to 5 mV within 1.86 us (p-well 1.48 us), and neither well exceeds 0.434 V of forward bias on leaving code 0 or after a supply ramp. The n-well ripple at full code is 5.8 and 10.7 mV peak to peak at slow and fast. The LO buffer is ready 35.1 ns after the supply ramp at worst (-6 dBm), with the line at 48.9 to 50.8% duty. Without an LO, after a supply ramp, its line stays within 0.1 mV at every corner (row idle_line_swing). The crossings configuration (make crossings, runs/crossings/) runs the carrier's output power and plate duty, the LO buffer's start-up and duty and the well rows, and each of these held at every crossing of the ranges on the earlier slice and LO buffer; it was not run again after the LO buffer's reference holds. It runs no efficiency row, and the efficiency rows fail at some crossings: se_code16 at ss, 1.4 V and 85 C (5.42%, row se_code16_hot), and se_peak at 1.4 V and 85 C at ss (12.76%, row se_peak_hot), tt and ff, and at ff, 1.4 V and -40 C, where no bench of the project runs yet.
 
 ### Drawn slice array
 
@@ -92,11 +93,11 @@ The slices were sized on a bench of one slice cut from the extraction (`make siz
 
 ### Real-number model (model and ampm benches)
 
-model/scpa_model.sv gives the fundamental at rf_out and at the load against the slice enables, supply and body bias, after the forward-body-bias SCPA paper (Impact of Forward Body-Biasing on Ultra-Low Voltage Switched-Capacitor RF Power Amplifier in 28 nm FD-SOI, Sections II to IV) with the output network added. Its parameters come from block runs that its bench makes at each corner: the switches' on-resistance per eq. (8) at the full-code current and at body-bias codes 0 and 15, each slice's bottom-plate fundamental from the core without its load, the unit capacitors, the rf_out capacitance of the extracted netlist, each slice's energy from the core loaded by the output network, and the static currents and bias power. The loaded core run is also the transistor reference of the agreement row. The model agrees with it within 0.02, 0.17 and 0.04 dB at body-bias code 15 at tt, slow and fast, but misses by 0.97 dB at code 0 at slow, where the slice, sized for forward bias, switches slowly and the model's static switch resistance does not see it (design notes, Open). Its supply power at tt is 16.11 mW against the transistors' 16.14 mW. `make model` and `make ampm` record the model's curves against code in runs/model/ and runs/ampm/.
+model/scpa_model.sv gives the fundamental at rf_out and at the load against the slice enables, supply and body bias, after the forward-body-bias SCPA paper (Impact of Forward Body-Biasing on Ultra-Low Voltage Switched-Capacitor RF Power Amplifier in 28 nm FD-SOI, Sections II to IV) with the output network added. Its parameters come from block runs that its bench makes at each corner: the switches' on-resistance per eq. (8) at the full-code current and at body-bias codes 0 and 15, each slice's source behind its switch from the core loaded by the output network at full code, the gain and added delay of the enabled sources at codes 8 and 1 from loaded runs there, the plates' capacitance and a disabled switch's hold resistance from the run at code 8, the unit capacitors, the rf_out capacitance of the extracted netlist, each slice's energy from the loaded core, and the static currents and bias power. At ss, 1.4 V and -40 C an enabled plate's edges slow as fewer slices are enabled, so the sources' delay moves with code (design notes, AM-PM on transistors). The loaded core run at full code is also the transistor reference of the agreement row, so that row checks the network, the capacitors and the switch fit: the model is within 0.002, 0.004 and 0.002 dB of it at tt, slow and fast, and its supply power at tt is 16.12 mW against the transistors' 16.13 mW. A loaded core run at code 16, which the model does not take, checks the phase between the points: code 16 less code 31 reads -20.4, -4.4 and -1.6 degrees on the model against -19.4, -3.9 and -1.4 degrees on the transistors at slow, tt and fast. The row ampm is judged on the model with five mismatch samples: 36.8 to 46.6 degrees at slow, 7.5 to 11.1 at tt and 2.4 to 4.8 at fast. The project's row ampm_transistors sweeps the loaded core from code 31 down to 1 (bench ampm_core): 43.9, 10.9 and 4.2 degrees at slow, tt and fast. Both miss the 8 degrees at slow and tt and stand on the pending list. `make model` and `make ampm` record the model's curves against code in runs/model/ and runs/ampm/.
 
 ### Logic
 
-The decoder's self-checking testbench (benches/logic/) drives the real-number model through the decoder and its retiming register in Icarus. It checks every code, every ordered pair of codes, the retiming to the rising edge and the model's amplitude against references written apart from the RTL, and a reset test counts unknown outputs after reset. flow/ takes the decoder through the stock OpenROAD flow for sky130hd at 20 MHz and times it with a 5% derate, one Liberty corner at a time: ss at -40 C and 1.40 V for setup and hold at slow, and the kit's fastest view, ff at -40 C and 1.95 V, for fast. Figures are from the logic and flow benches of the sign-off run of 2026-12-21: the RTL in Icarus, and the decoder's routed layout.
+The decoder's self-checking testbench (benches/logic/) drives the real-number model through the decoder and its retiming register in Icarus. It checks every code, every ordered pair of codes, the retiming to the rising edge and the model's amplitude against references written apart from the RTL, and a reset test counts unknown outputs after reset. flow/ takes the decoder through the stock OpenROAD flow for sky130hd at 20 MHz and times it with a 5% derate, one Liberty corner at a time: ss at -40 C and 1.40 V for setup and hold at slow, and the kit's fastest view, ff at -40 C and 1.95 V, for fast. Figures are from the logic and flow benches of the sign-off run of 2026-12-22: the RTL in Icarus, and the decoder's routed layout.
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -108,7 +109,7 @@ The decoder's self-checking testbench (benches/logic/) drives the real-number mo
 
 ### Planted faults
 
-`signoff run` plants four faults in a copy of the project and requires each to be caught. short_degeneration draws the degeneration resistor of the well bias at half its length (row bias_current), falling_edge_register clocks the retiming register on the falling edge (row logic_bench), no_pwell_taps leaves out the p-well taps of the drawn array (LVS), and single_finger_switch drops the multiplier of the switch PMOS, which doubles its on-resistance and fails the array's row array_pout (-2.77 dBm at slow, extracted, the planted run of `signoff run signoff/slice_array.toml` of 2026-12-21). On the earlier slice the same slip took the model's PMOS switch resistance at slow from 1.79 to 6.33 kohm (signoff sim of the model bench at slow on a patched copy).
+`signoff run` plants four faults in a copy of the project and requires each to be caught. short_degeneration draws the degeneration resistor of the well bias at half its length (row bias_current), falling_edge_register clocks the retiming register on the falling edge (row logic_bench), no_pwell_taps leaves out the p-well taps of the drawn array (LVS), and single_finger_switch drops the multiplier of the switch PMOS, which doubles its on-resistance and fails the array's row array_pout (-2.77 dBm at slow, extracted, the planted run of `signoff run signoff/slice_array.toml` of 2026-12-22). On the earlier slice the same slip took the model's PMOS switch resistance at slow from 1.79 to 6.33 kohm (signoff sim of the model bench at slow on a patched copy).
 
 ### Departures from the plan
 
