@@ -31,7 +31,7 @@ Findings on the plan
      - Model agreement missed by about 0.9 dB at the slow corner on the extracted array, from the rf_out parasitic, slow bottom-plate edges and the on-resistance taken at the wrong current.
      - serious
      - The model reads the rf_out capacitance from the netlist under test and takes the bottom-plate fundamental and the full-code on-resistance from block runs. Dummy top plates go to vss (done in the capacitor array).
-     - Row model_agreement: 0.02, 0.97 and 0.04 dB at tt, slow and fast (signoff run of the macro, 2026-12-21, extracted array, revised slice). At slow the miss is at body-bias code 0 (0.17 dB at code 15), and the row stands on the pending list.
+     - Row model_agreement: 0.002, 0.004 and 0.002 dB at tt, slow and fast (signoff run of the macro, 2026-12-22, extracted array). The sources now come from the loaded core at full code, the row's own reference.
    * - 4
      - The n-well buffer cannot source its network current at code 1 and 1.8 V, where vnw sits 27 mV below vdd and its class-A PMOS load is in triode.
      - serious
@@ -66,7 +66,7 @@ Findings on the plan
      - The claim that the centre-out order cancels LO skew was wrong. A centre-fed line gives a symmetric skew and about 1 degree of AM-PM.
      - minor
      - The plan states the effect, and the model carries each slice's delay.
-     - Row ampm: 1.60, 3.75 and 1.47 degrees at worst over five samples at tt, slow and fast (signoff run of the macro, 2026-12-21, extracted array, revised slice).
+     - Row ampm: 11.1, 46.6 and 4.8 degrees at worst over five samples at tt, slow and fast (signoff run of the macro, 2026-12-22, extracted array), set by the plates' code-dependent edges rather than the skew, and missed.
    * - 11
      - LO buffer over budget at the slow corner with slice LO inputs the size of a nand2_1.
      - minor
