@@ -170,9 +170,9 @@ LO buffer at rest and hot
   Fix: holds of about 7 pF (60 by 60 um MIMs) keep the references stiff below the LO, and the idle bench reads at most 2e-5 V at every corner and both supplies. Mismatch was not run on this bench. With the holds on their own rails the supply ramp left 7 pF to charge through 12.5 kohm, and lo_startup at slow read 148 ns, against 20 ns before. Each hold now returns to the opposite rail, so the ramp lifts bias_n and drops bias_p and the diodes pull them back: 29.3, 35.1 and 26.9 ns at tt, slow and fast, with the line at 48.9 to 50.8% duty (signoff sim of lo_startup and idle, extracted array). The trim at slow reads 15.006% for se_peak against 15.002% before, and the carrier holds at every corner (signoff sim of trim and carrier).
 - At ss, 85 C and 1.4 V the line runs at 54% duty from 0.20 to 1.33 V, the plates never reach ground, and the steady bench reads 5.42% at code 16 and 12.76% at full code, against the 6% of se_code16 and the 15% of se_peak (signoff sim of steady at slow and 85 C, extracted array, with the 7 pF holds; 5.42 and 12.75% before them). Its cause was not traced further than the line. Three attempts were recorded, none kept (scratch runs of the loaded core at that crossing, 200 ns).
 
-  1. A chain of 3, 6 and 16 fingers in place of 3, 6 and 12 with a line driver to match: 5.50% at code 16, but 16.62 mW at tt and 14.47% at slow.
-  2. References on 8.3 kohm for a denser bias: 5.64%, 16.61 mW at tt and 14.62% at slow.
-  3. A line driver of 36 and 38 fingers: 5.25%. The line driver's NMOS coupling at 7.4 and 7.1 fF gave 5.37 and 5.27%.
+  1. A chain of 3, 6 and 16 fingers in place of 3, 4 and 10: 5.50% at code 16, but 16.62 mW at tt and 14.47% at slow.
+  2. References on 8.3 kohm in place of 12.5 kohm, for a denser bias: 5.64%, 16.61 mW at tt and 14.62% at slow.
+  3. A line driver of 36 and 38 fingers in place of 30 and 32: 5.25%. The line driver's NMOS coupling at 7.4 and 7.1 fF gave 5.37 and 5.27%.
 
   Each step that lifts the hot line costs power at tt or efficiency at slow, where supply_power and se_peak have no room, so se_code16_hot and se_peak_hot stand unmet on the pending list.
 
