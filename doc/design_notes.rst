@@ -160,7 +160,7 @@ AM-PM on transistors
 LO buffer at rest and hot
 -------------------------
 
-- Every bench started from the DC operating point, and the idle bench ran 200 ns from there, so none saw that the buffer runs free without an LO. The idle bench now ramps the supply from 0 V in 100 ns with no initial condition and reads the line over the last 200 ns of 1.2 us. With holds of 0.2 pF on bias_n and bias_p the line swung rail to rail at tt and at ss, 1.8 V and -40 C (1.80 V peak to peak at slow and 1.8 V, signoff run of the macro in CI). Every chain gate returns to bias_n and bias_p through its bias resistor, so the line driver's swing reaches the earlier stages through the coupling capacitors and the shared references, and that loop has gain near 30 MHz. Four attempts came before the fix (scratch runs of the idle bench's deck and of the loaded core).
+- Every bench started from the DC operating point, and the idle bench ran 200 ns from there, so none saw that the buffer runs free without an LO. The idle bench now ramps the supply from 0 V in 100 ns with no initial condition and reads the line over the last 200 ns of 1.2 us. With holds of 0.2 pF on bias_n and bias_p the line swung rail to rail at tt and at ss, 1.8 V and -40 C (1.80 V peak to peak at slow and 1.8 V, the sign-off run in CI of the commit that added the idle bench's row, extracted array). Every chain gate returns to bias_n and bias_p through its bias resistor, so the line driver's swing reaches the earlier stages through the coupling capacitors and the shared references, and that loop has gain near 30 MHz. Four attempts came before the fix (scratch runs of the idle bench's deck and of the loaded core).
 
   1. Holds of 3.2 pF: 0.47 V peak to peak at slow and 1.8 V, 0.068 V at tt.
   2. Separate references of four fingers for the line driver: quiet, but 0.24 mW more at tt and 14.85% system efficiency at slow, below se_peak.
@@ -180,6 +180,7 @@ Simulation set-up
 -----------------
 
 - The ampm_core bench holds each code for 6 ns (14.6 LO periods) and reads the last eight periods. Run once with holds of 18 ns at the slow corner it gave 44.11 degrees and 19.17 degrees at code 16, against 44.19 and 19.18 with 6 ns, and code 31 after the sweep came back within 0.24 degrees (plain ngspice run of the bench's deck, extracted array). Separate runs of the loaded core at codes 31, 16 and 1, each 53 LO periods long, agree with the sweep within 0.4 degrees.
+- After the LO buffer's 7 pF holds the windows were checked once on longer runs (plain ngspice runs of the signoff decks of run A, extracted array). The idle bench run to 3.6 us reads 1e-7 V and 900.19 uA at slow and 1.8 V over its last 200 ns, against 1.7e-5 V and 900.19 uA at 1.2 us. The steady bench's core at ss, 85 C and 1.4 V moves by -0.001 dB at full code and +0.003 dB at code 16 from periods 480 to 488 to periods 1456 to 1464, with the efficiency within 0.06%. The same core at the slow corner gives -0.018 dB against the trim's window at both windows, with the line high for 48.84% of the period at both (the 0.2 pF holds gave -0.016 dB). lo_startup read 48.93, 49.70 and 48.93% line duty at slow over the last 8 periods of runs of 220 ns, 660 ns and 2 us, and 50.76 against 51.22% at tt and fast at 220 and 660 ns. The 5 ps step of its linearised line sets a resolution of about 1.2 points per edge in one period, so the row's window holds within that resolution.
 - The output network's series resistors did not evaluate, because ``pi`` is not a parameter in the compatibility mode that the kit's models select. The network writes 2 pi as a number.
 - A carrier run of the whole circuit took over ten minutes at a 1 ps step. About 70 s went into subcircuit and parameter expansion of the kit's device models, half of it for the decoder's standard cells, and each time point cost about 36 ms. The whole-circuit runs take a 5 ps maximum step with the KLU solver, which keeps the fundamental within 0.01 dB of a 1 ps run and brings a run to about 1.5 minutes.
 - The carrier's steady window (LO periods 106 to 114) was checked once on a run of 300 periods at the slow corner (plain ngspice run of the signoff deck, schematic). Periods 292 to 300 give 0.859 dBm, 51.5% bottom-plate duty and 17.9% efficiency of the macro, against 0.861 dBm, 51.2% and 17.9% in the bench's window. The array bench, fed by a pulse source, gives the same power in its early and late windows within 1e-6 dB. On the extraction with the final slices, the slow corner's carrier deck held for 300 periods gives 0.455 dBm, 14.60% and 52.4% duty at periods 292 to 300, against 0.458 dBm and 52.4% at periods 106 to 114, and at ss, 27 C and 1.4 V 0.596 dBm and 50.0% against 0.597 dBm and 50.0% (plain ngspice runs of the signoff decks of the macro on the extraction).

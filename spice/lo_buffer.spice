@@ -25,8 +25,8 @@ Xref_p_load bias_p vss vss sky130_fd_pr__res_high_po W=0.35 L=12.5 $ about 12.5 
 Xref_p bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=4 mult=4 $ four chain PMOS fingers
 * Every chain gate returns to these nodes through its bias resistor, so the line driver's swing
 * reaches the first stages through them. Without an LO that loop ran free at about 30 MHz at tt
-* and at ss and 1.8 V, with 0.2 pF here and still with 3.2 pF. The holds keep bias_n and bias_p
-* stiff well below the LO. Each returns to the opposite rail, so a supply ramp lifts bias_n and
+* and at ss and 1.8 V, with 0.2 pF here and still with 3.2 pF. About 7 pF holds bias_n and bias_p
+* still at tens of MHz. Each returns to the opposite rail, so a supply ramp lifts bias_n and
 * drops bias_p, and the diodes pull them back in tens of ns instead of charging 7 pF through
 * 12.5 kohm (signoff sim of lo_startup at slow: 35 ns, against 148 ns with the holds on their own
 * rails).

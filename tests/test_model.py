@@ -130,6 +130,14 @@ def test_shift_points_interpolate_in_the_count(image, tmp_path, m, gain, delay):
     assert lag == pytest.approx(math.degrees(OMEGA * delay), abs=1e-6)
 
 
+def test_file_without_shift_points_leaves_none(image, tmp_path):
+    # The defaults carry shift points; a file without them must not inherit them.
+    params = ideal_params(tmp_path / "p.txt")
+    full, low = evaluate(image, params, 31), evaluate(image, params, 1)
+    assert (full["load_phase"] - low["load_phase"] + 180) % 360 - 180 == pytest.approx(0, abs=0.01)
+    assert low["pout_dbm"] == pytest.approx(ideal_pout_dbm(1, 1.8), abs=0.01)
+
+
 def test_shift_points_out_of_order_fail(image, tmp_path):
     params = with_lines(ideal_params(tmp_path / "p.txt"), ["shift_count 0 31", "shift_count 1 1"])
     with pytest.raises(RuntimeError):

@@ -7,8 +7,8 @@ module scpa_logic_tb;
     localparam realtime GUARD = 0.1ns;      // checks sit this close to a rising edge
     localparam int      SHOWN = 20;         // failures printed in full
 
-    // Half a slice of full scale. The model's AM-AM bow is about 0.2 of a slice at mid-code with its
-    // default parameters, and a slice too many or too few moves the amplitude by a whole slice.
+    // Half a slice of full scale. The model's AM-AM bow is under a tenth of a slice with its default
+    // parameters, and a slice too many or too few moves the amplitude by a whole slice.
     localparam real TOLERANCE = 0.5 / SLICES;
 
     logic        clk = 1'b0;

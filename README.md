@@ -79,7 +79,7 @@ The NAND and driver PMOS sit on vnw with the switch PMOS, so the trim buys at th
 
 ### Whole circuit and mismatch
 
-The carrier loads code 31 through the decoder with body-bias code 15 and measures LO periods 106 to 114. It gives 4.35, 0.69 and 3.86 dBm at tt, slow and fast, within 0.01 dB of the trim's window (periods 45 to 53) at every corner and at 27 C and 1.4 V on each process, with the bottom-plate duty at 48.1 to 52.5%. Under mismatch at the slow corner (the AM-PM bench's loaded core run, five samples) the core gives 0.37 to 0.64 dBm, the weakest of the 31 plates holds 0.91 to 0.94 of the median and the LO line runs at 47.6 to 50.0% duty. On a second draw of five samples (`--seed 11`) the output is -0.12 dBm at worst, the weakest plate 0.87 of the median and the line at 47.4 to 51.0% duty (signoff sim of the ampm bench at slow). The output is not held under mismatch at the slow corner, and on another draw a sample whose line ran near 52% duty, inside that row, was seen below -1 dBm.
+The carrier loads code 31 through the decoder with body-bias code 15 and measures LO periods 106 to 114. It gives 4.35, 0.69 and 3.86 dBm at tt, slow and fast, within 0.01 dB of the trim's window (periods 45 to 53) at every corner and at 27 C and 1.4 V on each process, with the bottom-plate duty at 48.1 to 52.5%. Under mismatch at the slow corner (the AM-PM bench's loaded core run, five samples) the core gives 0.37 to 0.64 dBm, the weakest of the 31 plates holds 0.91 to 0.94 of the median and the LO line runs at 47.6 to 50.0% duty. On a second draw of five samples (`--seed 11`) the output is -0.12 dBm at worst, the weakest plate 0.87 of the median and the line at 47.4 to 51.0% duty (signoff sim of the ampm bench at slow, extracted array). The output is not held under mismatch at the slow corner, and on another draw a sample whose line ran near 52% duty, inside that row, was seen below -1 dBm.
 
 ### Well buffers and start-up
 
@@ -93,7 +93,7 @@ The slices were sized on a bench of one slice cut from the extraction (`make siz
 
 ### Real-number model (model and ampm benches)
 
-model/scpa_model.sv gives the fundamental at rf_out and at the load against the slice enables, supply and body bias, after the forward-body-bias SCPA paper (Impact of Forward Body-Biasing on Ultra-Low Voltage Switched-Capacitor RF Power Amplifier in 28 nm FD-SOI, Sections II to IV) with the output network added. Its parameters come from block runs that its bench makes at each corner: the switches' on-resistance per eq. (8) at the full-code current and at body-bias codes 0 and 15, each slice's source behind its switch from the core loaded by the output network at full code, the gain and added delay of the enabled sources at codes 8 and 1 from loaded runs there, the plates' capacitance and a disabled switch's hold resistance from the run at code 8, the unit capacitors, the rf_out capacitance of the extracted netlist, each slice's energy from the loaded core, and the static currents and bias power. At ss, 1.4 V and -40 C an enabled plate's edges slow as fewer slices are enabled, so the sources' delay moves with code (design notes, AM-PM on transistors). The loaded core run at full code is also the transistor reference of the agreement row, so that row checks the network, the capacitors and the switch fit: the model is within 0.002, 0.004 and 0.002 dB of it at tt, slow and fast, and its supply power at tt is 16.12 mW against the transistors' 16.13 mW. A loaded core run at code 16, which the model does not take, checks the phase between the points: code 16 less code 31 reads -20.4, -4.4 and -1.6 degrees on the model against -19.4, -3.9 and -1.4 degrees on the transistors at slow, tt and fast. The row ampm is judged on the model with five mismatch samples: 36.8 to 46.6 degrees at slow, 7.5 to 11.1 at tt and 2.4 to 4.8 at fast. The project's row ampm_transistors sweeps the loaded core from code 31 down to 1 (bench ampm_core): 43.9, 10.9 and 4.2 degrees at slow, tt and fast. Both miss the 8 degrees at slow and tt and stand on the pending list. `make model` and `make ampm` record the model's curves against code in runs/model/ and runs/ampm/.
+model/scpa_model.sv gives the fundamental at rf_out and at the load against the slice enables, supply and body bias, after the forward-body-bias SCPA paper (Impact of Forward Body-Biasing on Ultra-Low Voltage Switched-Capacitor RF Power Amplifier in 28 nm FD-SOI, Sections II to IV) with the output network added. Its parameters come from block runs that its bench makes at each corner: the switches' on-resistance per eq. (8) at the full-code current and at body-bias codes 0 and 15, each slice's source behind its switch from the core loaded by the output network at full code, the gain and added delay of the enabled sources at codes 8 and 1 from loaded runs there, the plates' capacitance and a disabled switch's hold resistance from the run at code 8, the unit capacitors, the rf_out capacitance of the extracted netlist, each slice's energy from the loaded core, and the static currents and bias power. At ss, 1.4 V and -40 C an enabled plate's edges slow as fewer slices are enabled, so the sources' delay moves with code (design notes, AM-PM on transistors). The loaded core run at full code is also the transistor reference of the agreement row, so that row checks the network, the capacitors and the switch fit: the model is within 0.002, 0.004 and 0.002 dB of it at tt, slow and fast, and its supply power at tt is 16.12 mW against the transistors' 16.13 mW. A loaded core run at code 16, which the model does not take, checks the phase between the points: code 16 less code 31 reads -20.4, -4.4 and -1.6 degrees on the model against -19.4, -3.9 and -1.4 degrees on the transistors at slow, tt and fast. The row ampm is judged on the model with five mismatch samples: 36.8 to 46.6 degrees at slow, 7.5 to 11.1 at tt and 2.4 to 4.8 at fast. The project's row ampm_transistors sweeps the loaded core on the extracted array from code 31 down to 1 (bench ampm_core): 43.9, 10.9 and 4.2 degrees at slow, tt and fast. Both miss the 8 degrees at slow and tt and stand on the pending list. `make model` and `make ampm` record the model's curves against code in runs/model/ and runs/ampm/.
 
 ### Logic
 
@@ -113,7 +113,7 @@ The decoder's self-checking testbench (benches/logic/) drives the real-number mo
 
 ### Departures from the plan
 
-- The LO buffer's first stage is an NMOS common-source stage with a resistor load and resistive feedback from its own drain, not a CMOS inverter, and the chain is class B with AC-coupled gates. At ss, 1.4 V and -40 C the two thresholds add to more than the supply, so a CMOS inverter biased at its trip point has no gain. The LO buffer takes 3.28 mW at tt against a budget of 1.6 mW (2.5 mW in the revised budget), and 1.69 mW at slow against 1.0 mW. Its line rests near mid-rail without an LO, and 7 pF holds on its two references keep the chain from running free after a supply ramp.
+- The LO buffer's first stage is an NMOS common-source stage with a resistor load and resistive feedback from its own drain, not a CMOS inverter, and the chain is class B with AC-coupled gates. At ss, 1.4 V and -40 C the two thresholds add to more than the supply, so a CMOS inverter biased at its trip point has no gain. The LO buffer takes 3.28 mW at tt against a budget of 1.6 mW (2.5 mW in the revised budget), and 1.69 mW at slow against 1.0 mW. Its line rests near mid-rail without an LO.
 - The trim measures LO periods 45 to 53, over 40 periods after the enables, not 10 periods after them. The LO buffer's coupling networks take about 30 periods to settle at the slow process.
 - The output network is 12.48 nH, 0.61 pF and 2.91 nH, so the array sees 100 ohms with the loss of the series inductor, and Ls is centred between the extracted array's capacitance at cap high and cap low.
 - Each well buffer senses its well through a separate port, joined to the well at the array's port in the core, which lets the stability bench break the loop on the real cells. The buffers and their rail switches are released by a ready signal of the bias, not by the body-bias enable. Each buffer draws about 22 uA against its budget of 20 uA.
