@@ -149,7 +149,7 @@ To use the trim, we set fbb to the recorded code before the first code is loaded
 Standby without an LO
 ---------------------
 
-Without an LO the LO buffer's class-B chain rests near mid-rail, so the buffer and the 31 enabled slices draw a standing current (idle bench of run A below: the supply ramps from 0 V in 100 ns with no initial condition, and the current is averaged over the last 200 ns of 1.2 us, extracted array). The line stays quiet there, with a swing below 0.1 mV at every corner and at 1.4 and 1.8 V (row idle_line_swing). The specification sets no limit, and the project's row of 50 uA is missed and stands on the pending list.
+Without an LO the LO buffer's class-B chain rests near its switching points, and a detector on its third stage clamps the LO line low, so the NAND outputs rest high and the plates low. The clamp closes 6 to 25 ns after the LO stops and lets go within 2 ns of its return, when the line's first rising edge follows, with the LO at -6 dBm (plain ngspice runs of the lo_startup bench's decks, extracted array, with the LO gated off from 150 to 600 ns). The buffer then draws a standing current, which the clamp carries from the line driver's PMOS, and the enabled slices almost none (idle bench of run A: the supply ramps from 0 V in 100 ns with no initial condition, the wells sit on their rails as at body-bias code 0, and the current is averaged over the last 200 ns of 1.2 us, extracted array). The line stays within 0.1 mV at every corner and at 1.4 and 1.8 V (row idle_line_swing). With the body-bias block holding the wells at codes 1, 2, 4, 8 and 15, rf_out stays within 0.1 uV after the same supply ramp (row standby_swing, standby bench of run A) and at the end of every hold through the settling bench's code steps (row standby_steps_swing), at every corner. The specification sets no limit on the current, and the project's row of 50 uA is missed and stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -159,10 +159,14 @@ Without an LO the LO buffer's class-B chain rests near mid-rail, so the buffer a
      - tt
      - slow
      - fast
-   * - Supply current without an LO, code 31 (uA)
-     - 2125
-     - 407
-     - 2891
+   * - Supply current without an LO, code 31, wells on their rails (uA)
+     - 1422
+     - 521
+     - 1847
+   * - Supply current without an LO, code 31, body-bias codes 1 to 15 (uA)
+     - 1469 to 1480
+     - 552
+     - 1905 to 1945
 
 Specification
 -------------

@@ -215,3 +215,8 @@ Later runs of the built macro, outside its benches, found the cases below.
      - minor
      - 7 pF reference holds. Three hot attempts failed, rows unmet.
      - Rows idle_line_swing, se_code16_hot, se_peak_hot.
+   * - 4
+     - Without an LO the enabled array ran free at tt, body-bias codes 1, 2 and 4: line rests in the slices' switching band.
+     - minor
+     - LO detector clamps the line low.
+     - Rows standby_swing, standby_steps_swing.

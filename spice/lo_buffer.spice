@@ -1,4 +1,4 @@
-* LO buffer, self-biased input stage and a class-B chain onto the LO line
+* LO buffer, self-biased input stage and a class-B chain onto the LO line, clamped low without an LO
 
 .subckt lo_buffer lo_in lo vdd vss
 * INPUT STAGE
@@ -73,4 +73,29 @@ Xcouple4_p chain3 drive4_p sky130_fd_pr__cap_mim_m3_1 W=14.2 L=14.2
 Xbias4_p drive4_p bias_p vss sky130_fd_pr__res_high_po W=0.35 L=2.95
 Xdriver_p lo drive4_p vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94 m=30 mult=30 $ rise of the line, which sets the NAND pull-down at ss and 1.4 V
 Xdriver_n lo drive4_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=32 mult=32
+* LINE CLAMP WITHOUT AN LO
+* Without an LO every chain stage rests near its own switching point, and the line driver's rest
+* moves about 5.5 mV for each mV of offset between its two bias references: 0.89 V at tt, and 0.65
+* to 1.12 V over 20 mismatch samples. Inside the slices' switching band (0.88 to 0.93 V at tt, by
+* body-bias code) every enabled slice amplifies, and the array runs free at about 265 MHz through
+* the supply's resistance and the chain's gain from the supply to the line, about 80 there. A clamp
+* holds the line low instead, so the NAND outputs rest high and the plates low.
+* The detector reads the driver's signal at stage 3. Its sense gate is AC coupled and rests at
+* vlow, the gate voltage of a diode of 32 fingers fed by one finger of bias_p current, so the two
+* sense fingers rest at about a sixteenth of that current while the pull-up carries two fingers'
+* worth: det rests high and the clamp is on. With the LO the sense gate swings about 0.7 V above
+* vlow and the sense pulls det low within a few LO periods, and the clamp lets go.
+Xdet_feed vlow bias_p vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ one finger at the chain PMOS density, about 4 uA at tt
+Xdet_diode vlow vlow vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=32 mult=32 $ 32 sense fingers: vlow sits below the chain NMOS bias
+Xdet_hold vlow vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF, keeps vlow still against the sense gate's swing through its bias resistor
+Xdet_couple chain3 det_gate sky130_fd_pr__cap_mim_m3_1 W=3.9 L=3.9 $ about 30 fF, five times the sense gate; stage 3 drives 0.5 pF of couplings already
+Xdet_bias det_gate vlow vss sky130_fd_pr__res_high_po W=0.35 L=100 $ about 100 kohm, a few ns with the coupling
+Xdet_sense det det_gate vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=2 mult=2 $ two fingers against mismatch: at rest about 1 uA at tt over 20 samples at most 2.4 uA
+Xdet_pull det bias_p vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=2 mult=2 $ two fingers, twice the feed
+Xdet_filter det vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ about 50 fF: tens of mV of ripple at the LO, and the clamp returns some tens of ns after the LO stops
+Xinv1_p detb det vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ minimum, static
+Xinv1_n detb det vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ minimum, static
+Xinv2_p clamp detb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ minimum, static
+Xinv2_n clamp detb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ minimum, static
+Xclamp lo clamp vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 AD=0.435 AS=0.435 PD=3.58 PS=3.58 m=2 mult=2 $ holds the line at 0.17, 0.07 and 0.26 V at tt, slow and fast against the driver PMOS at rest
 .ends lo_buffer

@@ -2,7 +2,7 @@
 
 puna-slice is a 2.44 GHz switched-capacitor power amplifier (SCPA) macro on SKY130 for a battery-powered IoT radio. It is a 5-bit polar RF-DAC: the LO carries the phase, and a 5-bit amplitude code enables 0 to 31 of 31 equal slices, each of which drives the bottom plate of one unit MIM capacitor. The common top plate feeds an off-core series inductor and matching network into 50 ohms. The switch inverters of the slices are trimmed by forward body bias: their NMOS sit in a p-well inside a deep n-well, and a 4-bit resistor-string DAC with two well buffers sets the p-well and the n-well. The macro runs from one supply of 1.4 to 1.8 V over -40 to 85 C.
 
-The datasheet, doc/datasheet.rst, gives the ports, the operating conditions, every row of the specification at every corner with its source, and the main curves. The main figures are below, from the sign-off run of 2026-12-22 (`signoff run signoff/scpa.toml`), with the slice array extracted and the other blocks as schematic netlists.
+The datasheet, doc/datasheet.rst, gives the ports, the operating conditions, every row of the specification at every corner with its source, and the main curves. The main figures are below, from the sign-off run of 2026-12-22 (the LO line clamp since then moved supply power to 16.19 mW at tt and peak efficiency at fast to 14.45%, sign-off run of 2026-12-23; doc/spec_table.rst) (`signoff run signoff/scpa.toml`), with the slice array extracted and the other blocks as schematic netlists.
 
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -113,7 +113,7 @@ The decoder's self-checking testbench (benches/logic/) drives the real-number mo
 
 ### Departures from the plan
 
-- The LO buffer's first stage is an NMOS common-source stage with a resistor load and resistive feedback from its own drain, not a CMOS inverter, and the chain is class B with AC-coupled gates. At ss, 1.4 V and -40 C the two thresholds add to more than the supply, so a CMOS inverter biased at its trip point has no gain. The LO buffer takes 3.28 mW at tt against a budget of 1.6 mW (2.5 mW in the revised budget), and 1.69 mW at slow against 1.0 mW. Its line rests near mid-rail without an LO.
+- The LO buffer's first stage is an NMOS common-source stage with a resistor load and resistive feedback from its own drain, not a CMOS inverter, and the chain is class B with AC-coupled gates. At ss, 1.4 V and -40 C the two thresholds add to more than the supply, so a CMOS inverter biased at its trip point has no gain. The LO buffer takes 3.28 mW at tt against a budget of 1.6 mW (2.5 mW in the revised budget), and 1.69 mW at slow against 1.0 mW. Without an LO a detector on its third stage clamps the line low, so the enabled slices rest with their plates low (rows standby_swing and standby_steps_swing).
 - The trim measures LO periods 45 to 53, over 40 periods after the enables, not 10 periods after them. The LO buffer's coupling networks take about 30 periods to settle at the slow process.
 - The output network is 12.48 nH, 0.61 pF and 2.91 nH, so the array sees 100 ohms with the loss of the series inductor, and Ls is centred between the extracted array's capacitance at cap high and cap low.
 - Each well buffer senses its well through a separate port, joined to the well at the array's port in the core, which lets the stability bench break the loop on the real cells. The buffers and their rail switches are released by a ready signal of the bias, not by the body-bias enable. Each buffer draws about 22 uA against its budget of 20 uA.
