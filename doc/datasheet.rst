@@ -149,7 +149,7 @@ To use the trim, we set fbb to the recorded code before the first code is loaded
 Standby without an LO
 ---------------------
 
-Without an LO the LO buffer's class-B chain rests near its switching points, and a detector on its third stage clamps the LO line low, so the NAND outputs rest high and the plates low. The clamp closes 6 to 25 ns after the LO stops and lets go within 2 ns of its return, when the line's first rising edge follows, with the LO at -6 dBm (plain ngspice runs of the lo_startup bench's decks, extracted array, with the LO gated off from 150 to 600 ns). The buffer then draws a standing current, which the clamp carries from the line driver's PMOS, and the enabled slices almost none (idle bench of run A: the supply ramps from 0 V in 100 ns with no initial condition, the wells sit on their rails as at body-bias code 0, and the current is averaged over the last 200 ns of 1.2 us, extracted array). The line stays within 0.1 mV at every corner and at 1.4 and 1.8 V (row idle_line_swing). With the body-bias block holding the wells at codes 1, 2, 4, 8 and 15, rf_out stays within 0.1 uV after the same supply ramp (row standby_swing, standby bench of run A) and at the end of every hold through the settling bench's code steps (row standby_steps_swing), at every corner. The specification sets no limit on the current, and the project's row of 50 uA is missed and stands on the pending list.
+Without an LO the LO buffer's class-B chain rests near its switching points, and a detector on its third stage clamps the LO line low, so the NAND outputs rest high and the plates low. The clamp closes 6 to 25 ns after the LO stops and lets go within 2 ns of its return, when the line's first rising edge follows, with the LO at -6 dBm (plain ngspice runs of the lo_startup bench's decks, extracted array, with the LO gated off from 150 to 600 ns). The buffer then draws a standing current, which the clamp carries from the line driver's PMOS, and the enabled slices almost none (idle bench of run C: the supply ramps from 0 V in 100 ns with no initial condition, the wells sit on their rails as at body-bias code 0, and the current is averaged over the last 200 ns of 1.2 us, extracted array). The line stays within 0.1 mV at every corner and at 1.4 and 1.8 V (row idle_line_swing). With the body-bias block holding the wells at codes 1, 2, 4, 8 and 15, rf_out stays within 0.1 uV after the same supply ramp (row standby_swing, standby bench of run C) and at the end of every hold through the settling bench's code steps (row standby_steps_swing), at every corner. The specification sets no limit on the current, and the project's row of 50 uA is missed and stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -173,8 +173,10 @@ Specification
 
 Every row of the specification and every row of the project's own is listed below with its limit and its figure at each corner. The figures come from two runs:
 
-- A is `signoff run signoff/scpa.toml` of 2026-12-22, the macro with the slice array's capacitance-only extraction and the schematic netlists of the other blocks.
-- B is `signoff run signoff/slice_array.toml` of 2026-12-22, the drawn array alone on its extraction.
+- C is `signoff run signoff/scpa.toml` of 2026-12-23, the macro with the LO buffer's line clamp, the slice array's capacitance-only extraction and the schematic netlists of the other blocks. The macro's table below is taken from C.
+- B is `signoff run signoff/slice_array.toml` of 2026-12-22, the drawn array alone on its extraction, which the clamp does not touch.
+
+Run A, `signoff run signoff/scpa.toml` of 2026-12-22, is the same macro before the line clamp. The figures that the sections above give from run A were not updated; against A, C reads se_peak 0.03 points lower at slow (14.98%, now missed there), 0.06 lower at fast and supply power 0.06 mW higher at tt.
 
 Both tables are written by doc/spec_table.py from the runs' values.csv (`make tables`). Where a row runs under several conditions at one corner (1.4 and 1.8 V, the LO at -6 dBm, 27 C and 1.4 V, five mismatch samples) the cell gives the least and the greatest figure. The logic and flow rows run once and stand in the tt column, with the flow's own slow and fast Liberty corners in their names. Rows marked missed stand on the pending list: supply_power, se_peak, ampm, ampm_transistors, se_code16_hot and se_peak_hot after three recorded attempts (design notes, Drawn array, One-slice sizing, Slices and LO path, AM-PM on transistors, LO buffer at rest and hot), where se_peak also misses at 1.4 V and 85 C at tt and ff and at ff, 1.4 V and -40 C, crossings outside these tables, and idle_current after two (design notes, Open). Stretch rows marked not met gate nothing.
 
@@ -193,15 +195,15 @@ Curves
 
 .. figure:: code_power_efficiency.png
 
-   Output power and system efficiency against amplitude code at each corner, at body-bias code 15 (runs/model/, real-number model with its parameters from the model bench's block runs at each corner in run A, extracted array). At full code and body-bias code 15 the model is within 0.002, 0.004 and 0.002 dB of the loaded core run at tt, slow and fast, which also gives its sources, and its supply power within 0.1% at tt (16.12 against 16.13 mW). At code 16, a run that the model does not take, it gives -4.81 dBm against the transistors' -4.81 dBm at slow.
+   Output power and system efficiency against amplitude code at each corner, at body-bias code 15 (runs/model/, real-number model with its parameters from the model bench's block runs at each corner in run C, extracted array). At full code and body-bias code 15 the model is within 0.002, 0.005 and 0.002 dB of the loaded core run at tt, slow and fast, which also gives its sources, and its supply power within 0.1% at tt (16.18 against 16.19 mW). At code 16, a run that the model does not take, it gives -4.82 dBm against the transistors' -4.82 dBm at slow.
 
 .. figure:: trim_efficiency.png
 
-   System efficiency against body-bias code in the trim sweep, at full code, 27 C and 1.4 V with each corner's models (runs/trim/, from the trim bench of run A, extracted array). The star marks the kept code, which is 15 at every corner.
+   System efficiency against body-bias code in the trim sweep, at full code, 27 C and 1.4 V with each corner's models (runs/trim/, from the trim bench of run C, extracted array). The star marks the kept code, which is 15 at every corner.
 
 .. figure:: code_ampm.png
 
-   AM-PM against amplitude code, the load's phase less that of code 31, for the five mismatch samples at each corner (runs/ampm/, real-number model with each slice's source, the shift of the sources with code and each unit capacitor from the sample's loaded core runs in run A). The worst spread is 11.09, 46.56 and 4.82 degrees at tt, slow and fast, against the 8 degrees of the row, which is missed at tt and slow. The loaded core on transistors, swept from code 31 down to 1 without mismatch (ampm_core bench of run A), gives 10.93, 43.93 and 4.22 degrees. At ss, 1.4 V and -40 C an enabled plate's edges slow as fewer slices are enabled, so the load's phase lags as the code falls.
+   AM-PM against amplitude code, the load's phase less that of code 31, for the five mismatch samples at each corner (runs/ampm/, real-number model with each slice's source, the shift of the sources with code and each unit capacitor from the sample's loaded core runs in run C). The worst spread is 10.17, 43.50 and 4.26 degrees at tt, slow and fast, against the 8 degrees of the row, which is missed at tt and slow. The loaded core on transistors, swept from code 31 down to 1 without mismatch (ampm_core bench of run C), gives 10.95, 44.02 and 4.22 degrees. At ss, 1.4 V and -40 C an enabled plate's edges slow as fewer slices are enabled, so the load's phase lags as the code falls.
 
 .. figure:: well_settling.png
 

@@ -182,7 +182,11 @@ Enabled array without an LO
 - Without an LO, after a supply ramp at tt, body-bias codes 1, 2 and 4 left the enabled array running free: rf_out swung 2.09 V peak to peak at code 1 with 2.8 mA from the supply, against 2.3 mA at rest (signoff sim of the standby bench, extracted array). No bench met this state. The idle bench holds the wells on their rails, as at code 0, and reads only the LO line, and the settling and stability benches hold the array's LO input at 0 V, where the slices are off. The standby bench now ramps the macro's core at codes 1, 2, 4, 8 and 15 and reads rf_out over the last 200 ns of 1.2 us, and the standby_steps bench runs the settling bench's code steps with the LO buffer on the array's LO input and reads rf_out at the end of each hold.
 - Cause, from plain ngspice runs of the standby deck at tt and code 1 and DC sweeps of the buffer and the array. Without an LO each chain stage of the LO buffer rests near its own switching point, and the line rests at 0.894 V. The array's switching band, the line voltages over which the first driver of slice 15 moves from a tenth to nine tenths of the supply, is 0.880 to 0.893 V of line at code 0, 0.883 to 0.895 V at code 1, 0.890 to 0.902 V at code 4 and 0.900 to 0.913 V at code 8, so at codes 1 to 4 every enabled slice rests as a comparator with its input on its threshold. At slow the line rests at 0.526 V below a band of 0.645 to 0.70 V, and at fast at 1.004 V above one of 0.926 to 0.988 V. The array then runs as a relaxation oscillator at about 265 MHz: each plate edge draws its capacitors' charge through the supply's 0.2 ohm, the LO buffer's chain carries the supply to the line with a gain of about 80 there (38 dB in a small-signal run of the buffer alone), and the line moves about 55 mV around the band. Each plate edge rings the output network near the carrier. With the supply's resistance at 0.1 mohm, or with the line held at 0.894 V through 1 ohm, the run rests. With vnw held stiff at its code 1 voltage it rests too, but a 43 mV dip of 20 ns on that stiff vnw at 600 ns starts the same oscillation, which then lasts: the n-well buffer's dip on release near 210 ns only starts it. With 30 pF more on vpw and 60 pF more on vnw, or with the LO buffer's reference holds returned to their own rails or split between both, it still runs. Over 20 mismatch samples of the buffer alone the line rests at 0.65 to 1.12 V at tt, so some samples sit in the band at other codes and corners.
 - Attempt 1, an offset on the line driver's NMOS bias (the NMOS reference's load split so that the driver's bias resistor returns about 70 or 100 mV above bias_n): the line rests at 0.54, 0.31 and 0.69 V at tt, slow and fast with 70 mV, and the code 1 ramp at tt rests. Not kept. The line driver moves its rest by only about 5.5 mV for each mV of offset, so over 20 mismatch samples the rest with 70 mV spread from 0.28 to 0.84 V at tt and reached 0.935 V at fast, inside the band, and with 100 mV the line's duty at -6 dBm fell from 50.76, 48.93 and 50.76% to 48.78, 47.56 and 48.78% at tt, slow and fast. The line driver's NMOS coupling at 7.4 and 8.0 um in place of 7.7 um left the slow corner at 47.56% with either offset (signoff sim of lo_startup).
-- Fix: the LO buffer clamps the line low without an LO, so the NAND outputs rest high and the plates low. A detector reads stage 3 through an AC-coupled sense pair whose gate rests at the gate voltage of a 32-finger diode fed with one finger of the chain's PMOS bias, a sixteenth of the current that two pull-up fingers give, so without an LO the detector's node rests high and the clamp, 3 um of NMOS, is on. With the LO the sense gate swings about 0.7 V above its rest and holds the node below 0.13 V, and the clamp's gate stays below 0.05 V from 60 ns after the supply ramp at every corner (plain ngspice runs of the lo_startup decks). Without an LO the line rests at 0.17, 0.07 and 0.26 V at tt, slow and fast, and over 20 mismatch samples and a second draw of 20 at each corner at 0.30 V at most with the detector's node at 1.31 V or more (operating points of the buffer alone). In run A (signoff run of the macro of 2026-12-23, extracted array) rf_out stays within 3.1e-8 V at every corner and code after the ramp and through the code steps, lo_startup reads 29.8, 33.5 and 28.1 ns with the line at 48.8 to 50.0% duty, and the idle bench reads 1422, 521 and 1847 uA at tt, slow and fast, against 2125, 407 and 2891 uA, since the clamp now carries the line driver's PMOS current. The change costs supply_power 0.06 mW at tt (16.19 mW) and se_peak 0.06 points at fast (14.45%), and at ss, 85 C and 1.4 V the steady bench reads 5.18 and 12.17% against 5.42 and 12.76% for the buffer without the detector on the same day; the clamp tied off gave 5.18% and a detector coupling of 15 fF 5.19% (signoff sim of steady), so the loss is not traced to either. Each loss is under a tenth of the listed figure.
+- Fix: the LO buffer clamps the line low without an LO, so the NAND outputs rest high and the plates low. A detector reads stage 3 through an AC-coupled sense pair whose gate rests at the gate voltage of a 32-finger diode fed with one finger of the chain's PMOS bias, so that the sense rests at about a seventh of that finger's current (0.6 against 4.1 uA at tt) while the pull-up can give two fingers' worth, so without an LO the detector's node rests high and the clamp, 3 um of NMOS, is on. With the LO the sense gate swings 0.5 to 0.7 V above its rest and holds the node below 0.13 V, and the clamp's gate stays below 0.05 V from 60 ns after the supply ramp at every corner (plain ngspice runs of the lo_startup decks). Without an LO the line rests at 0.17, 0.07 and 0.26 V at tt, slow and fast, and over 20 mismatch samples and a second draw of 20 at each corner at 0.30 V at most with the detector's node at 1.31 V or more (operating points of the buffer alone). In run C (signoff run of the macro of 2026-12-23, extracted array) rf_out stays within 3.1e-8 V at every corner and code after the ramp and through the code steps, lo_startup reads 29.8, 33.5 and 28.1 ns with the line at 48.8 to 50.0% duty, and the idle bench reads 1422, 521 and 1847 uA at tt, slow and fast, against 2125, 407 and 2891 uA, since the clamp now carries the line driver's PMOS current. The change costs supply_power 0.06 mW at tt (16.19 mW) and se_peak 0.06 points at fast (14.45%), and at ss, 85 C and 1.4 V the steady bench reads 5.18 and 12.17% against 5.42 and 12.76% for the buffer without the detector on the same day; the clamp tied off gave 5.18% and a detector coupling of 15 fF 5.19% (signoff sim of steady), so the loss is not traced to either. Each loss is under a tenth of the listed figure.
+- The detector's first sizing fed its diode and pull-up from PMOS of 1.68 by 1 um and sensed with one NMOS of 1 by 0.5 um. The long PMOS sat far below the chain's density and gave 51 nA at tt and 18 nA at slow, and with one sense finger of the chain's size in place of the long one, one of 20 mismatch samples at slow left the detector's node at 0.47 V and the line at 0.46 V (operating points of the buffer alone). Fix: one feed finger and two pull-up fingers of the chain's PMOS, a diode of 32 fingers and a sense of two.
+- The clamp costs se_peak at slow: 14.98% against 15.01% before it (run C, trim bench), where the LO buffer takes 17 uW more (1.703 against 1.686 mW), so the row now misses at slow as well as at fast. One attempt, not kept: feed and pull-up PMOS of 0.25 um and a detector coupling of 15 fF read 14.99% (signoff sim of trim at slow).
+- On a second draw of five mismatch samples at slow (`signoff sim signoff/scpa.toml ampm --corner slow --seed 11`) the LO line ran at 46.4 to 51.2% duty, one sample below the 47% of core_lo_duty, against 47.4 to 51.0% on the same draw before the clamp; the weakest plate held 0.81 of the median and the output -0.17 dBm or more. CI's draw gives 47.3 to 50.0%. The stage 3 coupling of the detector is the likeliest cause and was not traced.
+- The windows were checked once on longer runs (plain ngspice runs of run C's decks, extracted array): the standby bench at tt and code 1 run to 3.6 us reads 1.6e-9 V and 1466 uA over its last 200 ns, against 1.3e-8 V and 1469 uA at 1.2 us, and the carrier at slow run to 300 LO periods gives 0.676 dBm and 49.1 to 49.4% plate duty at periods 292 to 300, against 0.691 dBm in the trim's window and 48.8% at periods 106 to 114.
 
 Simulation set-up
 -----------------

@@ -82,17 +82,17 @@ Xdriver_n lo drive4_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS
 * holds the line low instead, so the NAND outputs rest high and the plates low.
 * The detector reads the driver's signal at stage 3. Its sense gate is AC coupled and rests at
 * vlow, the gate voltage of a diode of 32 fingers fed by one finger of bias_p current, so the two
-* sense fingers rest at about a sixteenth of that current while the pull-up carries two fingers'
-* worth: det rests high and the clamp is on. With the LO the sense gate swings about 0.7 V above
-* vlow and the sense pulls det low within a few LO periods, and the clamp lets go.
+* sense fingers rest at about a seventh of that current (0.6 against 4.1 uA at tt) while the pull-up
+* can carry two fingers' worth: det rests high and the clamp is on. With the LO the sense gate
+* swings 0.5 to 0.7 V above vlow and pulls det low, and the clamp lets go within 2 ns.
 Xdet_feed vlow bias_p vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ one finger at the chain PMOS density, about 4 uA at tt
-Xdet_diode vlow vlow vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=32 mult=32 $ 32 sense fingers: vlow sits below the chain NMOS bias
+Xdet_diode vlow vlow vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=32 mult=32 $ 32 fingers of the sense device: vlow sits below the chain NMOS bias
 Xdet_hold vlow vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF, keeps vlow still against the sense gate's swing through its bias resistor
 Xdet_couple chain3 det_gate sky130_fd_pr__cap_mim_m3_1 W=3.9 L=3.9 $ about 30 fF, five times the sense gate; stage 3 drives 0.5 pF of couplings already
 Xdet_bias det_gate vlow vss sky130_fd_pr__res_high_po W=0.35 L=100 $ about 100 kohm, a few ns with the coupling
-Xdet_sense det det_gate vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=2 mult=2 $ two fingers against mismatch: at rest about 1 uA at tt over 20 samples at most 2.4 uA
+Xdet_sense det det_gate vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=2 mult=2 $ two fingers against mismatch: at rest 0.6 uA at tt, over 20 samples at most 2.4 uA
 Xdet_pull det bias_p vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=2 mult=2 $ two fingers, twice the feed
-Xdet_filter det vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ about 50 fF: tens of mV of ripple at the LO, and the clamp returns some tens of ns after the LO stops
+Xdet_filter det vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ about 50 fF: tens of mV of ripple at the LO, and the clamp returns 6 to 25 ns after the LO stops
 Xinv1_p detb det vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ minimum, static
 Xinv1_n detb det vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ minimum, static
 Xinv2_p clamp detb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ minimum, static

@@ -2,22 +2,22 @@
 
 puna-slice is a 2.44 GHz switched-capacitor power amplifier (SCPA) macro on SKY130 for a battery-powered IoT radio. It is a 5-bit polar RF-DAC: the LO carries the phase, and a 5-bit amplitude code enables 0 to 31 of 31 equal slices, each of which drives the bottom plate of one unit MIM capacitor. The common top plate feeds an off-core series inductor and matching network into 50 ohms. The switch inverters of the slices are trimmed by forward body bias: their NMOS sit in a p-well inside a deep n-well, and a 4-bit resistor-string DAC with two well buffers sets the p-well and the n-well. The macro runs from one supply of 1.4 to 1.8 V over -40 to 85 C.
 
-The datasheet, doc/datasheet.rst, gives the ports, the operating conditions, every row of the specification at every corner with its source, and the main curves. The main figures are below, from the sign-off run of 2026-12-22 (the LO line clamp since then moved supply power to 16.19 mW at tt and peak efficiency at fast to 14.45%, sign-off run of 2026-12-23; doc/spec_table.rst) (`signoff run signoff/scpa.toml`), with the slice array extracted and the other blocks as schematic netlists.
+The datasheet, doc/datasheet.rst, gives the ports, the operating conditions, every row of the specification at every corner with its source, and the main curves. The main figures are below, from the sign-off run of 2026-12-23 (`signoff run signoff/scpa.toml`), with the slice array extracted and the other blocks as schematic netlists.
 
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Peak output power, trimmed (dBm) | >= -1 at slow | 4.35 | 0.70 | 3.86 | extracted |
-| Peak system efficiency, trimmed (%) | >= 15 | 16.89 | 15.01 | 14.51 (missed, also at crossings) | extracted |
-| Trim gain over body-bias code 0 (points) | >= 1 at slow | 0.07 | 4.26 | -0.18 | extracted |
-| System efficiency at code 16 (%) | >= 6 | 7.69 | 6.86 (5.42 at 85 C, missed) | 6.60 | extracted |
-| Supply power at full code (mW) | <= 15 at tt | 16.13 (missed) | 7.83 | 16.77 | extracted |
+| Peak output power, trimmed (dBm) | >= -1 at slow | 4.36 | 0.70 | 3.86 | extracted |
+| Peak system efficiency, trimmed (%) | >= 15 | 16.84 | 14.98 (missed) | 14.45 (missed, also at crossings) | extracted |
+| Trim gain over body-bias code 0 (points) | >= 1 at slow | 0.07 | 4.41 | -0.18 | extracted |
+| System efficiency at code 16 (%) | >= 6 | 7.65 | 6.83 (5.18 at 85 C, missed) | 6.56 | extracted |
+| Supply power at full code (mW) | <= 15 at tt | 16.19 (missed) | 7.84 | 16.84 | extracted |
 | Well buffer phase margin, worst well (deg) | >= 55 | 81.2 | 82.8 | 76.7 | schematic buffers, extracted load |
-| AM-PM over all codes, worst of 5 samples (deg) | <= 8 | 11.09 (missed) | 46.56 (missed) | 4.82 | model |
-| AM-PM over all codes on the loaded core, nominal (deg) | <= 8, project row | 10.93 (missed) | 43.93 (missed) | 4.22 | extracted |
-| Model less transistors, peak output power (dB) | within 0.5 | 0.002 | 0.004 | 0.002 | model, extracted |
+| AM-PM over all codes, worst of 5 samples (deg) | <= 8 | 10.17 (missed) | 43.50 (missed) | 4.26 | model |
+| AM-PM over all codes on the loaded core, nominal (deg) | <= 8, project row | 10.95 (missed) | 44.02 (missed) | 4.22 | extracted |
+| Model less transistors, peak output power (dB) | within 0.5 | 0.002 | 0.005 | 0.002 | model, extracted |
 | Decoder setup and hold slack at 20 MHz (ns) | >= 0 | | 20.88, 0.36 | 23.81, 0.14 | OpenROAD flow |
 
-Supply power at tt, peak efficiency at fast, AM-PM at tt and slow on the model and on the transistors, and both efficiency rows at ss, 85 C and 1.4 V stand on the pending list after three recorded attempts (design notes, Drawn array, One-slice sizing, Slices and LO path, AM-PM on transistors, LO buffer at rest and hot). The standing current without an LO misses the project's own row and stands there too (design notes, Open).
+Supply power at tt, peak efficiency at slow and fast, AM-PM at tt and slow on the model and on the transistors, and both efficiency rows at ss, 85 C and 1.4 V stand on the pending list after three recorded attempts (design notes, Drawn array, One-slice sizing, Slices and LO path, AM-PM on transistors, LO buffer at rest and hot). The standing current without an LO misses the project's own row and stands there too (design notes, Open).
 
 ```
  vref 0.4 V   fbb[3:0]
@@ -59,9 +59,9 @@ The figures below come from the sign-off runs of 2026-12-22 (`signoff run signof
 |---|---|---|---|---|
 | Peak output power, trimmed (dBm) | >= -1 | 4.35 | 0.70 | 3.86 |
 | Peak system efficiency, trimmed (%) | >= 15 | 16.89 | 15.01 | 14.51 (missed) |
-| Trim gain over code 0 (points) | >= 1, slow only | 0.07 | 4.26 | -0.18 |
+| Trim gain over code 0 (points) | >= 1, slow only | 0.07 | 4.41 | -0.18 |
 | System efficiency at code 16 (%) | >= 6 | 7.69 | 6.86 | 6.60 |
-| Supply power at full code (mW) | <= 15, tt only | 16.13 (missed) | 7.83 | 16.77 |
+| Supply power at full code (mW) | <= 15, tt only | 16.19 (missed) | 7.84 | 16.84 |
 | Body-bias code kept by the trim | 15, project row | 15 | 15 | 15 |
 
 Peak efficiency also misses at crossings of the ranges, and the efficiency at code 16 at one of them. At ss, 85 C and 1.4 V the steady bench reads 12.76% at full code and 5.42% at code 16, about 200 ns after the enables (rows se_peak_hot and se_code16_hot, both missed; Well buffers and start-up).
